@@ -1,0 +1,71 @@
+"""Stacks primitive rows in one column and joins their bus exits on metal3 tracks to the right."""
+
+from ..magic import LayoutError, Rect, Script, micrometres, probe, units
+
+ROW_GAP = units(1.6)
+CHANNEL_CLEAR = units(0.4)
+TRACK_WIDTH = units(0.34)
+TRACK_PITCH = units(0.7)
+VIA2 = units(0.28)
+VIA2_END = units(0.1)
+PORT_HEIGHT = units(0.6)
+
+
+def build(name, primitives, ports, probe_dir):
+    """Draw the primitives bottom to top and route every net with two exits or a port.
+
+    Returns (tcl_script, ports as (name, layer, rect), size in um, intent).
+    """
+    if not primitives:
+        raise LayoutError(f"{name}: no primitives to place")
+    if len(set(ports)) != len(ports):
+        raise LayoutError(f"{name}: a port is listed twice in {ports}")
+    rows = [primitive.row() for primitive in primitives]
+    devices = {unit.device for row in rows for unit in row.units}
+    shapes = probe(devices, probe_dir)
+
+    script = Script(top=name)
+    exits = []
+    y = 0
+    right = 0
+    for row in rows:
+        placed = row.draw(script, (0, y), shapes)
+        exits.extend(placed.exits)
+        y = placed.outline.y2 + ROW_GAP
+        right = max(right, placed.outline.x2)
+    top = y - ROW_GAP
+
+    by_net = {}
+    for item in exits:
+        by_net.setdefault(item.net, []).append(item)
+    missing = [port for port in ports if port not in by_net]
+    if missing:
+        raise LayoutError(f"{name}: ports {', '.join(missing)} reach no device")
+    routed = [port for port in ports] + sorted(net for net, items in by_net.items()
+                                                 if len(items) > 1 and net not in ports)
+
+    port_shapes = []
+    for index, net in enumerate(routed):
+        x = right + CHANNEL_CLEAR + index * TRACK_PITCH + TRACK_PITCH // 2
+        low, high = None, None
+        for item in by_net[net]:
+            bus = item.rect
+            script.paint("metal2", Rect(bus.x1, bus.y1, x + VIA2 // 2 + VIA2_END, bus.y2))
+            via = Rect(x - VIA2 // 2, bus.cy - VIA2 // 2, x - VIA2 // 2 + VIA2, bus.cy - VIA2 // 2 + VIA2)
+            script.paint("metal2", Rect(via.x1 - VIA2_END, via.y1, via.x2 + VIA2_END, via.y2))
+            script.paint("via2", via)
+            low = via.y1 if low is None else min(low, via.y1)
+            high = via.y2 if high is None else max(high, via.y2)
+        track = Rect(x - TRACK_WIDTH // 2, low - units(0.05), x - TRACK_WIDTH // 2 + TRACK_WIDTH, high + units(0.05))
+        if net in ports:
+            track = Rect(track.x1, track.y1, track.x2, max(track.y2, top + PORT_HEIGHT))
+        script.paint("metal3", track)
+        if net in ports:
+            pad = Rect(track.x1, track.y2 - PORT_HEIGHT, track.x2, track.y2)
+            script.port(net, "metal3", pad, ports.index(net) + 1)
+            port_shapes.append((net, "metal3", pad))
+
+    width = right + CHANNEL_CLEAR + len(routed) * TRACK_PITCH
+    height = top + PORT_HEIGHT
+    intent = {"cell": name, "primitives": [primitive.intent() for primitive in primitives]}
+    return script, port_shapes, (micrometres(width), micrometres(height)), intent

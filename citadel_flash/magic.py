@@ -1,0 +1,358 @@
+"""Magic Tcl writing, device probing and the Magic batch runner."""
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+# Magic's internal grid at magscale 1 2
+UNIT_UM = 0.005
+
+MAGIC_TIMEOUT_S = 600
+
+
+class LayoutError(ValueError):
+    """An illegal size or placement, named in the message."""
+
+
+class ToolError(RuntimeError):
+    """Magic could not be run or did not produce what it should."""
+
+
+def units(value_um, name="value"):
+    """Micrometres to internal units, refusing a value off the 5 nm grid."""
+    scaled = value_um / UNIT_UM
+    rounded = round(scaled)
+    if abs(scaled - rounded) > 1e-6:
+        raise LayoutError(f"{name} = {value_um} um is off the 5 nm grid")
+    return int(rounded)
+
+
+def micrometres(value_units):
+    return value_units * UNIT_UM
+
+
+@dataclass(frozen=True)
+class Rect:
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    def __post_init__(self):
+        if self.x2 < self.x1 or self.y2 < self.y1:
+            raise LayoutError(f"rectangle {self.x1} {self.y1} {self.x2} {self.y2} is inverted")
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) // 2
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) // 2
+
+    def moved(self, dx, dy):
+        return Rect(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+    def grown(self, margin):
+        return Rect(self.x1 - margin, self.y1 - margin, self.x2 + margin, self.y2 + margin)
+
+    def union(self, other):
+        return Rect(min(self.x1, other.x1), min(self.y1, other.y1),
+                    max(self.x2, other.x2), max(self.y2, other.y2))
+
+    def touches(self, other):
+        return not (self.x2 < other.x1 or other.x2 < self.x1 or
+                    self.y2 < other.y1 or other.y2 < self.y1)
+
+
+# Devices
+
+MOS_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+RES_MODELS = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69, "res_high_po_1p41": 1.41}
+
+# Kit minimums: pfet_01v8_lvt has no model below 0.35 um, nfet_01v8_lvt none under 0.42 um wide
+MIN_LENGTH_UM = {"nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}
+MIN_WIDTH_UM = {"nfet_01v8_lvt": 0.42, "pfet_01v8_lvt": 0.42}
+MAX_WIDTH_UM = 20.0
+MIN_RES_LENGTH_UM = 0.5
+MAX_RES_LENGTH_UM = 50.0
+
+
+@dataclass(frozen=True)
+class Device:
+    """One unit device that Magic's generator draws: a single-finger transistor or one resistor."""
+
+    model: str
+    length: float
+    width: float = 0.0
+
+    def __post_init__(self):
+        if self.model in MOS_MODELS:
+            check_positive("W", self.width)
+            check_positive("L", self.length)
+            if self.length < MIN_LENGTH_UM[self.model] - 1e-9:
+                raise LayoutError(f"L = {self.length} um of {self.model} is under the kit's minimum of "
+                                  f"{MIN_LENGTH_UM[self.model]} um")
+            if self.width < MIN_WIDTH_UM[self.model] - 1e-9:
+                raise LayoutError(f"W = {self.width} um of {self.model} is under the kit's minimum of "
+                                  f"{MIN_WIDTH_UM[self.model]} um")
+            if self.width > MAX_WIDTH_UM:
+                raise LayoutError(f"W = {self.width} um of one unit is over {MAX_WIDTH_UM} um; use more units")
+            units(self.width, "W")
+            units(self.length, "L")
+        elif self.model in RES_MODELS:
+            check_positive("L", self.length)
+            if self.width and abs(self.width - RES_MODELS[self.model]) > 1e-9:
+                raise LayoutError(f"W = {self.width} um does not fit {self.model}, "
+                                  f"whose width is {RES_MODELS[self.model]} um")
+            if not MIN_RES_LENGTH_UM <= self.length <= MAX_RES_LENGTH_UM:
+                raise LayoutError(f"L = {self.length} um of {self.model} is outside "
+                                  f"{MIN_RES_LENGTH_UM} to {MAX_RES_LENGTH_UM} um")
+            units(self.length, "L")
+        else:
+            raise LayoutError(f"model {self.model!r} is not one this library draws "
+                              f"({', '.join(MOS_MODELS + tuple(RES_MODELS))})")
+
+    @property
+    def is_mos(self):
+        return self.model in MOS_MODELS
+
+    @property
+    def is_pfet(self):
+        return self.model == "pfet_01v8_lvt"
+
+    @property
+    def gencell(self):
+        return f"sky130::sky130_fd_pr__{self.model}"
+
+    def parameters(self):
+        if self.is_mos:
+            return {"w": f"{self.width:g}", "l": f"{self.length:g}", "m": 1, "nf": 1, "guard": 0,
+                    "topc": 0, "botc": 1}
+        return {"l": f"{self.length:g}", "m": 1, "nx": 1, "guard": 0}
+
+    def key(self):
+        return f"{self.model}_w{self.width:g}_l{self.length:g}"
+
+
+def check_positive(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LayoutError(f"{name} must be a number, got {value!r}")
+    if not value > 0:
+        raise LayoutError(f"{name} must be positive, got {value}")
+
+
+@dataclass
+class DeviceShape:
+    """A generated device seen from its origin: placement offset, outline and terminal metal."""
+
+    offset: tuple
+    outline: Rect
+    diffusion: Rect
+    terminals: dict
+
+
+# Tcl writer
+
+@dataclass
+class Script:
+    top: str
+    lines: list = field(default_factory=list)
+    instances: int = 0
+
+    def header(self):
+        return ["snap internal", f"cellname rename (UNNAMED) {self.top}", f"load {self.top}",
+                "select top cell", "edit", "drc off"]
+
+    def device(self, device, name, origin, shape):
+        """Place a generated device so that its own origin lands on origin."""
+        x = origin[0] - shape.offset[0]
+        y = origin[1] - shape.offset[1]
+        params = " ".join(f"{key} {value}" for key, value in device.parameters().items())
+        self.lines.append(f"set p [{device.gencell}_defaults]")
+        self.lines.append(f"set p [dict merge $p [dict create {params}]]")
+        self.lines.append(f"box position {x} {y}")
+        self.lines.append(f"magic::gencell {device.gencell} {name} {{*}}$p")
+        self.instances += 1
+
+    def paint(self, layer, rect):
+        self.lines.append(f"box {rect.x1} {rect.y1} {rect.x2} {rect.y2}")
+        self.lines.append(f"paint {layer}")
+
+    def port(self, name, layer, rect, index):
+        self.lines.append(f"box {rect.x1} {rect.y1} {rect.x2} {rect.y2}")
+        self.lines.append(f"paint {layer}")
+        self.lines.append(f"label {name} FreeSans 0.2um 0 0 0 c {layer}")
+        self.lines.append(f"port {name} make {index}")
+        self.lines.append(f"port {name} use signal")
+
+    def text(self, gds_path):
+        return "\n".join(self.header() + self.lines + [
+            "select top cell", "writeall force", f"gds write {gds_path}", "quit -noprompt", ""])
+
+
+def magicrc():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise ToolError("PDK_ROOT is not set, so Magic's sky130A setup cannot be found")
+    path = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.is_file():
+        raise ToolError(f"Magic's setup file {path} is missing")
+    return path
+
+
+def run_magic(tcl_text, workdir):
+    """Run a Tcl script in Magic in batch mode, in workdir; returns the output."""
+    if shutil.which("magic") is None:
+        raise ToolError("magic is not on PATH")
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    script = workdir / "run.tcl"
+    script.write_text(tcl_text)
+    try:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), "run.tcl"],
+                                cwd=workdir, capture_output=True, text=True, timeout=MAGIC_TIMEOUT_S,
+                                stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as error:
+        raise ToolError(f"Magic did not finish {script} within {MAGIC_TIMEOUT_S} s") from error
+    output = result.stdout + result.stderr
+    (workdir / "magic.out").write_text(output)
+    if result.returncode != 0:
+        raise ToolError(f"Magic exited with {result.returncode} on {script}; see {workdir / 'magic.out'}")
+    return output
+
+
+# Device probing
+
+def _mag_rects(text):
+    """Layer rectangles of a .mag file."""
+    layers = {}
+    layer = None
+    for line in text.splitlines():
+        heading = re.match(r"<< (\S+) >>", line)
+        if heading:
+            layer = heading.group(1)
+            continue
+        if line.startswith("rect ") and layer:
+            x1, y1, x2, y2 = (int(token) for token in line.split()[1:5])
+            layers.setdefault(layer, []).append(Rect(x1, y1, x2, y2))
+    return layers
+
+
+def _merged(rects):
+    """Bounding boxes of the touching groups of rectangles."""
+    groups = []
+    for rect in rects:
+        joined = [group for group in groups if any(rect.touches(other) for other in group)]
+        merged = [rect]
+        for group in joined:
+            merged.extend(group)
+            groups.remove(group)
+        groups.append(merged)
+    boxes = []
+    for group in groups:
+        box = group[0]
+        for rect in group[1:]:
+            box = box.union(rect)
+        boxes.append(box)
+    return boxes
+
+
+def shape_from_mag(device, text, offset):
+    layers = _mag_rects(text)
+    drawn = [rect for name, rects in layers.items() if name != "checkpaint" for rect in rects]
+    if not drawn:
+        raise ToolError(f"the generated {device.key()} holds no geometry")
+    outline = drawn[0]
+    for rect in drawn[1:]:
+        outline = outline.union(rect)
+    metal = _merged(layers.get("metal1", []))
+
+    if device.is_mos:
+        diffusion_layer = "pdiff" if device.is_pfet else "ndiff"
+        diffusion = _merged(layers.get(diffusion_layer, []))
+        if len(metal) != 3 or not diffusion:
+            raise ToolError(f"the generated {device.key()} has {len(metal)} metal1 shapes, expected 3 "
+                            "(two contact stripes and the gate pad)")
+        diffusion_box = diffusion[0]
+        for rect in diffusion[1:]:
+            diffusion_box = diffusion_box.union(rect)
+        gate = min(metal, key=lambda rect: rect.cy)
+        stripes = sorted((rect for rect in metal if rect is not gate), key=lambda rect: rect.cx)
+        terminals = {"left": stripes[0], "right": stripes[1], "gate": gate}
+    else:
+        body = _merged(layers.get("xpolycontact", []) + layers.get("ppolyres", []))
+        if len(metal) != 2 or not body:
+            raise ToolError(f"the generated {device.key()} has {len(metal)} metal1 pads, expected 2")
+        diffusion_box = body[0]
+        for rect in body[1:]:
+            diffusion_box = diffusion_box.union(rect)
+        bottom, top = sorted(metal, key=lambda rect: rect.cy)
+        terminals = {"top": top, "bottom": bottom}
+    return DeviceShape(offset=offset, outline=outline, diffusion=diffusion_box, terminals=terminals)
+
+
+def probe(devices, cache_dir):
+    """Generate each device once in Magic and read back its geometry; cached by parameters."""
+    cache_dir = Path(cache_dir)
+    cache_dir.mkdir(parents=True, exist_ok=True)
+    devices = sorted(set(devices), key=lambda device: device.key())
+    shapes = {}
+    missing = []
+    for device in devices:
+        cached = cache_dir / f"{device.key()}.json"
+        if cached.is_file():
+            data = json.loads(cached.read_text())
+            shapes[device] = DeviceShape(
+                offset=tuple(data["offset"]), outline=Rect(*data["outline"]),
+                diffusion=Rect(*data["diffusion"]),
+                terminals={name: Rect(*box) for name, box in data["terminals"].items()})
+        else:
+            missing.append(device)
+    if not missing:
+        return shapes
+
+    digest = hashlib.sha1("".join(device.key() for device in missing).encode()).hexdigest()[:10]
+    workdir = cache_dir / f"run_{digest}"
+    if workdir.exists():
+        shutil.rmtree(workdir)
+    script = Script(top="probe")
+    for index, device in enumerate(missing):
+        params = " ".join(f"{key} {value}" for key, value in device.parameters().items())
+        script.lines.append(f"set p [{device.gencell}_defaults]")
+        script.lines.append(f"set p [dict merge $p [dict create {params}]]")
+        script.lines.append("box position 0 0")
+        script.lines.append(f"magic::gencell {device.gencell} probe{index} {{*}}$p")
+    text = "\n".join(script.header() + script.lines + ["select top cell", "writeall force",
+                                                       "quit -noprompt", ""])
+    run_magic(text, workdir)
+
+    top = (workdir / "probe.mag").read_text() if (workdir / "probe.mag").is_file() else ""
+    uses = re.findall(r"use (\S+)\s+probe(\d+)\s*\n(?:timestamp \d+\n)?transform 1 0 (-?\d+) 0 1 (-?\d+)", top)
+    found = {int(index): (cell, (int(dx), int(dy))) for cell, index, dx, dy in uses}
+    for index, device in enumerate(missing):
+        if index not in found:
+            raise ToolError(f"Magic did not place the probe of {device.key()}; see {workdir / 'magic.out'}")
+        cell, offset = found[index]
+        shape = shape_from_mag(device, (workdir / f"{cell}.mag").read_text(), offset)
+        shapes[device] = shape
+        (cache_dir / f"{device.key()}.json").write_text(json.dumps({
+            "offset": list(shape.offset),
+            "outline": [shape.outline.x1, shape.outline.y1, shape.outline.x2, shape.outline.y2],
+            "diffusion": [shape.diffusion.x1, shape.diffusion.y1, shape.diffusion.x2, shape.diffusion.y2],
+            "terminals": {name: [box.x1, box.y1, box.x2, box.y2] for name, box in shape.terminals.items()},
+        }))
+    return shapes

@@ -1,0 +1,142 @@
+"""Reads the device sizes and nets of a cell from the SPICE netlist that xschem writes."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .primitives import Member
+
+PREFIX = "sky130_fd_pr__"
+TERMINALS = {
+    "nfet_01v8_lvt": ("d", "g", "s", "b"),
+    "pfet_01v8_lvt": ("d", "g", "s", "b"),
+    "res_high_po_0p35": ("p", "n", "b"),
+    "res_high_po_0p69": ("p", "n", "b"),
+    "res_high_po_1p41": ("p", "n", "b"),
+}
+RESISTOR_WIDTH = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69, "res_high_po_1p41": 1.41}
+
+
+class NetlistError(ValueError):
+    """A netlist that cannot be read, named with its file and line."""
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    members: dict = field(default_factory=dict)
+    instances: dict = field(default_factory=dict)
+
+
+def _number(text, where):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([a-zA-Z]*)", text)
+    if not match:
+        raise NetlistError(f"{where}: {text!r} is not a number")
+    value = float(match.group(1))
+    suffix = match.group(2).lower()
+    scale = {"": 1, "u": 1, "um": 1, "n": 1e-3, "nm": 1e-3}
+    if suffix not in scale:
+        raise NetlistError(f"{where}: unit {suffix!r} of {text!r} is not read here (sizes are in um)")
+    return value * scale[suffix]
+
+
+def _lines(text, path):
+    """Joined logical lines with their first physical line number."""
+    logical = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not logical:
+                raise NetlistError(f"{path}:{number}: continuation line with nothing to continue")
+            logical[-1] = (logical[-1][0], logical[-1][1] + " " + line[1:].strip())
+            continue
+        logical.append((number, line))
+    return logical
+
+
+def read(path):
+    """Every subcircuit of a netlist file, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"netlist {path} does not exist; run the xschem netlist step first")
+    text = path.read_text()
+    subcircuits = {}
+    current = None
+    for number, line in _lines(text, path):
+        where = f"{path}:{number}"
+        words = re.findall(r"[^\s=]+=(?:'[^']*'|\"[^\"]*\"|\{[^}]*\}|\S+)|\S+", line)
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{where}: .subckt {words[1] if len(words) > 1 else ''} inside {current.name}")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .subckt without a name")
+            current = Subcircuit(words[1], [word for word in words[2:] if "=" not in word])
+            continue
+        if head == ".ends":
+            if current is None:
+                raise NetlistError(f"{where}: .ends without .subckt")
+            subcircuits[current.name] = current
+            current = None
+            continue
+        if head.startswith("."):
+            continue
+        if current is None:
+            continue
+        if head.startswith("x"):
+            _instance(current, words, where)
+        elif head[0] in "rcvilmdbeqfgh":
+            raise NetlistError(f"{where}: {words[0]} is a bare SPICE element; cells use kit devices only")
+        else:
+            raise NetlistError(f"{where}: cannot read {line[:60]!r}")
+    if current is not None:
+        raise NetlistError(f"{path}: .subckt {current.name} has no .ends")
+    if not subcircuits:
+        raise NetlistError(f"{path}: no .subckt found")
+    return subcircuits
+
+
+def _instance(subcircuit, words, where):
+    positional = [word for word in words[1:] if "=" not in word]
+    params = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            params[key.lower()] = value
+    if not positional:
+        raise NetlistError(f"{where}: instance {words[0]} has no model")
+    model = positional[-1]
+    nets = positional[:-1]
+    name = words[0][1:]
+    if not model.startswith(PREFIX):
+        subcircuit.instances[name] = (model, nets)
+        return
+    short = model[len(PREFIX):]
+    if short not in TERMINALS:
+        raise NetlistError(f"{where}: model {model} is not one of the devices this library draws")
+    if len(nets) != len(TERMINALS[short]):
+        raise NetlistError(f"{where}: {name} has {len(nets)} terminals, {short} takes {len(TERMINALS[short])}")
+    for key in ("l",) + (("w",) if short.endswith("lvt") else ()):
+        if key not in params:
+            raise NetlistError(f"{where}: {name} has no {key.upper()}")
+    length = _number(params["l"], where)
+    width = _number(params["w"], where) if "w" in params else RESISTOR_WIDTH[short]
+    count_text = params.get("m", params.get("mult", "1"))
+    count = _number(count_text, where)
+    if count != int(count) or count < 1:
+        raise NetlistError(f"{where}: {name} has m = {count_text}; a unit count must be a whole number")
+    fingers = params.get("nf", "1")
+    if _number(fingers, where) != 1:
+        raise NetlistError(f"{where}: {name} has nf = {fingers}; draw wide devices as m units of nf = 1")
+    subcircuit.members[name] = Member(name=name, model=short, width=width, length=length, units=int(count),
+                                      nets=tuple(zip(TERMINALS[short], nets)))
+
+
+def cell(path, name):
+    subcircuits = read(path)
+    if name not in subcircuits:
+        raise NetlistError(f"{path}: no .subckt {name} (found {', '.join(sorted(subcircuits))})")
+    return subcircuits[name]

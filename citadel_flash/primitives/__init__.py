@@ -1,0 +1,222 @@
+"""Layout primitives: each draws unit devices through Magic's generators and states its matching intent."""
+
+from dataclasses import dataclass
+
+from ..magic import Device, LayoutError, MOS_MODELS, RES_MODELS
+from .guardring import GuardRing
+from .row import Unit, UnitRow, symmetric_sequence
+
+__all__ = ["Cell", "CurrentMirror", "DiffPair", "GuardRing", "ResistorArray", "Transistors",
+           "Member", "symmetric_sequence"]
+
+
+@dataclass
+class Cell:
+    """What a generator hands back: the Tcl that draws it, its ports, its size and its intent."""
+
+    name: str
+    tcl: str
+    ports: list
+    size_um: tuple
+    intent: dict
+
+
+@dataclass(frozen=True)
+class Member:
+    """One schematic device that a primitive draws as unit devices in parallel.
+
+    nets maps terminal names (d, g, s, b for a transistor; p, n for a resistor) to nets.
+    """
+
+    name: str
+    model: str
+    width: float
+    length: float
+    units: int
+    nets: tuple
+
+    def net(self, terminal):
+        return dict(self.nets)[terminal]
+
+    def device(self):
+        return Device(self.model, self.length, self.width)
+
+
+def _check_units(member):
+    if not isinstance(member.units, int) or isinstance(member.units, bool) or member.units < 1:
+        raise LayoutError(f"{member.name}: unit count m = {member.units!r} must be a whole number of at least 1")
+
+
+def _ring_for(model):
+    if model == "pfet_01v8_lvt":
+        return "ntap"
+    return "ptap"
+
+
+class _TransistorRow:
+    """Shared engine of the transistor primitives: groups placed on one common centroid."""
+
+    primitive = "Transistors"
+
+    def __init__(self, name, members, dummies=1):
+        if not members:
+            raise LayoutError(f"{name}: no devices given")
+        if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
+            raise LayoutError(f"{name}: dummies = {dummies!r}; every row ends in at least one dummy a side")
+        models = {member.model for member in members}
+        if len(models) != 1 or next(iter(models)) not in MOS_MODELS:
+            raise LayoutError(f"{name}: devices must share one transistor model of {', '.join(MOS_MODELS)}, "
+                              f"got {sorted(models)}")
+        sizes = {(member.width, member.length) for member in members}
+        if len(sizes) != 1:
+            raise LayoutError(f"{name}: units of one row must share W and L, got {sorted(sizes)}")
+        for member in members:
+            _check_units(member)
+            member.device()
+        bodies = {member.net("b") for member in members}
+        if len(bodies) != 1:
+            raise LayoutError(f"{name}: devices of one ring must share one body net, got {sorted(bodies)}")
+        self.name = name
+        self.members = list(members)
+        self.dummies = dummies
+        self.model = members[0].model
+        self.rail = bodies.pop()
+        self.ring_kind = _ring_for(self.model)
+
+    def sequence(self):
+        return symmetric_sequence({member.name: member.units for member in self.members})
+
+    def row(self):
+        by_name = {member.name: member for member in self.members}
+        device = self.members[0].device()
+        units = [Unit(device, "dummy", {}, dummy=True) for _ in range(self.dummies)]
+        for index, name in enumerate(self.sequence()):
+            member = by_name[name]
+            # alternate source and drain sides so that neighbouring units mirror
+            if index % 2:
+                nets = {"left": member.net("d"), "right": member.net("s"), "gate": member.net("g")}
+            else:
+                nets = {"left": member.net("s"), "right": member.net("d"), "gate": member.net("g")}
+            units.append(Unit(device, name, nets))
+        units += [Unit(device, "dummy", {}, dummy=True) for _ in range(self.dummies)]
+        return UnitRow(self.name, units, self.rail, self.ring_kind)
+
+    def intent(self):
+        return {
+            "primitive": self.primitive,
+            "name": self.name,
+            "model": self.model,
+            "unit": {"w": self.members[0].width, "l": self.members[0].length},
+            "groups": {member.name: member.units for member in self.members},
+            "pattern": "".join(self._letters()),
+            "dummies": self.dummies,
+            "ring": self.ring_kind,
+            "rail": self.rail,
+        }
+
+    def _letters(self):
+        letters = {member.name: chr(ord("A") + index) for index, member in enumerate(self.members)}
+        return [letters[name] for name in self.sequence()]
+
+
+class DiffPair(_TransistorRow):
+    """Two matched devices on a common source, common-centroid (ABBA...) with end dummies."""
+
+    primitive = "DiffPair"
+
+    def __init__(self, name, a, b, dummies=1):
+        if a.units != b.units:
+            raise LayoutError(f"{name}: sides have {a.units} and {b.units} units; a pair needs equal counts")
+        if a.units % 2:
+            raise LayoutError(f"{name}: {a.units} units a side cannot be common-centroid in one row; "
+                              "use an even count")
+        if a.net("s") != b.net("s"):
+            raise LayoutError(f"{name}: sources {a.net('s')} and {b.net('s')} differ; a pair shares its source")
+        super().__init__(name, [a, b], dummies)
+
+
+class CurrentMirror(_TransistorRow):
+    """Reference and outputs on one gate and source net, interdigitated, ratio by unit count."""
+
+    primitive = "CurrentMirror"
+
+    def __init__(self, name, reference, outputs, dummies=1):
+        if not outputs:
+            raise LayoutError(f"{name}: a mirror needs at least one output")
+        members = [reference] + list(outputs)
+        gates = {member.net("g") for member in members}
+        sources = {member.net("s") for member in members}
+        if len(gates) != 1 or len(sources) != 1:
+            raise LayoutError(f"{name}: mirror devices must share gate and source, got gates {sorted(gates)} "
+                              f"and sources {sorted(sources)}")
+        super().__init__(name, members, dummies)
+
+    def intent(self):
+        intent = super().intent()
+        reference = self.members[0]
+        intent["reference"] = reference.name
+        intent["ratio"] = {member.name: member.units / reference.units for member in self.members[1:]}
+        return intent
+
+
+class Transistors(_TransistorRow):
+    """Unmatched devices of one model and size sharing a row and a ring (switches, tails, inverters)."""
+
+
+class ResistorArray:
+    """res_high_po units of one size in a row with an end dummy each side.
+
+    Each member is one schematic resistor; its unit count m draws m units in parallel.
+    Series chains come from the schematic's nets, one member a unit.
+    """
+
+    primitive = "ResistorArray"
+
+    def __init__(self, name, members, rail, dummies=1, centroid=False):
+        if not members:
+            raise LayoutError(f"{name}: no resistors given")
+        if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
+            raise LayoutError(f"{name}: dummies = {dummies!r}; every row ends in at least one dummy a side")
+        sizes = {(member.model, member.length) for member in members}
+        if len(sizes) != 1:
+            raise LayoutError(f"{name}: units of one array must share model and L, got {sorted(sizes)}")
+        for member in members:
+            if member.model not in RES_MODELS:
+                raise LayoutError(f"{name}: {member.name} is {member.model}, not a res_high_po unit")
+            _check_units(member)
+            member.device()
+        self.name = name
+        self.members = list(members)
+        self.rail = rail
+        self.dummies = dummies
+        self.centroid = centroid
+        self.sequence()
+
+    def sequence(self):
+        if self.centroid:
+            return symmetric_sequence({member.name: member.units for member in self.members})
+        return [member.name for member in self.members for _ in range(member.units)]
+
+    def row(self):
+        by_name = {member.name: member for member in self.members}
+        device = self.members[0].device()
+        units = [Unit(device, "dummy", {}, dummy=True) for _ in range(self.dummies)]
+        for name in self.sequence():
+            member = by_name[name]
+            units.append(Unit(device, name, {"top": member.net("p"), "bottom": member.net("n")}))
+        units += [Unit(device, "dummy", {}, dummy=True) for _ in range(self.dummies)]
+        return UnitRow(self.name, units, self.rail, "ptap")
+
+    def intent(self):
+        return {
+            "primitive": self.primitive,
+            "name": self.name,
+            "model": self.members[0].model,
+            "unit": {"l": self.members[0].length},
+            "groups": {member.name: member.units for member in self.members},
+            "pattern": self.sequence(),
+            "centroid": self.centroid,
+            "dummies": self.dummies,
+            "ring": "ptap",
+            "rail": self.rail,
+        }

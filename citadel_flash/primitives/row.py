@@ -1,0 +1,195 @@
+"""A row of generated unit devices with its buses, dummies and guard ring."""
+
+from dataclasses import dataclass, field
+
+from ..magic import Device, LayoutError, Rect, units
+from .guardring import GuardRing
+
+# Pitches and clearances in internal units (5 nm)
+DEVICE_GAP = {"nfet_01v8_lvt": units(0.4), "pfet_01v8_lvt": units(0.4)}
+RESISTOR_GAP = units(0.8)
+VIA1 = units(0.26)
+BUS_HEIGHT = units(0.26)
+BUS_PITCH = units(0.5)
+BUS_CLEAR = units(0.4)
+RING_CLEAR = units(0.5)
+EXIT = units(0.6)
+METAL1_END = units(0.05)
+
+
+@dataclass
+class Unit:
+    """One unit of a row: a device, the group it belongs to and the nets of its terminals."""
+
+    device: Device
+    group: str
+    nets: dict
+    dummy: bool = False
+
+
+@dataclass
+class Exit:
+    """A metal2 bus end at the right edge of a row, for the block router."""
+
+    net: str
+    rect: Rect
+
+
+@dataclass
+class PlacedRow:
+    outline: Rect
+    exits: list
+    gates: list = field(default_factory=list)
+
+
+def symmetric_sequence(counts):
+    """Order unit groups so that every group's centroid sits at the row centre.
+
+    counts maps a group name to its unit count. At most one group may have an odd count,
+    and it takes the centre position.
+    """
+    if not counts:
+        raise LayoutError("a row needs at least one group")
+    odd = [name for name, count in counts.items() if count % 2]
+    for name, count in counts.items():
+        if not isinstance(count, int) or count < 1:
+            raise LayoutError(f"group {name} has {count} units; a unit count must be a whole number of at least 1")
+    if len(odd) > 1:
+        raise LayoutError(f"groups {', '.join(odd)} have odd unit counts, so they cannot share one centroid; "
+                          "at most one group may be odd")
+    remaining = {name: count // 2 for name, count in counts.items()}
+    left = []
+    while any(remaining.values()):
+        for name in counts:
+            if remaining[name]:
+                left.append(name)
+                remaining[name] -= 1
+    centre = odd
+    return left + centre + left[::-1]
+
+
+class UnitRow:
+    """Draws units left to right, dummies at both ends, buses above and below, and one ring."""
+
+    def __init__(self, name, units_in_row, rail, ring_kind):
+        if not units_in_row:
+            raise LayoutError(f"row {name} has no units")
+        kinds = {unit.device.model for unit in units_in_row}
+        if len(kinds) != 1:
+            raise LayoutError(f"row {name} mixes device models {sorted(kinds)}; one row takes one model")
+        self.name = name
+        self.units = units_in_row
+        self.rail = rail
+        self.model = units_in_row[0].device.model
+        self.ring = GuardRing(ring_kind)
+
+    def draw(self, script, origin, shapes):
+        """Paint the row with its lower-left corner at origin; returns the outline and bus exits."""
+        is_mos = self.units[0].device.is_mos
+        gap = DEVICE_GAP.get(self.model, RESISTOR_GAP)
+
+        # unit placement relative to the first device origin
+        placements = []
+        x = 0
+        for index, unit in enumerate(self.units):
+            shape = shapes[unit.device]
+            body = shape.diffusion if is_mos else shape.outline
+            if index:
+                x += -body.x1
+            placements.append((unit, shape, x))
+            x += body.x2 + gap
+
+        # where each terminal goes: up, down, or to the rail strap
+        upper_nets, lower_nets = [], []
+        for unit, _, _ in placements:
+            if unit.dummy:
+                continue
+            for terminal, net in unit.nets.items():
+                target = lower_nets if terminal in ("gate", "bottom") else upper_nets
+                if net not in target:
+                    target.append(net)
+
+        row_top = max(shape.terminals[name].y2 for _, shape, _ in placements
+                      for name in shape.terminals if name not in ("gate", "bottom"))
+        row_bottom = min(shape.terminals[name].y1 for _, shape, _ in placements
+                         for name in shape.terminals if name in ("gate", "bottom"))
+        row_left = min(x + shape.outline.x1 for _, shape, x in placements)
+        row_right = max(x + shape.outline.x2 for _, shape, x in placements)
+
+        upper_y = {net: row_top + BUS_CLEAR + index * BUS_PITCH for index, net in enumerate(upper_nets)}
+        lower_y = {net: row_bottom - BUS_CLEAR - BUS_HEIGHT - index * BUS_PITCH
+                   for index, net in enumerate(lower_nets)}
+        top = max(upper_y.values(), default=row_top) + BUS_HEIGHT
+        bottom = min(lower_y.values(), default=row_bottom)
+        ring_inner = Rect(row_left - RING_CLEAR, bottom - RING_CLEAR, row_right + RING_CLEAR, top + RING_CLEAR)
+        ring_outer = self.ring.outer(ring_inner)
+
+        # shift so that the ring's outer corner sits at origin
+        dx = origin[0] - ring_outer.x1
+        dy = origin[1] - ring_outer.y1
+        ring_inner = ring_inner.moved(dx, dy)
+        edge = ring_outer.x2 + dx + EXIT
+
+        bus_span = {}
+        for unit_index, (unit, shape, x) in enumerate(placements):
+            device_origin = (x + dx, dy)
+            script.device(unit.device, f"{self.name}_{unit_index}", device_origin, shape)
+            terminals = {name: rect.moved(*device_origin) for name, rect in shape.terminals.items()}
+
+            if unit.dummy:
+                self._strap_dummy(script, terminals, ring_inner, is_mos)
+                continue
+
+            for terminal, net in unit.nets.items():
+                pad = terminals[terminal]
+                if terminal in ("gate", "bottom"):
+                    bus = lower_y[net] + dy
+                    via = Rect(pad.cx - VIA1 // 2, bus, pad.cx - VIA1 // 2 + VIA1, bus + VIA1)
+                    script.paint("metal1", Rect(pad.x1, via.y1 - METAL1_END, pad.x2, pad.y2))
+                    script.paint("metal1", Rect(via.x1, via.y1 - METAL1_END, via.x2, via.y2 + METAL1_END))
+                else:
+                    bus = upper_y[net] + dy
+                    via = Rect(pad.cx - VIA1 // 2, bus, pad.cx - VIA1 // 2 + VIA1, bus + VIA1)
+                    script.paint("metal1", Rect(pad.x1, pad.y1, pad.x2, via.y2 + METAL1_END))
+                    script.paint("metal1", Rect(via.x1, via.y1 - METAL1_END, via.x2, via.y2 + METAL1_END))
+                script.paint("via1", via)
+                span = bus_span.setdefault((terminal in ("gate", "bottom"), net), [via.x1, via.x2, bus])
+                span[0] = min(span[0], via.x1)
+                span[1] = max(span[1], via.x2)
+
+        exits = []
+        for (_, net), (left, _, bus) in bus_span.items():
+            rect = Rect(left - units(0.1), bus, edge, bus + BUS_HEIGHT)
+            script.paint("metal2", rect)
+            exits.append(Exit(net, rect))
+
+        # ring, tied to the rail on its right side
+        ring_exit = self.ring.draw(script, ring_inner, edge, (row_top + row_bottom) // 2 + dy)
+        exits.append(Exit(self.rail, ring_exit))
+        outline = Rect(origin[0], origin[1], edge, ring_outer.y2 + dy)
+        if self.ring.kind == "ntap":
+            script.paint("nwell", self.ring.well(ring_inner))
+        return PlacedRow(outline=outline, exits=exits)
+
+    def _strap_dummy(self, script, terminals, ring_inner, is_mos):
+        """Tie every terminal of a dummy to the ring's metal1, which is the rail."""
+        if is_mos:
+            plate = Rect(terminals["left"].x1, terminals["gate"].y1, terminals["right"].x2, terminals["left"].y2)
+            script.paint("metal1", plate)
+            strap = plate
+        else:
+            strap = None
+            for name in ("top", "bottom"):
+                pad = terminals[name]
+                script.paint("metal1", pad)
+                strap = pad if strap is None else strap
+                self._to_ring(script, pad, ring_inner)
+            return
+        self._to_ring(script, strap, ring_inner)
+
+    def _to_ring(self, script, rect, ring_inner):
+        height = Rect(rect.x1, rect.cy - units(0.12), rect.x2, rect.cy + units(0.12))
+        if rect.cx < ring_inner.cx:
+            script.paint("metal1", Rect(ring_inner.x1 - units(0.1), height.y1, rect.x2, height.y2))
+        else:
+            script.paint("metal1", Rect(rect.x1, height.y1, ring_inner.x2 + units(0.1), height.y2))

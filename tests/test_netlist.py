@@ -1,0 +1,42 @@
+from pathlib import Path
+
+import pytest
+
+from citadel_flash import netlist
+
+CASES = Path(__file__).parent / "cases" / "netlist"
+
+
+def test_reads_sizes_nets_and_units():
+    pair = netlist.cell(CASES / "good.spice", "pair")
+    assert pair.ports == ["INP", "INN", "OUTP", "OUTN", "TAIL", "VSS"]
+    member = pair.members["MA"]
+    assert (member.model, member.width, member.length, member.units) == ("nfet_01v8_lvt", 1.0, 0.3, 2)
+    assert member.net("d") == "OUTN" and member.net("g") == "INP" and member.net("s") == "TAIL"
+    resistor = pair.members["R1"]
+    assert (resistor.model, resistor.width, resistor.length, resistor.units) == ("res_high_po_0p35", 0.35, 3.0, 1)
+    assert resistor.net("p") == "OUTP" and resistor.net("n") == "OUTN"
+
+
+def test_missing_file_names_the_step():
+    with pytest.raises(netlist.NetlistError, match=r"does not exist; run the xschem netlist step"):
+        netlist.read(CASES / "absent.spice")
+
+
+def test_missing_cell_lists_what_is_there():
+    with pytest.raises(netlist.NetlistError, match=r"no .subckt comparator \(found pair\)"):
+        netlist.cell(CASES / "good.spice", "comparator")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("fingers.spice", r"fingers.spice:2: MA has nf = 2"),
+    ("bare_resistor.spice", r"bare_resistor.spice:2: R1 is a bare SPICE element"),
+    ("no_width.spice", r"no_width.spice:2: MA has no W"),
+    ("unterminated.spice", r".subckt pair has no .ends"),
+    ("three_terminals.spice", r"MA has 3 terminals, nfet_01v8_lvt takes 4"),
+    ("fractional_m.spice", r"MA has m = 1.5"),
+    ("garbled_size.spice", r"'1x5' is not a number|unit 'x' of '1x5'"),
+])
+def test_bad_netlists_are_refused_with_their_line(case, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.read(CASES / case)

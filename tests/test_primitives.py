@@ -1,0 +1,209 @@
+import pytest
+
+from citadel_flash.magic import Device, LayoutError, Rect, units
+from citadel_flash.primitives import (CurrentMirror, DiffPair, GuardRing, Member, ResistorArray, Transistors,
+                                      symmetric_sequence)
+
+
+def nfet(name, d="D", g="G", s="S", b="VSS", width=1.0, length=0.3, count=2, model="nfet_01v8_lvt"):
+    return Member(name, model, width, length, count, (("d", d), ("g", g), ("s", s), ("b", b)))
+
+
+def resistor(name, p, n, length=3.0, count=1, model="res_high_po_0p35"):
+    return Member(name, model, 0.35, length, count, (("p", p), ("n", n), ("b", "VSS")))
+
+
+def centroid(sequence, name):
+    positions = [index for index, item in enumerate(sequence) if item == name]
+    return sum(positions) / len(positions)
+
+
+# device sizes
+
+def test_pfet_just_under_minimum_length_is_refused():
+    with pytest.raises(LayoutError, match=r"L = 0.345 um of pfet_01v8_lvt is under the kit's minimum of 0.35"):
+        Device("pfet_01v8_lvt", 0.345, 1.0)
+
+
+def test_pfet_at_minimum_length_is_accepted():
+    assert Device("pfet_01v8_lvt", 0.35, 1.0).is_pfet
+
+
+def test_nfet_width_under_model_minimum_is_refused():
+    with pytest.raises(LayoutError, match=r"W = 0.415 um of nfet_01v8_lvt is under the kit's minimum of 0.42"):
+        Device("nfet_01v8_lvt", 0.15, 0.415)
+
+
+def test_nfet_length_under_minimum_is_refused():
+    with pytest.raises(LayoutError, match=r"L = 0.145 um"):
+        Device("nfet_01v8_lvt", 0.145, 1.0)
+
+
+@pytest.mark.parametrize("value", [0, -1.0])
+def test_zero_or_negative_width_is_refused(value):
+    with pytest.raises(LayoutError, match=r"W must be positive"):
+        Device("nfet_01v8_lvt", 0.3, value)
+
+
+@pytest.mark.parametrize("value", [0, -0.3])
+def test_zero_or_negative_length_is_refused(value):
+    with pytest.raises(LayoutError, match=r"L must be positive"):
+        Device("nfet_01v8_lvt", value, 1.0)
+
+
+def test_size_off_grid_is_refused():
+    with pytest.raises(LayoutError, match=r"W = 1.0025 um is off the 5 nm grid"):
+        Device("nfet_01v8_lvt", 0.3, 1.0025)
+
+
+def test_text_size_is_refused():
+    with pytest.raises(LayoutError, match=r"W must be a number"):
+        Device("nfet_01v8_lvt", 0.3, "1u")
+
+
+def test_unknown_model_is_refused():
+    with pytest.raises(LayoutError, match=r"model 'nokit_nfet' is not one this library draws"):
+        Device("nokit_nfet", 0.3, 1.0)
+
+
+def test_resistor_length_limits():
+    Device("res_high_po_0p35", 0.5)
+    with pytest.raises(LayoutError, match=r"L = 0.495 um of res_high_po_0p35 is outside 0.5 to 50"):
+        Device("res_high_po_0p35", 0.495)
+    with pytest.raises(LayoutError, match=r"outside"):
+        Device("res_high_po_0p35", 50.005)
+
+
+def test_resistor_width_must_match_model():
+    with pytest.raises(LayoutError, match=r"W = 0.69 um does not fit res_high_po_0p35"):
+        Device("res_high_po_0p35", 2.0, 0.69)
+
+
+# common centroid
+
+def test_abba_pattern_by_hand():
+    assert symmetric_sequence({"A": 2, "B": 2}) == ["A", "B", "B", "A"]
+
+
+def test_four_unit_pair_centroids_coincide():
+    sequence = symmetric_sequence({"A": 4, "B": 4})
+    assert sequence == ["A", "B", "A", "B", "B", "A", "B", "A"]
+    # positions of A: 0, 2, 5, 7 and of B: 1, 3, 4, 6, both averaging 3.5
+    assert centroid(sequence, "A") == 3.5
+    assert centroid(sequence, "B") == 3.5
+
+
+def test_mirror_with_odd_centre_group():
+    sequence = symmetric_sequence({"R": 1, "O": 4})
+    assert sequence == ["O", "O", "R", "O", "O"]
+
+
+def test_two_odd_groups_cannot_share_a_centroid():
+    with pytest.raises(LayoutError, match=r"groups A, B have odd unit counts"):
+        symmetric_sequence({"A": 1, "B": 3})
+
+
+def test_zero_unit_group_is_refused():
+    with pytest.raises(LayoutError, match=r"group A has 0 units"):
+        symmetric_sequence({"A": 0, "B": 2})
+
+
+def test_diffpair_with_odd_units_is_refused():
+    with pytest.raises(LayoutError, match=r"pair: 3 units a side cannot be common-centroid"):
+        DiffPair("pair", nfet("MA", count=3), nfet("MB", count=3))
+
+
+def test_diffpair_with_unequal_sides_is_refused():
+    with pytest.raises(LayoutError, match=r"sides have 2 and 4 units"):
+        DiffPair("pair", nfet("MA", count=2), nfet("MB", count=4))
+
+
+def test_diffpair_with_split_source_is_refused():
+    with pytest.raises(LayoutError, match=r"sources S1 and S2 differ"):
+        DiffPair("pair", nfet("MA", s="S1"), nfet("MB", s="S2"))
+
+
+def test_diffpair_with_unequal_sizes_is_refused():
+    with pytest.raises(LayoutError, match=r"units of one row must share W and L"):
+        DiffPair("pair", nfet("MA", width=1.0), nfet("MB", width=2.0))
+
+
+def test_diffpair_with_pfet_too_short_is_refused():
+    with pytest.raises(LayoutError, match=r"under the kit's minimum of 0.35"):
+        DiffPair("pair", nfet("MA", model="pfet_01v8_lvt", b="VDD"), nfet("MB", model="pfet_01v8_lvt", b="VDD"))
+
+
+def test_diffpair_with_zero_dummies_is_refused():
+    with pytest.raises(LayoutError, match=r"dummies = 0"):
+        DiffPair("pair", nfet("MA"), nfet("MB"), dummies=0)
+
+
+def test_diffpair_intent():
+    intent = DiffPair("pair", nfet("MA", d="OUTN"), nfet("MB", d="OUTP")).intent()
+    assert intent["pattern"] == "ABBA"
+    assert intent["groups"] == {"MA": 2, "MB": 2}
+    assert intent["dummies"] == 1
+    assert intent["ring"] == "ptap"
+    assert intent["rail"] == "VSS"
+
+
+def test_pfet_row_gets_an_ntap_ring():
+    row = Transistors("switch", [nfet("MP", model="pfet_01v8_lvt", length=0.35, b="VDD", count=1)])
+    assert row.intent()["ring"] == "ntap"
+    assert row.intent()["rail"] == "VDD"
+
+
+def test_diffpair_row_has_dummies_at_both_ends():
+    units = DiffPair("pair", nfet("MA"), nfet("MB")).row().units
+    assert [unit.dummy for unit in units] == [True, False, False, False, False, True]
+
+
+def test_mirror_must_share_gate():
+    with pytest.raises(LayoutError, match=r"mirror devices must share gate and source"):
+        CurrentMirror("mirror", nfet("MREF", g="G1"), [nfet("MOUT", g="G2")])
+
+
+def test_mirror_ratio_by_units():
+    intent = CurrentMirror("mirror", nfet("MREF", count=2), [nfet("MOUT", count=4)]).intent()
+    assert intent["ratio"] == {"MOUT": 2.0}
+
+
+def test_mirror_without_output_is_refused():
+    with pytest.raises(LayoutError, match=r"at least one output"):
+        CurrentMirror("mirror", nfet("MREF"), [])
+
+
+def test_devices_on_different_bodies_are_refused():
+    with pytest.raises(LayoutError, match=r"share one body net"):
+        Transistors("row", [nfet("M1", b="VSS"), nfet("M2", b="SUB2")])
+
+
+def test_resistor_array_refuses_mixed_lengths():
+    with pytest.raises(LayoutError, match=r"share model and L"):
+        ResistorArray("array", [resistor("R1", "A", "B", length=2), resistor("R2", "B", "C", length=3)], "VSS")
+
+
+def test_resistor_array_refuses_a_transistor():
+    with pytest.raises(LayoutError, match=r"M1 is nfet_01v8_lvt, not a res_high_po unit"):
+        ResistorArray("array", [nfet("M1")], "VSS")
+
+
+def test_resistor_array_has_end_dummies():
+    units = ResistorArray("array", [resistor("R1", "A", "M"), resistor("R2", "M", "B")], "VSS").row().units
+    assert [unit.dummy for unit in units] == [True, False, False, True]
+
+
+def test_unknown_ring_kind_is_refused():
+    with pytest.raises(LayoutError, match=r"ring kind 'nring' is not one of ptap, ntap"):
+        GuardRing("nring")
+
+
+def test_ring_too_small_is_refused():
+    ring = GuardRing("ptap")
+    with pytest.raises(LayoutError, match=r"too small"):
+        ring.draw(None, Rect(0, 0, units(0.5), units(0.5)), 0, 0)
+
+
+def test_rect_refuses_inverted_corners():
+    with pytest.raises(LayoutError, match=r"inverted"):
+        Rect(10, 0, 0, 10)
