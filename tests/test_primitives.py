@@ -207,3 +207,8 @@ def test_ring_too_small_is_refused():
 def test_rect_refuses_inverted_corners():
     with pytest.raises(LayoutError, match=r"inverted"):
         Rect(10, 0, 0, 10)
+
+
+def test_unmatched_devices_keep_their_order():
+    row = Transistors("switches", [nfet("M1", count=1), nfet("M2", count=2)])
+    assert row.sequence() == ["M1", "M2", "M2"]

@@ -160,7 +160,13 @@ class CurrentMirror(_TransistorRow):
 
 
 class Transistors(_TransistorRow):
-    """Unmatched devices of one model and size sharing a row and a ring (switches, tails, inverters)."""
+    """Unmatched devices of one model and size sharing a row and a ring (switches, tails, inverters).
+
+    Units are placed in the order given, each device's units side by side.
+    """
+
+    def sequence(self):
+        return [member.name for member in self.members for _ in range(member.units)]
 
 
 class ResistorArray:

@@ -1,0 +1,94 @@
+Testbenches
+===========
+
+Every bench is an xschem testbench that netlists to a plain ngspice deck. ``signoff run`` simulates
+the short form on the extracted netlists at the three corners of the specification (tt, ss_1v35_hot
+and ff_1v65_cold), with fixed seeds where a row asks for mismatch. A figure is printed as
+``name = number`` and judged against the row of the same name.
+
+Code widths are counted for all 16 codes. Code 0 runs from the -400 mV full-scale edge to the first
+threshold and code 15 from the last threshold to +400 mV. DNL is each width over 50 mV, minus one,
+and a code is missing when its width is zero or less.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 40 34
+
+   * - bench
+     - cell
+     - what it does
+     - state
+   * - latch_offset
+     - comparator
+     - Transient trip-point search at 500 MS/s, 40 seeds at ss_1v35_hot for the offset, plus the
+       decision time and the latch low level against the driver trip point at every corner.
+     - built, rows ``comparator_*``
+   * - static
+     - flash_core
+     - DC sweep of the differential input in LSB/8 steps with the latches held in track. Each
+       threshold is interpolated at the zero crossing of its latch output and then referred to the
+       front-end input (see below).
+     - not built, ``release:bench:static``
+   * - ramp
+     - frontend
+     - Transient at 500 MS/s on a slow ramp whose points fall on every code centre (see below).
+     - not built, ``release:bench:ramp``
+   * - fft
+     - frontend
+     - 64 coherent samples after 8 settling samples, input at 29/64 of the sample rate, 0.8 Vpp. Gives
+       ENOB and the power from VDD and every reference.
+     - not built, ``release:bench:fft``
+   * - kickback
+     - flash_core
+     - Input held at mid-scale. The largest excursion of any ladder tap from its DC value while the
+       latches switch.
+     - not built, ``release:bench:kickback``
+   * - th_ac
+     - track_hold
+     - AC in track mode into the flash input load, -3 dB bandwidth.
+     - not built, ``release:bench:th_ac``
+   * - th_pedestal
+     - track_hold
+     - Hold steps across the input range at every corner. Gives the gain error and the pedestal.
+     - not built, ``release:bench:th_pedestal``
+   * - bubble_patterns
+     - bubble
+     - Every 3-bit neighbourhood, single bubbles included, against the 2-of-3 majority.
+     - not built, ``release:bench:bubble_patterns``
+
+Thresholds at the front-end input
+---------------------------------
+
+The static bench drives flash_core directly, but a chip sees its thresholds through the
+track-and-hold. A hold-mode gain error of +3 % moves the end thresholds from 340 mV to 330 mV and
+widens the end codes from 60 to 70 mV, which leaves only 5 mV to the 0.5 LSB limit. So the static
+bench first runs the track-and-hold alone at the same corner and on the same seed, fits its held
+output against its input (gain and offset), and divides every threshold through that transfer before
+``dnl_ok``, ``dnl_max_lsb`` and ``inl_max_lsb`` are computed. A bench that cannot produce the
+transfer fails rather than falling back to the core thresholds.
+
+Codes on the ramp
+-----------------
+
+``codes_ok`` is 1 only when all of these hold:
+
+* every code 0 to 15 appears as one run, in ascending order, with no sparkle, code 0 first and code
+  15 last;
+* the sample at the centre of each code, (j - 7.5) x 50 mV for code j, reads exactly code j.
+
+The ramp moves in steps of LSB/3 through the code centres, so its points never land on an ideal
+threshold (they sit at the centre and 16.7 mV either side of it). A transition more than 0.5 LSB from
+its ideal threshold flips a code-centre reading and fails the row. A uniform shift of +30 mV, which
+still gives every code once and in order, is caught this way. The end pull of the interpolation
+network (about 10 mV) and a 3 % track-and-hold gain error (another 10 mV) stay inside the 25 mV
+window.
+
+Yield over 500 seeds
+--------------------
+
+``make yield`` runs the static bench at ss_1v35_hot over 500 seeds, outside CI. It reports the DNL
+yield and each comparator's offset sigma with their confidence intervals, and it exits non-zero when
+the yield is under 0.9 or any comparator's sigma is over 8 mV. The 40 fixed seeds of CI can pass a
+design whose true yield is 85 % (about one seed set in four does), so a release also needs a passing
+``make yield`` run on the released design. The pending row ``release:study:yield_500`` stays until
+that run exists.

@@ -1,0 +1,214 @@
+Design review
+=============
+
+Before any design work the front-end plan went to reviewers who had no part in it. They got only the
+requirements and the plan, worked concrete cases through it at the worst corners, and reported only
+faults they could show with a failing case. The plan was then fixed, and nothing in the specification
+was eased.
+
+Each cover below is the test or run that the issue for that part asks for. Where it needs a cell or
+bench that is not built yet, the table names that cell or bench and its row in the pending list, and
+the row stays there until the cover runs and passes.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - O1
+     - One 3-input NAND on T(i-1), T(i) and T(i+1) is not a 2-of-3 vote, because the NAND has one
+       zero in its truth table and the vote needs four. At mid-scale (T01 to T08 high) the output
+       reads code 7.
+     - critical
+     - Each bit is the 2-of-3 majority built as three 2-input NANDs feeding the 3-input NAND. T00 is
+       tied high and T16 low.
+     - bubble_patterns bench over every 3-bit neighbourhood, with the bubble cell (pending rows
+       ``release:bench:bubble_patterns``, ``release:cell:bubble`` and ``frontend:spec:bubble_*``).
+       Codes row of the ramp bench (pending row ``frontend:spec:codes*``).
+   * - O2
+     - ``codes_ok`` compared each ramp step with the ideal code 6.25 mV away from each threshold, which
+       made it an INL limit of LSB/8. A 2 % T/H gain error puts comparator 15 at 343.1 mV and fails a
+       good design.
+     - major
+     - ``codes_ok`` requires every code 0 to 15 as one run, in order and without sparkle. The DNL and
+       INL rows judge where the transitions sit. Case R2 adds a limit of 0.5 LSB on each transition.
+     - Ramp bench (pending rows ``release:bench:ramp`` and ``frontend:spec:codes*``). A unit test of
+       the ``codes_ok`` decoder, written with the ramp bench, in which a shifted-threshold case must
+       pass and a sparkle case must fail.
+   * - O3
+     - The static bench read the preamplifier outputs, so the latch never entered the offset rows. The
+       latch budget of under 1 mV could not be met on a 20 fF node, which gives about 2.3 mV.
+     - major
+     - Thresholds are read at the latch outputs in track. The latch_offset bench bounds the
+       cross-coupled pair at ss_1v35_hot, and one whole-core transient on a fixed seed is compared with
+       the static thresholds of the same seed.
+     - latch_offset bench of the comparator, rows comparator_offset and comparator_decision (pending
+       rows ``release:bench:latch_offset`` and ``frontend:spec:comparator_*``). Static-against-transient
+       comparison test, which needs flash_core and the static bench (pending rows
+       ``release:cell:flash_core`` and ``release:bench:static``).
+   * - O4
+     - Dividing one preamplifier pair's W by four gives that comparator about 7.4 mV. This is under the
+       8 mV offset limit and leaves the yield near 99.8 %, so the planted fault would not be caught.
+     - major
+     - The offset budget was rebalanced for the reasons given under B3. Averaging cuts the amplifier
+       share and the preamplifier pair is near 2/0.3 um. The fault entry carries predicted figures, and
+       its yield half is a listed miss.
+     - preamp_w_div4 fault entry with its prediction (pending rows ``release:fault:preamp_w_div4`` and
+       ``frontend:faults:*``).
+   * - O5
+     - The plan put amplifier k's crossing at k x 25 mV, but taps at VCM plus and minus k x 25 mV give
+       a differential crossing at k x 50 mV. A table built from the old sentence expects code 15 at
+       181 mV. The power table also gave 10 x 0.4 mA as 4.8 mA.
+     - minor
+     - Comparator j sits at (j - 8) x 50 mV, and each amplifier takes 0.48 mA in both tables.
+     - Unit test of the ideal threshold table, written with the static bench (pending row
+       ``release:bench:static``).
+   * - L1
+     - At ss and 1.35 V the plain active-inductor preamplifier output sits near 0.54 V hot or 0.66 V
+       cold. The latch input pair over a clock pair over a tail needs 0.72 to 0.78 V, so the latch
+       draws no track current and codes fails at ss_1v35_hot.
+     - critical
+     - A pfet bleed source carries three quarters of each preamplifier side current, and the latch has
+       separate switched track and latch tails. The plan keeps a stack budget for each corner, and the
+       crossing study runs it at the crossings.
+     - Stack table filled by simulation at ss_1v35_hot and at ss 1.35 V -40 C. Its comparator rows come
+       with the comparator (pending row ``frontend:spec:comparator_*``) and its amplifier tail row with
+       interp_amp (pending row ``release:cell:interp_amp``). Codes row at ss_1v35_hot (ramp bench,
+       pending row ``frontend:spec:codes*``). Crossing study (pending row ``release:study:crossings``).
+   * - L2
+     - Even with one dummy on each side, the network pulls the end thresholds inward by 24, 10 or
+       5.5 mV for 2 Ri / R_L of 1, 2 or 3. The LSB/8 ramp check therefore failed a good design at every
+       corner.
+     - major
+     - The ``codes_ok`` change of O2, with 2 Ri near 2 R_L so that the pull stays near 10 mV.
+     - Ramp bench at the three corners (pending row ``frontend:spec:codes*``).
+   * - L3
+     - Removing an end dummy moves the end threshold by 37 mV at 2 Ri = 2 R_L, yet the worst inner DNL
+       is only -0.27 LSB. A dnl_nominal row over the inner codes would not fail.
+     - major
+     - DNL counts all 16 codes, and the end codes are measured from the 0.8 Vpp edges. The end code
+       then reads about +0.2 LSB on the good design and +0.7 LSB without the dummy.
+     - end_dummy_removed fault entry on the dnl_nominal row (pending rows
+       ``release:fault:end_dummy_removed``, ``frontend:faults:*`` and ``frontend:spec:dnl_nominal*``).
+       Unit test of the DNL routine on the end-code case, written with the static bench (pending row
+       ``release:bench:static``).
+   * - L4
+     - This is O4 seen from the limit. The 40-sample sigma of a 7.4 mV comparator exceeds 8 mV in only
+       22 % of seed sets, and dnl_yield stays near 93 to 98 %.
+     - major
+     - As O4.
+     - As O4.
+   * - L5
+     - A fixed latch swing cannot switch the driver inverter at both supply ends. The trip point follows
+       VDD (0.65 V at ss 1.35 V and 0.83 V at ff 1.65 V), and a 0.8 V swing leaves the low level at
+       0.85 V at ff_1v65_cold, above the trip point.
+     - major
+     - The latch swing follows VDD (I R near 0.6 VDD), or a small differential-to-CMOS stage follows
+       the latch. The low level stays at least 0.1 V under the trip point at every corner.
+     - comparator_low_margin row of the comparator (pending rows ``release:bench:latch_offset`` and
+       ``frontend:spec:comparator_*``). Codes row at ff_1v65_cold (ramp bench, pending row
+       ``frontend:spec:codes*``). Crossing study (pending row ``release:study:crossings``).
+   * - B1
+     - The CI budget did not close. Once the Monte Carlo and ramp re-runs and the rebuilds are counted,
+       the faults alone cost about 29 min, for about 75 min against the 60 min limit.
+     - critical
+     - The static sweep uses 1/8 LSB steps with interpolated crossings, and each fault runs only its own
+       row. The 20 s netlist setup that the estimate assumed was measured again with the continuous
+       models that signoff includes. It is 11 ms a device, about 12 s for flash_core, which brings the
+       estimate to about 47 min. No sample count or corner is cut.
+     - Measured time of each CI step, printed by the CI script and recorded in each issue's report.
+   * - B2
+     - This is O4 in binomial terms. Even a design dominated by the preamplifier and sitting at its
+       limit fails the 36-of-40 yield test in only 37 % of seed sets.
+     - critical
+     - As O4.
+     - As O4.
+   * - B3
+     - The offset budget was made at tt and left out the negative-gm pair. With g_mb = 0.25 g_ma the
+       amplifier share is 5.8 mV, the preamplifier gain falls to 1.74 at ss, and each comparator lands
+       at 6.85 mV. All 15 offset rows then pass together in only 59 % of seed sets (37 % when we
+       recompute it for independent comparators).
+     - major
+     - The budget is made at ss_1v35_hot with the negative pair, for 6 mV a comparator. Averaging brings
+       the amplifiers to 2.5 to 3 mV, the preamplifier takes about 4.5 mV and the latch 1.5 mV or less
+       (the front-end plan, section Budgets).
+     - Static bench Monte Carlo at ss_1v35_hot on the offset rows (pending rows
+       ``release:bench:static`` and ``frontend:spec:offset_c*``). The 500-sample yield run (pending row
+       ``release:study:yield_500``).
+   * - B4
+     - The latch was sized for speed (20 fF, 6/0.15 um cross pair, about 10 mV of offset of its own)
+       while the budget claimed under 1 mV. Its track constant of 7.5 kohm by 60 fF (0.45 ns) leaves
+       part of the previous decision at the strobe.
+     - major
+     - The cross pair is 16/0.38 um with about 60 fF a node, for a 60 ps regeneration constant. An
+       equalising switch clears the latch at the start of track.
+     - latch_offset bench, rows comparator_offset and comparator_decision (pending rows
+       ``release:bench:latch_offset`` and ``frontend:spec:comparator_*``).
+   * - B5
+     - The channel charge of the T/H switches changes by about 115 fF per volt. Half-size dummies
+       cancel it only when the charge splits evenly, and a 40/60 split gives 8 mV at the end
+       thresholds.
+     - major
+     - The half-size dummies stay because the specification asks for them. The residual gain error is
+       budgeted at 3 % or less at every corner and measured. Case R1 carries it into the DNL rows.
+     - th_pedestal bench at every corner, with track_hold (pending rows ``release:bench:th_pedestal``,
+       ``release:cell:track_hold`` and ``frontend:spec:track_hold_*``).
+
+Second review
+-------------
+
+The fixed plan was then read again against the specification, and three more faults were found. They
+were worked by hand from the plan and the specification, and nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - The DNL yield row leaves out the T/H. At ss_1v35_hot with every budget just met, the single end
+       dummy pulls the end thresholds to plus and minus 340 mV. The static bench drives flash_core
+       directly, so it sees 60 mV end codes with 15 mV of margin to the 75 mV limit. That is 2.5 sigma
+       at 6 mV, for a yield of about 94 %. The T/H may add +3 % of gain, which puts the end thresholds
+       at 330 mV at the front-end input and makes the end codes 70 mV wide. The margin of 5 mV is under
+       1 sigma, so each end fails in about 19 % of samples. The real yield is then about 65 % while the
+       static, T/H and codes rows all pass.
+     - critical
+     - The static bench refers its thresholds to the front-end input through the T/H transfer,
+       simulated at the same corner, before it computes dnl_ok and dnl_max_lsb (Testbenches, section
+       Thresholds at the front-end input).
+     - Static bench with the T/H transfer on the dnl_yield and dnl_nominal rows (pending rows
+       ``release:bench:static``, ``release:cell:track_hold``, ``frontend:spec:dnl_yield*`` and
+       ``frontend:spec:dnl_nominal*``).
+   * - R2
+     - ``codes_ok`` checks order, not correctness. At ff_1v65_cold, kickback onto the held inputs that
+       shifts every threshold by +30 mV (or even 60 mV) still gives every code once and in order,
+       because the ramp runs to about 444 mV, past full scale. ``codes_ok`` is 1 although the input at
+       the centre of every code above 0 reads one code low, and no other bench sees it.
+     - major
+     - ``codes_ok`` also compares each output with its known input. The ramp steps by LSB/3 through
+       every code centre, and the sample at each centre must read its own code, so a transition more
+       than 0.5 LSB from its ideal threshold fails (Testbenches, section Codes on the ramp). This does
+       not bring back the problem of O2, whose limit was LSB/8 from the ideal code. A 2 % T/H gain
+       error (7 mV at the end thresholds) still passes.
+     - Ramp bench at every corner (pending rows ``release:bench:ramp`` and ``frontend:spec:codes*``).
+   * - R3
+     - The 500-sample yield run gates nothing. A design with a true yield of 85 % passes the 40-sample
+       CI row (at most 4 failures) with a probability of about 26 %, and with fixed seeds it then
+       passes on every run. ``make yield`` would find 85 % with a standard error of 1.6 % but only
+       reports it.
+     - critical
+     - ``make yield`` fails when the 500-sample yield is below 0.9 or any comparator's 500-sample offset
+       sigma is above 8 mV. A release needs a passing run on the released design.
+     - ``make yield`` on the released design (pending row ``release:study:yield_500``).
