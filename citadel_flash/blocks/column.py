@@ -28,9 +28,17 @@ def build(name, primitives, ports, probe_dir):
     exits = []
     y = 0
     right = 0
+    previous = None
     for row in rows:
         placed = row.draw(script, (0, y), shapes)
         exits.extend(placed.exits)
+        # Two n-wells closer than 1.27 um break the well spacing rule, so neighbouring
+        # pfet rows share one well across the gap.
+        if previous and previous[0].ring.kind == "ntap" and row.ring.kind == "ntap":
+            below, above = previous[1].well, placed.well
+            script.paint("nwell", Rect(max(below.x1, above.x1), below.y2 - units(0.1),
+                                       min(below.x2, above.x2), above.y1 + units(0.1)))
+        previous = (row, placed)
         y = placed.outline.y2 + ROW_GAP
         right = max(right, placed.outline.x2)
     top = y - ROW_GAP

@@ -1,6 +1,6 @@
 """A row of generated unit devices with its buses, dummies and guard ring."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from ..magic import Device, LayoutError, Rect, units
 from .guardring import GuardRing
@@ -39,7 +39,7 @@ class Exit:
 class PlacedRow:
     outline: Rect
     exits: list
-    gates: list = field(default_factory=list)
+    well: Rect = None
 
 
 def symmetric_sequence(counts):
@@ -167,9 +167,11 @@ class UnitRow:
         ring_exit = self.ring.draw(script, ring_inner, edge, (row_top + row_bottom) // 2 + dy)
         exits.append(Exit(self.rail, ring_exit))
         outline = Rect(origin[0], origin[1], edge, ring_outer.y2 + dy)
+        well = None
         if self.ring.kind == "ntap":
-            script.paint("nwell", self.ring.well(ring_inner))
-        return PlacedRow(outline=outline, exits=exits)
+            well = self.ring.well(ring_inner)
+            script.paint("nwell", well)
+        return PlacedRow(outline=outline, exits=exits, well=well)
 
     def _strap_dummy(self, script, terminals, ring_inner, is_mos):
         """Tie every terminal of a dummy to the ring's metal1, which is the rail."""
