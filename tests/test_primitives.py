@@ -154,8 +154,26 @@ def test_pfet_row_gets_an_ntap_ring():
 
 
 def test_diffpair_row_has_dummies_at_both_ends():
-    units = DiffPair("pair", nfet("MA"), nfet("MB")).row().units
-    assert [unit.dummy for unit in units] == [True, False, False, False, False, True]
+    rows = DiffPair("pair", nfet("MA"), nfet("MB")).row().sub_rows()
+    assert [[unit.dummy for unit in row] for row in rows] == [[True, False, False, False, False, True]]
+
+
+def test_long_pair_folds_as_abba_over_baab():
+    pair = DiffPair("pair", nfet("MA", count=10), nfet("MB", count=10))
+    rows = pair.row().sub_rows()
+    assert len(rows) == 2
+    letters = [[unit.group[-1] for unit in row if not unit.dummy] for row in rows]
+    assert letters[1] == letters[0][::-1]
+    for group in "AB":
+        xs = [index for row in letters for index, letter in enumerate(row) if letter == group]
+        assert sum(xs) / len(xs) == (len(letters[0]) - 1) / 2
+        assert [row.count(group) for row in letters] == [5, 5]
+
+
+def test_long_unmatched_row_folds_in_three():
+    row = Transistors("tails", [nfet("MT", count=40)]).row()
+    # 40 units in three folds of 14, 14 and 12, each with a dummy at both ends
+    assert [len(sub) for sub in row.sub_rows()] == [16, 16, 14]
 
 
 def test_mirror_must_share_gate():
@@ -189,8 +207,8 @@ def test_resistor_array_refuses_a_transistor():
 
 
 def test_resistor_array_has_end_dummies():
-    units = ResistorArray("array", [resistor("R1", "A", "M"), resistor("R2", "M", "B")], "VSS").row().units
-    assert [unit.dummy for unit in units] == [True, False, False, True]
+    rows = ResistorArray("array", [resistor("R1", "A", "M"), resistor("R2", "M", "B")], "VSS").row().sub_rows()
+    assert [[unit.dummy for unit in row] for row in rows] == [[True, False, False, True]]
 
 
 def test_unknown_ring_kind_is_refused():
@@ -212,3 +230,11 @@ def test_rect_refuses_inverted_corners():
 def test_unmatched_devices_keep_their_order():
     row = Transistors("switches", [nfet("M1", count=1), nfet("M2", count=2)])
     assert row.sequence() == ["M1", "M2", "M2"]
+
+
+def test_series_resistors_share_a_side_at_their_common_node():
+    array = ResistorArray("array", [resistor("R1", "A", "M1"), resistor("R2", "M1", "M2"),
+                                    resistor("R3", "M2", "B")], "VSS")
+    units = [unit for row in array.row().sub_rows() for unit in row if not unit.dummy]
+    assert [unit.nets for unit in units] == [{"top": "A", "bottom": "M1"}, {"top": "M2", "bottom": "M1"},
+                                             {"top": "M2", "bottom": "B"}]

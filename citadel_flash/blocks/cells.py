@@ -46,7 +46,48 @@ def prim_guardring(subcircuit):
     return _all_drawn(subcircuit, [Transistors("ptap_ring", [nfet]), Transistors("ntap_ring", [pfet])])
 
 
+def _by_size(name, members, kind=Transistors):
+    """One row of each size: a row of unit devices takes one W and L."""
+    sizes = []
+    for member in members:
+        size = (member.model, member.width, member.length)
+        if size not in sizes:
+            sizes.append(size)
+    rows = []
+    for index, size in enumerate(sizes):
+        group = [member for member in members if (member.model, member.width, member.length) == size]
+        rows.append(kind(f"{name}{index}" if len(sizes) > 1 else name, group))
+    return rows
+
+
+def _prefixed(subcircuit, *prefixes):
+    """Devices whose names start with one of the prefixes, in name order."""
+    found = sorted(name for name in subcircuit.members if name.startswith(prefixes))
+    if not found:
+        raise LayoutError(f"{subcircuit.name}: the schematic has no device named {' or '.join(prefixes)}...")
+    return [subcircuit.members[name] for name in found]
+
+
+def comparator(subcircuit):
+    """Bottom to top: tails, preamplifier, its loads, latch, latch loads, drivers."""
+    preamp = DiffPair("preamp_pair", *_pick(subcircuit, "MPA1", "MPA2"))
+    loads = DiffPair("preamp_load", *_pick(subcircuit, "MPL1", "MPL2"))
+    bleed = DiffPair("preamp_bleed", *_pick(subcircuit, "MPB1", "MPB2"))
+    latch_input = DiffPair("latch_input", *_pick(subcircuit, "MLI1", "MLI2"))
+    latch_cross = DiffPair("latch_cross", *_pick(subcircuit, "MLX1", "MLX2"))
+    inductor_resistors = ResistorArray("preamp_gate_res", _prefixed(subcircuit, "RPL"), rail="VSS")
+    latch_resistors = ResistorArray("latch_load_res", _prefixed(subcircuit, "RL"), rail="VSS")
+    tails = _by_size("tails", _pick(subcircuit, "MPT", "MTC", "MLC"))
+    switches = _by_size("switches", _pick(subcircuit, "MTS", "MLS", "MEQ"))
+    driver_n = _by_size("driver_n", _prefixed(subcircuit, "MD1N", "MD2N"))
+    driver_p = _by_size("driver_p", _prefixed(subcircuit, "MD1P", "MD2P"))
+    rows = (tails + [preamp, loads, bleed, inductor_resistors, latch_input] + switches +
+            [latch_cross, latch_resistors] + driver_n + driver_p)
+    return _all_drawn(subcircuit, rows)
+
+
 RECIPES = {
+    "comparator": comparator,
     "prim_diffpair": prim_diffpair,
     "prim_mirror": prim_mirror,
     "prim_resarray": prim_resarray,

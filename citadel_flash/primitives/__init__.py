@@ -6,6 +6,9 @@ from ..magic import Device, LayoutError, MOS_MODELS, RES_MODELS
 from .guardring import GuardRing
 from .row import Unit, UnitRow, symmetric_sequence
 
+# Longer rows fold into stacked sub-rows inside one ring
+MAX_UNITS_PER_ROW = 16
+
 __all__ = ["Cell", "CurrentMirror", "DiffPair", "GuardRing", "ResistorArray", "Transistors",
            "Member", "symmetric_sequence"]
 
@@ -86,10 +89,20 @@ class _TransistorRow:
     def sequence(self):
         return symmetric_sequence({member.name: member.units for member in self.members})
 
+    centroid = True
+
+    def folds(self):
+        """Sub-rows for this many units: a centroid pattern folds only in two, as ABBA over BAAB."""
+        count = len(self.sequence())
+        folds = -(-count // MAX_UNITS_PER_ROW)
+        if self.centroid:
+            return 2 if folds > 1 and count % 2 == 0 else 1
+        return folds
+
     def row(self):
         by_name = {member.name: member for member in self.members}
         device = self.members[0].device()
-        units = [Unit(device, "dummy", {}, dummy=True) for _ in range(self.dummies)]
+        units = []
         for index, name in enumerate(self.sequence()):
             member = by_name[name]
             # alternate source and drain sides so that neighbouring units mirror
@@ -98,8 +111,7 @@ class _TransistorRow:
             else:
                 nets = {"left": member.net("s"), "right": member.net("d"), "gate": member.net("g")}
             units.append(Unit(device, name, nets))
-        units += [Unit(device, "dummy", {}, dummy=True) for _ in range(self.dummies)]
-        return UnitRow(self.name, units, self.rail, self.ring_kind)
+        return UnitRow(self.name, units, self.rail, self.ring_kind, self.folds(), self.dummies)
 
     def intent(self):
         return {
@@ -109,6 +121,7 @@ class _TransistorRow:
             "unit": {"w": self.members[0].width, "l": self.members[0].length},
             "groups": {member.name: member.units for member in self.members},
             "pattern": "".join(self._letters()),
+            "folds": self.folds(),
             "dummies": self.dummies,
             "ring": self.ring_kind,
             "rail": self.rail,
@@ -165,6 +178,8 @@ class Transistors(_TransistorRow):
     Units are placed in the order given, each device's units side by side.
     """
 
+    centroid = False
+
     def sequence(self):
         return [member.name for member in self.members for _ in range(member.units)]
 
@@ -206,12 +221,24 @@ class ResistorArray:
     def row(self):
         by_name = {member.name: member for member in self.members}
         device = self.members[0].device()
-        units = [Unit(device, "dummy", {}, dummy=True) for _ in range(self.dummies)]
+        units = []
+        previous = {}
         for name in self.sequence():
             member = by_name[name]
-            units.append(Unit(device, name, {"top": member.net("p"), "bottom": member.net("n")}))
-        units += [Unit(device, "dummy", {}, dummy=True) for _ in range(self.dummies)]
-        return UnitRow(self.name, units, self.rail, "ptap")
+            nets = {"top": member.net("p"), "bottom": member.net("n")}
+            # turn a unit over so that a node it shares with its neighbour lands on the same side
+            if nets["top"] == previous.get("bottom") or nets["bottom"] == previous.get("top"):
+                nets = {"top": nets["bottom"], "bottom": nets["top"]}
+            units.append(Unit(device, name, nets))
+            previous = nets
+        return UnitRow(self.name, units, self.rail, "ptap", self.folds(), self.dummies)
+
+    def folds(self):
+        count = len(self.sequence())
+        folds = -(-count // MAX_UNITS_PER_ROW)
+        if self.centroid:
+            return 2 if folds > 1 and count % 2 == 0 else 1
+        return folds
 
     def intent(self):
         return {
@@ -222,6 +249,7 @@ class ResistorArray:
             "groups": {member.name: member.units for member in self.members},
             "pattern": self.sequence(),
             "centroid": self.centroid,
+            "folds": self.folds(),
             "dummies": self.dummies,
             "ring": "ptap",
             "rail": self.rail,

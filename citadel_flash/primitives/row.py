@@ -15,6 +15,8 @@ BUS_CLEAR = units(0.4)
 RING_CLEAR = units(0.5)
 EXIT = units(0.6)
 METAL1_END = units(0.05)
+SUB_ROW_GAP = units(0.6)
+LOWER = ("gate", "bottom")
 
 
 @dataclass
@@ -69,29 +71,41 @@ def symmetric_sequence(counts):
 
 
 class UnitRow:
-    """Draws units left to right, dummies at both ends, buses above and below, and one ring."""
+    """Draws units left to right in one or more stacked sub-rows inside one ring.
 
-    def __init__(self, name, units_in_row, rail, ring_kind):
+    Each sub-row ends in dummies on both sides and has its own buses above and below.
+    """
+
+    def __init__(self, name, units_in_row, rail, ring_kind, folds=1, dummies=1):
         if not units_in_row:
             raise LayoutError(f"row {name} has no units")
         kinds = {unit.device.model for unit in units_in_row}
         if len(kinds) != 1:
             raise LayoutError(f"row {name} mixes device models {sorted(kinds)}; one row takes one model")
+        if not isinstance(folds, int) or folds < 1 or folds > len(units_in_row):
+            raise LayoutError(f"row {name}: {folds} folds for {len(units_in_row)} units")
         self.name = name
         self.units = units_in_row
         self.rail = rail
         self.model = units_in_row[0].device.model
         self.ring = GuardRing(ring_kind)
+        self.folds = folds
+        self.dummies = dummies
 
-    def draw(self, script, origin, shapes):
-        """Paint the row with its lower-left corner at origin; returns the outline and bus exits."""
-        is_mos = self.units[0].device.is_mos
+    def sub_rows(self):
+        """The units of each sub-row, bottom first, with the dummies added at both ends."""
+        size = -(-len(self.units) // self.folds)
+        chunks = [self.units[start:start + size] for start in range(0, len(self.units), size)]
+        dummy = Unit(self.units[0].device, "dummy", {}, dummy=True)
+        return [[dummy] * self.dummies + chunk + [dummy] * self.dummies for chunk in chunks]
+
+    def _layout(self, chunk, shapes):
+        """Unit positions and bus heights of one sub-row, relative to its first device origin."""
+        is_mos = chunk[0].device.is_mos
         gap = DEVICE_GAP.get(self.model, RESISTOR_GAP)
-
-        # unit placement relative to the first device origin
         placements = []
         x = 0
-        for index, unit in enumerate(self.units):
+        for index, unit in enumerate(chunk):
             shape = shapes[unit.device]
             body = shape.diffusion if is_mos else shape.outline
             if index:
@@ -99,29 +113,50 @@ class UnitRow:
             placements.append((unit, shape, x))
             x += body.x2 + gap
 
-        # where each terminal goes: up, down, or to the rail strap
         upper_nets, lower_nets = [], []
         for unit, _, _ in placements:
             if unit.dummy:
                 continue
             for terminal, net in unit.nets.items():
-                target = lower_nets if terminal in ("gate", "bottom") else upper_nets
+                target = lower_nets if terminal in LOWER else upper_nets
                 if net not in target:
                     target.append(net)
 
         row_top = max(shape.terminals[name].y2 for _, shape, _ in placements
-                      for name in shape.terminals if name not in ("gate", "bottom"))
+                      for name in shape.terminals if name not in LOWER)
         row_bottom = min(shape.terminals[name].y1 for _, shape, _ in placements
-                         for name in shape.terminals if name in ("gate", "bottom"))
-        row_left = min(x + shape.outline.x1 for _, shape, x in placements)
-        row_right = max(x + shape.outline.x2 for _, shape, x in placements)
-
+                         for name in shape.terminals if name in LOWER)
         upper_y = {net: row_top + BUS_CLEAR + index * BUS_PITCH for index, net in enumerate(upper_nets)}
         lower_y = {net: row_bottom - BUS_CLEAR - BUS_HEIGHT - index * BUS_PITCH
                    for index, net in enumerate(lower_nets)}
-        top = max(upper_y.values(), default=row_top) + BUS_HEIGHT
-        bottom = min(lower_y.values(), default=row_bottom)
-        ring_inner = Rect(row_left - RING_CLEAR, bottom - RING_CLEAR, row_right + RING_CLEAR, top + RING_CLEAR)
+        return {
+            "placements": placements,
+            "upper": upper_y,
+            "lower": lower_y,
+            "middle": (row_top + row_bottom) // 2,
+            "top": max(upper_y.values(), default=row_top) + BUS_HEIGHT,
+            "bottom": min(lower_y.values(), default=row_bottom),
+            "left": min(x + shape.outline.x1 for _, shape, x in placements),
+            "right": max(x + shape.outline.x2 for _, shape, x in placements),
+        }
+
+    def draw(self, script, origin, shapes):
+        """Paint the row with its lower-left corner at origin; returns the outline and bus exits."""
+        is_mos = self.units[0].device.is_mos
+        layouts = [self._layout(chunk, shapes) for chunk in self.sub_rows()]
+
+        # stack the sub-rows, bottom first
+        offsets = []
+        y = 0
+        for index, layout in enumerate(layouts):
+            offset = y - layout["bottom"] if index else 0
+            offsets.append(offset)
+            y = layout["top"] + offset + SUB_ROW_GAP
+        left = min(layout["left"] for layout in layouts)
+        right = max(layout["right"] for layout in layouts)
+        bottom = layouts[0]["bottom"]
+        top = layouts[-1]["top"] + offsets[-1]
+        ring_inner = Rect(left - RING_CLEAR, bottom - RING_CLEAR, right + RING_CLEAR, top + RING_CLEAR)
         ring_outer = self.ring.outer(ring_inner)
 
         # shift so that the ring's outer corner sits at origin
@@ -130,41 +165,39 @@ class UnitRow:
         ring_inner = ring_inner.moved(dx, dy)
         edge = ring_outer.x2 + dx + EXIT
 
-        bus_span = {}
-        for unit_index, (unit, shape, x) in enumerate(placements):
-            device_origin = (x + dx, dy)
-            script.device(unit.device, f"{self.name}_{unit_index}", device_origin, shape)
-            terminals = {name: rect.moved(*device_origin) for name, rect in shape.terminals.items()}
-
-            if unit.dummy:
-                self._strap_dummy(script, terminals, ring_inner, is_mos)
-                continue
-
-            for terminal, net in unit.nets.items():
-                pad = terminals[terminal]
-                if terminal in ("gate", "bottom"):
-                    bus = lower_y[net] + dy
-                    via = Rect(pad.cx - VIA1 // 2, bus, pad.cx - VIA1 // 2 + VIA1, bus + VIA1)
-                    script.paint("metal1", Rect(pad.x1, via.y1 - METAL1_END, pad.x2, pad.y2))
-                    script.paint("metal1", Rect(via.x1, via.y1 - METAL1_END, via.x2, via.y2 + METAL1_END))
-                else:
-                    bus = upper_y[net] + dy
-                    via = Rect(pad.cx - VIA1 // 2, bus, pad.cx - VIA1 // 2 + VIA1, bus + VIA1)
-                    script.paint("metal1", Rect(pad.x1, pad.y1, pad.x2, via.y2 + METAL1_END))
-                    script.paint("metal1", Rect(via.x1, via.y1 - METAL1_END, via.x2, via.y2 + METAL1_END))
-                script.paint("via1", via)
-                span = bus_span.setdefault((terminal in ("gate", "bottom"), net), [via.x1, via.x2, bus])
-                span[0] = min(span[0], via.x1)
-                span[1] = max(span[1], via.x2)
-
         exits = []
-        for (_, net), (left, _, bus) in bus_span.items():
-            rect = Rect(left - units(0.1), bus, edge, bus + BUS_HEIGHT)
-            script.paint("metal2", rect)
-            exits.append(Exit(net, rect))
+        count = 0
+        for layout, offset in zip(layouts, offsets):
+            shift = dy + offset
+            bus_span = {}
+            for unit, shape, x in layout["placements"]:
+                device_origin = (x + dx, shift)
+                script.device(unit.device, f"{self.name}_{count}", device_origin, shape)
+                count += 1
+                terminals = {name: rect.moved(*device_origin) for name, rect in shape.terminals.items()}
+                if unit.dummy:
+                    self._strap_dummy(script, terminals, ring_inner, is_mos)
+                    continue
+                for terminal, net in unit.nets.items():
+                    pad = terminals[terminal]
+                    lower = terminal in LOWER
+                    bus = (layout["lower"] if lower else layout["upper"])[net] + shift
+                    via = Rect(pad.cx - VIA1 // 2, bus, pad.cx - VIA1 // 2 + VIA1, bus + VIA1)
+                    if lower:
+                        script.paint("metal1", Rect(pad.x1, via.y1 - METAL1_END, pad.x2, pad.y2))
+                    else:
+                        script.paint("metal1", Rect(pad.x1, pad.y1, pad.x2, via.y2 + METAL1_END))
+                    script.paint("metal1", Rect(via.x1, via.y1 - METAL1_END, via.x2, via.y2 + METAL1_END))
+                    script.paint("via1", via)
+                    span = bus_span.setdefault((lower, net), [via.x1, bus])
+                    span[0] = min(span[0], via.x1)
+            for (_, net), (start, bus) in bus_span.items():
+                rect = Rect(start - units(0.1), bus, edge, bus + BUS_HEIGHT)
+                script.paint("metal2", rect)
+                exits.append(Exit(net, rect))
 
         # ring, tied to the rail on its right side
-        ring_exit = self.ring.draw(script, ring_inner, edge, (row_top + row_bottom) // 2 + dy)
+        ring_exit = self.ring.draw(script, ring_inner, edge, layouts[0]["middle"] + dy)
         exits.append(Exit(self.rail, ring_exit))
         outline = Rect(origin[0], origin[1], edge, ring_outer.y2 + dy)
         well = None
@@ -178,16 +211,12 @@ class UnitRow:
         if is_mos:
             plate = Rect(terminals["left"].x1, terminals["gate"].y1, terminals["right"].x2, terminals["left"].y2)
             script.paint("metal1", plate)
-            strap = plate
-        else:
-            strap = None
-            for name in ("top", "bottom"):
-                pad = terminals[name]
-                script.paint("metal1", pad)
-                strap = pad if strap is None else strap
-                self._to_ring(script, pad, ring_inner)
+            self._to_ring(script, plate, ring_inner)
             return
-        self._to_ring(script, strap, ring_inner)
+        for name in ("top", "bottom"):
+            pad = terminals[name]
+            script.paint("metal1", pad)
+            self._to_ring(script, pad, ring_inner)
 
     def _to_ring(self, script, rect, ring_inner):
         height = Rect(rect.x1, rect.cy - units(0.12), rect.x2, rect.cy + units(0.12))

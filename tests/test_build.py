@@ -1,0 +1,44 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from citadel_flash import build
+from citadel_flash.magic import LayoutError
+
+CASES = Path(__file__).parent / "cases" / "build"
+
+@pytest.fixture
+def built(tmp_path):
+    out = tmp_path / "gds"
+    build.build_cell("prim_diffpair", CASES, out, tmp_path / "work")
+    return out
+
+
+def test_pair_is_built_with_its_intent(built):
+    assert (built / "prim_diffpair.gds").stat().st_size > 0
+    intent = json.loads((built / "prim_diffpair.intent.json").read_text())
+    pair = intent["primitives"][0]
+    assert pair["primitive"] == "DiffPair"
+    assert pair["pattern"] == "ABBA"
+    assert [port["name"] for port in intent["ports"]] == ["INP", "INN", "OUTP", "OUTN", "TAIL", "VSS"]
+
+
+def test_bad_netlist_leaves_the_last_build_in_place(built, tmp_path):
+    before = (built / "prim_diffpair.gds").read_bytes()
+    with pytest.raises(LayoutError, match=r"sides have 2 and 1 units"):
+        build.build_cell("prim_diffpair", CASES / "bad", built, tmp_path / "work")
+    assert (built / "prim_diffpair.gds").read_bytes() == before
+    assert (built / "prim_diffpair.intent.json").is_file()
+
+
+def test_unknown_cell_is_refused(tmp_path):
+    with pytest.raises(LayoutError, match=r"no layout recipe for cell 'nokit_cell'"):
+        build.build_cell("nokit_cell", CASES, tmp_path, tmp_path)
+
+
+def test_cli_reports_a_missing_netlist(tmp_path, capsys):
+    status = build.main(["prim_mirror", "--netlists", str(tmp_path), "--out", str(tmp_path / "gds"),
+                         "--work", str(tmp_path / "work")])
+    assert status == 1
+    assert "prim_mirror.spice does not exist" in capsys.readouterr().err
