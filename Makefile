@@ -2,22 +2,30 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
+XSCHEM_CELL := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
+XSCHEM_BENCH := xschem -n -s -q -x --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :xschem' --rcfile $(XSCHEMRC)
 
-CELLS := prim_diffpair prim_mirror prim_resarray prim_guardring
-BENCHES :=
+CELLS := prim_diffpair prim_mirror prim_resarray prim_guardring comparator
+BENCHES := tb_latch_offset tb_comparator_levels
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layouts signoff signoff-only test clean
+.PHONY: all netlists layouts signoff signoff-only test cost clean
 
 all: signoff
 
 netlists: $(NETLISTS)
 
+# A cell netlists as a subcircuit; a testbench as a plain deck that embeds its cells
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N $*.spice $<
+	$(XSCHEM_CELL) -o build/netlist -N $*.spice $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+
+build/netlist/tb_%.spice: xschem/tb_%.sch $(wildcard xschem/*.sch) $(wildcard xschem/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM_BENCH) -o build/netlist -N tb_$*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
+	@! grep -q "IS MISSING" $@ || { echo "a cell of $< is missing from the netlist" >&2; exit 1; }
 
 layouts: netlists
 	$(PYTHON) -m citadel_flash.build $(CELLS)
@@ -30,6 +38,16 @@ signoff-only:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Cost of the extracted comparator, outside CI; needs a signoff run first for the netlist
+EXTRACTED := build/signoff/frontend/netlists
+cost:
+	@test -s $(EXTRACTED)/comparator.spice || { echo "no extracted comparator; run make first" >&2; exit 1; }
+	@mkdir -p build/work/cost
+	sed -e 's|@PDK_ROOT@|$(PDK_ROOT)|' -e 's|@NETLIST@|$(abspath $(EXTRACTED)/comparator.spice)|' \
+	    studies/cost_comparator.spice > build/work/cost/deck.spice
+	$(PYTHON) -m citadel_flash.cost build/work/cost/deck.spice $(EXTRACTED)/comparator.spice \
+	    --workdir build/work/cost $(COST_PROJECTIONS)
 
 clean:
 	rm -rf build

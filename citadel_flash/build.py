@@ -18,7 +18,8 @@ def build_cell(name, netlist_dir, out_dir, work_dir):
         raise LayoutError(f"no layout recipe for cell {name!r} (known: {', '.join(sorted(cells.RECIPES))})")
     subcircuit = netlist.cell(Path(netlist_dir) / f"{name}.spice", name)
     primitives = cells.RECIPES[name](subcircuit)
-    script, ports, size, intent = column.build(name, primitives, subcircuit.ports, Path(work_dir) / "probe")
+    script, ports, size, intent = column.build(name, primitives, subcircuit.ports, Path(work_dir) / "probe",
+                                               apart=cells.APART.get(name, ()))
 
     run_dir = Path(work_dir) / name
     if run_dir.exists():

@@ -79,6 +79,8 @@ def run(deck, workdir):
         raise CostError("ngspice is not on PATH")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    # ngspice spreads model evaluation over every core unless told otherwise
+    (workdir / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", str(deck), "-o", "cost.out"], cwd=workdir, env=environment,

@@ -79,12 +79,17 @@ def comparator(subcircuit):
     latch_resistors = ResistorArray("latch_load_res", _prefixed(subcircuit, "RL"), rail="VSS")
     tails = _by_size("tails", _pick(subcircuit, "MPT", "MTC", "MLC"))
     switches = _by_size("switches", _pick(subcircuit, "MTS", "MLS", "MEQ"))
-    driver_n = _by_size("driver_n", _prefixed(subcircuit, "MD1N", "MD2N"))
-    driver_p = _by_size("driver_p", _prefixed(subcircuit, "MD1P", "MD2P"))
+    first_n = _by_size("driver1_n", _prefixed(subcircuit, "MD1N"))
+    first_p = _by_size("driver1_p", _prefixed(subcircuit, "MD1P"))
+    second_n = _by_size("driver2_n", _prefixed(subcircuit, "MD2N"))
+    second_p = _by_size("driver2_p", _prefixed(subcircuit, "MD2P"))
     rows = (tails + [preamp, loads, bleed, inductor_resistors, latch_input] + switches +
-            [latch_cross, latch_resistors] + driver_n + driver_p)
+            [latch_cross, latch_resistors] + first_n + first_p + second_n + second_p)
     return _all_drawn(subcircuit, rows)
 
+
+# Differential nets whose channel tracks get a supply track between them
+APART = {"comparator": (("P1", "P2"), ("L1", "L2"), ("D1", "D2"), ("INP", "INN"))}
 
 RECIPES = {
     "comparator": comparator,

@@ -11,9 +11,24 @@ VIA2_END = units(0.1)
 PORT_HEIGHT = units(0.6)
 
 
-def build(name, primitives, ports, probe_dir):
-    """Draw the primitives bottom to top and route every net with two exits or a port.
+def track_order(nets, apart=(), shields=("VSS", "VDD")):
+    """Channel order: each pair in apart with a supply track between its halves, then the rest."""
+    order = []
+    spare = [net for net in shields if net in nets]
+    for first, second in apart:
+        if first not in nets or second not in nets:
+            continue
+        order.append(first)
+        if spare:
+            order.append(spare.pop(0))
+        order.append(second)
+    return order + [net for net in nets if net not in order]
 
+
+def build(name, primitives, ports, probe_dir, apart=()):
+    """Draw the primitives bottom to top, right-aligned, and route every net with two exits or a port.
+
+    Differential pairs of nets named in apart get tracks with a supply track between them.
     Returns (tcl_script, ports as (name, layer, rect), size in um, intent).
     """
     if not primitives:
@@ -24,13 +39,17 @@ def build(name, primitives, ports, probe_dir):
     devices = {unit.device for row in rows for unit in row.units}
     shapes = probe(devices, probe_dir)
 
+    # Rows sit flush against the channel, so that no bus runs further than its own row.
+    widths = [row.draw(Script(top="measure"), (0, 0), shapes).outline.width for row in rows]
+    column_width = max(widths)
+
     script = Script(top=name)
     exits = []
     y = 0
     right = 0
     previous = None
-    for row in rows:
-        placed = row.draw(script, (0, y), shapes)
+    for row, width in zip(rows, widths):
+        placed = row.draw(script, (column_width - width, y), shapes)
         exits.extend(placed.exits)
         # Two n-wells closer than 1.27 um break the well spacing rule, so neighbouring
         # pfet rows share one well across the gap.
@@ -49,8 +68,8 @@ def build(name, primitives, ports, probe_dir):
     missing = [port for port in ports if port not in by_net]
     if missing:
         raise LayoutError(f"{name}: ports {', '.join(missing)} reach no device")
-    routed = [port for port in ports] + sorted(net for net, items in by_net.items()
-                                                 if len(items) > 1 and net not in ports)
+    routed = track_order([port for port in ports] + sorted(net for net, items in by_net.items()
+                                                           if len(items) > 1 and net not in ports), apart)
 
     port_shapes = []
     for index, net in enumerate(routed):

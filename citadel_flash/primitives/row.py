@@ -10,7 +10,7 @@ DEVICE_GAP = {"nfet_01v8_lvt": units(0.4), "pfet_01v8_lvt": units(0.4)}
 RESISTOR_GAP = units(0.8)
 VIA1 = units(0.26)
 BUS_HEIGHT = units(0.26)
-BUS_PITCH = units(0.5)
+BUS_PITCH = units(0.8)
 BUS_CLEAR = units(0.4)
 RING_CLEAR = units(0.5)
 EXIT = units(0.6)
@@ -70,6 +70,17 @@ def symmetric_sequence(counts):
     return left + centre + left[::-1]
 
 
+def middle_out(nets, placements):
+    """Bus order with the most used net in the middle, so that it sits between a pair's halves."""
+    if len(nets) < 3:
+        return nets
+    uses = {net: sum(list(unit.nets.values()).count(net) for unit, _, _ in placements) for net in nets}
+    busiest = max(nets, key=lambda net: (uses[net], -nets.index(net)))
+    rest = [net for net in nets if net != busiest]
+    half = len(rest) // 2
+    return rest[:half] + [busiest] + rest[half:]
+
+
 class UnitRow:
     """Draws units left to right in one or more stacked sub-rows inside one ring.
 
@@ -121,6 +132,9 @@ class UnitRow:
                 target = lower_nets if terminal in LOWER else upper_nets
                 if net not in target:
                     target.append(net)
+
+        upper_nets = middle_out(upper_nets, placements)
+        lower_nets = middle_out(lower_nets, placements)
 
         row_top = max(shape.terminals[name].y2 for _, shape, _ in placements
                       for name in shape.terminals if name not in LOWER)
