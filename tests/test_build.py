@@ -6,7 +6,7 @@ import pytest
 from citadel_flash import build
 from citadel_flash.magic import LayoutError
 
-CASES = Path(__file__).parent / "cases" / "build"
+CASES = Path(__file__).parent / "cases" / "layout"
 
 @pytest.fixture
 def built(tmp_path):
