@@ -80,8 +80,9 @@ MD2P1, MD2P2             pfet_01v8_lvt    2     0.35  1  second inverter, pull-u
 ======================== ================ ===== ===== == ===========================================
 
 Side 1 is INP, P1, L1, D1 and OUTP, side 2 is INN, P2, L2, D2 and OUTN. The cell has 30
-instances. The latch_offset bench probes L1 and L2, so the layout must label those two nets in the
-top cell.
+instances. The latch_offset bench probes L1 and L2. signoff gives the extracted nets their schematic names, so
+this works on the layout without labels, but under a planted layout fault only nets labelled in
+the top cell can be probed.
 
 A few sizes differ from the first cut. The input pair is four 2/0.3 um units a side, because the
 kit's mismatch model gives 7.7 mV um for an nfet_01v8_lvt pair and a single 2/0.3 um pair would
@@ -172,7 +173,7 @@ low_margin_v        V     0.387       0.487        0.274        at least 0.1
 =================== ===== =========== ============ ============ =====================
 
 The figures come from ``signoff sim CONFIG latch_offset --schematic``, where CONFIG holds the
-three corners of the specification, the comparator cell and the rows given below. That command
+three corners of the specification, the comparator cell and the comparator rows. That command
 runs the 40 samples at ss_1v35_hot and the three nominal corners. ``--corner tt`` gives the tt
 samples and ``--corner ss_1v35_hot --samples 200`` the sigma of 200. The worst decision times are
 over those samples. At ss 1.35 V and -40 C (``--corner ss_1v35_hot --at temp=-40``) the bench gives
@@ -183,6 +184,30 @@ areas and the small-signal gm ratios at ss_1v35_hot.
 The sigma is judged on seeds 1 to 40, so it changes when the extracted netlist draws its
 mismatch in another device order. Five disjoint blocks of 40 among the 200 seeds gave 5.68 to
 6.38 mV.
+
+After extraction
+----------------
+
+``signoff run signoff/frontend.toml`` runs the same deck on the netlist extracted from the layout
+(Magic's capacitance extraction, 531 fF of wiring in all). The layout is one column of primitive
+rows with a metal3 channel on its right, 45.9 by 179.4 um.
+
+=================== ===== =========== ============ ============ =====================
+Figure              Unit  tt          ss_1v35_hot  ff_1v65_cold Limit
+=================== ===== =========== ============ ============ =====================
+offset sigma, 40    mV                6.59                      at most 8.0, met
+decision_ps         ps    517         764          395          at most 500, not met
+low_margin_v        V                              0.293        at least 0.1, met
+=================== ===== =========== ============ ============ =====================
+
+The low margin row is judged at every corner, and ff_1v65_cold is its smallest. The decision time
+is not met. The wiring puts 38 fF on each latch node and 10 fF between them, next to about 50 fF
+of device capacitance, and the regeneration time grows with it. A first layout, with all rows
+flush left and the two latch nets on neighbouring tracks, had 69 fF a node and 37 fF between
+them and gave 797 ps at tt. Right-aligned rows, a supply track between the halves of each
+differential net and wider bus spacing brought it to the figures above. The row stays in
+signoff/pending. The next steps are shorter latch routes (the latch rows and the first inverters
+next to each other, the tails out of the column) and a faster latch within the power budget.
 
 Reproducing the runs
 --------------------
@@ -201,10 +226,10 @@ the comparator, so they are written again after every change to comparator.sch.
            --rcfile $RC -o build/netlist -N $tb.spice xschem/$tb.sch
    done
 
-Our runs used a scratch configuration with the specification's corners, the comparator cell
-(schematic ``build/netlist/comparator.spice``, no layout yet) and the two benches (decks
-``build/netlist/tb_latch_offset.spice`` and ``build/netlist/tb_comparator_levels.spice``). The
-stack table comes from
+The schematic figures above came from a scratch configuration with the specification's corners,
+the comparator cell (schematic only) and the two benches. signoff/frontend.toml now holds the same
+cell and benches, so the runs are repeated with CONFIG = signoff/frontend.toml. The stack table
+comes from
 
 .. code-block:: sh
 

@@ -49,8 +49,9 @@ Findings
      - Thresholds are read at the latch outputs in track. The latch_offset bench bounds the
        cross-coupled pair at ss_1v35_hot, and one whole-core transient on a fixed seed is compared with
        the static thresholds of the same seed.
-     - latch_offset bench of the comparator, rows comparator_offset and comparator_decision (pending
-       rows ``release:bench:latch_offset`` and ``frontend:spec:comparator_*``). Static-against-transient
+     - latch_offset bench of the comparator, rows comparator_offset (met after extraction, 6.6 mV
+       at ss_1v35_hot) and comparator_decision (not met, pending row
+       ``frontend:spec:comparator_decision``). Static-against-transient
        comparison test, which needs flash_core and the static bench (pending rows
        ``release:cell:flash_core`` and ``release:bench:static``).
    * - O4
@@ -79,7 +80,7 @@ Findings
        separate switched track and latch tails. The plan keeps a stack budget for each corner, and the
        crossing study runs it at the crossings.
      - Stack table filled by simulation at ss_1v35_hot and at ss 1.35 V -40 C. Its comparator rows come
-       with the comparator (pending row ``frontend:spec:comparator_*``) and its amplifier tail row with
+       with the comparator (filled on the schematic, see the comparator note) and its amplifier tail row with
        interp_amp (pending row ``release:cell:interp_amp``). Codes row at ss_1v35_hot (ramp bench,
        pending row ``frontend:spec:codes*``). Crossing study (pending row ``release:study:crossings``).
    * - L2
@@ -112,8 +113,8 @@ Findings
      - major
      - The latch swing follows VDD (I R near 0.6 VDD), or a small differential-to-CMOS stage follows
        the latch. The low level stays at least 0.1 V under the trip point at every corner.
-     - comparator_low_margin row of the comparator (pending rows ``release:bench:latch_offset`` and
-       ``frontend:spec:comparator_*``). Codes row at ff_1v65_cold (ramp bench, pending row
+     - comparator_low_margin row of the comparator, met after extraction at every corner (0.29 V at
+       ff_1v65_cold). Codes row at ff_1v65_cold (ramp bench, pending row
        ``frontend:spec:codes*``). Crossing study (pending row ``release:study:crossings``).
    * - B1
      - The CI budget did not close. Once the Monte Carlo and ramp re-runs and the rebuilds are counted,
@@ -149,8 +150,8 @@ Findings
      - major
      - The cross pair is 16/0.38 um with about 60 fF a node, for a 60 ps regeneration constant. An
        equalising switch clears the latch at the start of track.
-     - latch_offset bench, rows comparator_offset and comparator_decision (pending rows
-       ``release:bench:latch_offset`` and ``frontend:spec:comparator_*``).
+     - latch_offset bench, rows comparator_offset (met) and comparator_decision (not met after
+       extraction, pending row ``frontend:spec:comparator_decision``).
    * - B5
      - The channel charge of the T/H switches changes by about 115 fF per volt. Half-size dummies
        cancel it only when the charge splits evenly, and a 40/60 split gives 8 mV at the end
@@ -165,7 +166,7 @@ Second review
 -------------
 
 The fixed plan was then read again against the specification, and three more faults were found. They
-were worked by hand from the plan and the specification, and nothing was simulated.
+were found by reading the plan and the specification, and nothing was simulated.
 
 .. list-table::
    :header-rows: 1

@@ -50,6 +50,14 @@ def _check_units(member):
         raise LayoutError(f"{member.name}: unit count m = {member.units!r} must be a whole number of at least 1")
 
 
+def fold_count(count, centroid):
+    """Sub-rows for this many units: a centroid pattern folds only in two, as ABBA over BAAB."""
+    folds = -(-count // MAX_UNITS_PER_ROW)
+    if centroid:
+        return 2 if folds > 1 and count % 2 == 0 else 1
+    return folds
+
+
 def _ring_for(model):
     if model == "pfet_01v8_lvt":
         return "ntap"
@@ -92,12 +100,7 @@ class _TransistorRow:
     centroid = True
 
     def folds(self):
-        """Sub-rows for this many units: a centroid pattern folds only in two, as ABBA over BAAB."""
-        count = len(self.sequence())
-        folds = -(-count // MAX_UNITS_PER_ROW)
-        if self.centroid:
-            return 2 if folds > 1 and count % 2 == 0 else 1
-        return folds
+        return fold_count(len(self.sequence()), self.centroid)
 
     def row(self):
         by_name = {member.name: member for member in self.members}
@@ -234,11 +237,7 @@ class ResistorArray:
         return UnitRow(self.name, units, self.rail, "ptap", self.folds(), self.dummies)
 
     def folds(self):
-        count = len(self.sequence())
-        folds = -(-count // MAX_UNITS_PER_ROW)
-        if self.centroid:
-            return 2 if folds > 1 and count % 2 == 0 else 1
-        return folds
+        return fold_count(len(self.sequence()), self.centroid)
 
     def intent(self):
         return {
