@@ -8,13 +8,15 @@ from . import netlist, sizing
 # Gate oxide of the 1.8 V devices, 4.1 nm: Cox = 3.9 * 8.854e-12 / 4.1e-9
 COX_F_PER_UM2 = 3.9 * 8.854e-12 / 4.1e-9 * 1e-12
 
-# Operating-point figures that the note takes from the comparator_levels run at tt
+# Simulated figures from the comparator note (comparator_levels runs)
 PREAMP_GAIN_SS = 2.86
 LOAD_CURRENT_A = 13e-6
 GATE_RESISTOR_OHM = 8.9e3
+LATCH_LOAD_OHM = 7.2e3
+
+# Latch node and cross-coupled gm as budgeted in the front-end plan
 LATCH_NODE_F = 60e-15
 CROSS_GM_S = 1e-3
-LATCH_LOAD_OHM = 7.2e3
 THERMAL_VOLTAGE = 0.0258
 SLOPE_FACTOR = 1.3
 

@@ -16,6 +16,7 @@ that xschem writes.
 |---|---|
 | `make` | netlists every schematic, builds every layout into build/, and runs `signoff run signoff/frontend.toml` |
 | `make test` | runs the unit tests |
+| `make cost` | measures ngspice setup and iteration time on the extracted comparator (after `make`, outside CI) |
 
 `.ci/run` does both on a fresh machine and prints the time of each step and the pending list.
 
