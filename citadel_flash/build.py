@@ -18,22 +18,23 @@ def build_cell(name, netlist_dir, out_dir, work_dir):
         raise LayoutError(f"no layout recipe for cell {name!r} (known: {', '.join(sorted(cells.RECIPES))})")
     subcircuit = netlist.cell(Path(netlist_dir) / f"{name}.spice", name)
     primitives = cells.RECIPES[name](subcircuit)
-    script, ports, size, intent = column.build(name, primitives, subcircuit.ports, Path(work_dir) / "probe",
-                                               apart=cells.APART.get(name, ()))
+    cell = column.build(name, primitives, subcircuit.ports, Path(work_dir) / "probe",
+                        apart=cells.APART.get(name, ()))
 
     run_dir = Path(work_dir) / name
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     staged_gds = run_dir / f"{name}.gds"
-    run_magic(script.text(staged_gds.resolve()), run_dir)
+    run_magic(cell.script.text(staged_gds.resolve()), run_dir)
     if not staged_gds.is_file() or staged_gds.stat().st_size == 0:
         raise ToolError(f"Magic wrote no GDS for {name}; see {run_dir / 'magic.out'}")
 
+    intent = dict(cell.intent)
     intent.update({"ports": [{"name": port, "layer": layer, "box_um": [rect.x1 * 0.005, rect.y1 * 0.005,
                                                                         rect.x2 * 0.005, rect.y2 * 0.005]}
-                             for port, layer, rect in ports],
-                   "size_um": list(size)})
+                             for port, layer, rect in cell.ports],
+                   "size_um": list(cell.size_um)})
     staged_intent = run_dir / f"{name}.intent.json"
     staged_intent.write_text(json.dumps(intent, indent=1) + "\n")
 

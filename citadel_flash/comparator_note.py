@@ -102,7 +102,10 @@ def main(argv=None):
     try:
         subcircuit = netlist.cell(args.netlist, "comparator")
         sys.stdout.write(render(subcircuit))
-    except (netlist.NetlistError, KeyError, ValueError) as error:
+    except KeyError as error:
+        print(f"error: {args.netlist} has no device {error.args[0]}, which the note reads", file=sys.stderr)
+        return 1
+    except (netlist.NetlistError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -20,7 +20,6 @@ FIELDS = {
     "transient_load_s": r"Transient load time = (\S+)",
 }
 
-NGSPICE_RUNS = 1
 NGSPICE_TIMEOUT_S = 1800
 
 

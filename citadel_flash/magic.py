@@ -171,7 +171,6 @@ class DeviceShape:
 class Script:
     top: str
     lines: list = field(default_factory=list)
-    instances: int = 0
 
     def header(self):
         return ["snap internal", f"cellname rename (UNNAMED) {self.top}", f"load {self.top}",
@@ -186,7 +185,6 @@ class Script:
         self.lines.append(f"set p [dict merge $p [dict create {params}]]")
         self.lines.append(f"box position {x} {y}")
         self.lines.append(f"magic::gencell {device.gencell} {name} {{*}}$p")
-        self.instances += 1
 
     def paint(self, layer, rect):
         self.lines.append(f"box {rect.x1} {rect.y1} {rect.x2} {rect.y2}")

@@ -21,7 +21,7 @@ def test_regeneration_time_by_hand():
 
 def test_missing_cross_pair_fails(capsys):
     assert comparator_note.main([str(CASES / "no_cross_pair.spice")]) == 1
-    assert "MLX1" in capsys.readouterr().err
+    assert "has no device MLX1" in capsys.readouterr().err
 
 
 def test_missing_netlist_fails(capsys):

@@ -1,6 +1,7 @@
 """Stacks primitive rows in one column and joins their bus exits on metal3 tracks to the right."""
 
 from ..magic import LayoutError, Rect, Script, micrometres, probe, units
+from ..primitives import Cell
 
 ROW_GAP = units(1.6)
 CHANNEL_CLEAR = units(0.4)
@@ -29,7 +30,7 @@ def build(name, primitives, ports, probe_dir, apart=()):
     """Draw the primitives bottom to top, right-aligned, and route every net with two exits or a port.
 
     Differential pairs of nets named in apart get tracks with a supply track between them.
-    Returns (tcl_script, ports as (name, layer, rect), size in um, intent).
+    Returns a Cell whose ports are (name, layer, rect).
     """
     if not primitives:
         raise LayoutError(f"{name}: no primitives to place")
@@ -95,4 +96,4 @@ def build(name, primitives, ports, probe_dir, apart=()):
     width = right + CHANNEL_CLEAR + len(routed) * TRACK_PITCH
     height = top + PORT_HEIGHT
     intent = {"cell": name, "primitives": [primitive.intent() for primitive in primitives]}
-    return script, port_shapes, (micrometres(width), micrometres(height)), intent
+    return Cell(name, script, port_shapes, (micrometres(width), micrometres(height)), intent)

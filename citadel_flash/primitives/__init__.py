@@ -15,10 +15,10 @@ __all__ = ["Cell", "CurrentMirror", "DiffPair", "GuardRing", "ResistorArray", "T
 
 @dataclass
 class Cell:
-    """What a generator hands back: the Tcl that draws it, its ports, its size and its intent."""
+    """What a generator hands back: the Tcl script that draws it, its ports, its size and its intent."""
 
     name: str
-    tcl: str
+    script: object
     ports: list
     size_um: tuple
     intent: dict
