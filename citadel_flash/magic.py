@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
 # Magic's internal grid at magscale 1 2
@@ -235,19 +236,78 @@ def run_magic(tcl_text, workdir):
 
 # Device probing
 
-def _mag_rects(text):
-    """Layer rectangles of a .mag file."""
+# Bumped whenever the probe's reading of a .mag file changes, so that older cached shapes are redrawn
+PROBE_VERSION = 2
+
+# A .mag file without a magscale line is written in lambda, 10 nm in sky130A, two internal units
+LAMBDA_UNITS = 2
+
+
+def _mag_scale(text, where):
+    """Internal units per .mag coordinate: the magscale line's ratio of lambda, or lambda itself."""
+    lines = [line.split() for line in text.splitlines() if line.startswith("magscale")]
+    if not lines:
+        return Fraction(LAMBDA_UNITS)
+    if len(lines) > 1:
+        raise ToolError(f"{where}: {len(lines)} magscale lines, expected at most one")
+    words = lines[0]
+    if len(words) != 3 or not all(word.isdigit() and int(word) > 0 for word in words[1:]):
+        raise ToolError(f"{where}: magscale line {' '.join(words)!r} is not two positive whole numbers")
+    return Fraction(int(words[1]) * LAMBDA_UNITS, int(words[2]))
+
+
+def _scaled(value, scale, where):
+    result = int(value) * scale
+    if result.denominator != 1:
+        raise ToolError(f"{where}: coordinate {value} at scale {scale} falls off the 5 nm grid")
+    return int(result)
+
+
+def read_mag(text, where="a .mag file"):
+    """Layer rectangles and subcell placements of a .mag file, in internal units whatever its scale.
+
+    Returns (layers, uses): layers maps a layer name to its rectangles, and uses maps an instance
+    name to (cell name, (dx, dy), (a, b, d, e)), the offset and rotation of its transform.
+    """
+    if not text.startswith("magic"):
+        raise ToolError(f"{where} does not begin with the word magic")
+    scale = _mag_scale(text, where)
     layers = {}
+    uses = {}
     layer = None
-    for line in text.splitlines():
-        heading = re.match(r"<< (\S+) >>", line)
+    use = None
+    for number, line in enumerate(text.splitlines(), 1):
+        heading = re.match(r"<< (\S+) >>$", line)
         if heading:
             layer = heading.group(1)
+            use = None
             continue
-        if line.startswith("rect ") and layer:
-            x1, y1, x2, y2 = (int(token) for token in line.split()[1:5])
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "rect" and layer:
+            if len(words) != 5 or not all(re.fullmatch(r"-?\d+", word) for word in words[1:]):
+                raise ToolError(f"{where}:{number}: cannot read {line!r}")
+            x1, y1, x2, y2 = (_scaled(word, scale, where) for word in words[1:])
             layers.setdefault(layer, []).append(Rect(x1, y1, x2, y2))
-    return layers
+        elif words[0] == "use":
+            # a fourth word, when present, is the library path of the subcell
+            if len(words) not in (3, 4):
+                raise ToolError(f"{where}:{number}: cannot read {line!r}")
+            use = words[2]
+            uses[use] = (words[1], None, None)
+            layer = None
+        elif words[0] == "transform" and use:
+            if len(words) != 7 or not all(re.fullmatch(r"-?\d+", word) for word in words[1:]):
+                raise ToolError(f"{where}:{number}: cannot read {line!r}")
+            offset = (_scaled(words[3], scale, where), _scaled(words[6], scale, where))
+            rotation = tuple(int(words[index]) for index in (1, 2, 4, 5))
+            uses[use] = (uses[use][0], offset, rotation)
+            use = None
+    unplaced = sorted(name for name, (_, offset, _) in uses.items() if offset is None)
+    if unplaced:
+        raise ToolError(f"{where}: instances {', '.join(unplaced)} have no transform")
+    return layers, uses
 
 
 def _merged(rects):
@@ -269,8 +329,8 @@ def _merged(rects):
     return boxes
 
 
-def shape_from_mag(device, text, offset):
-    layers = _mag_rects(text)
+def shape_from_mag(device, text, offset, where="a .mag file"):
+    layers, _ = read_mag(text, where)
     drawn = [rect for name, rects in layers.items() if name != "checkpaint" for rect in rects]
     if not drawn:
         raise ToolError(f"the generated {device.key()} holds no geometry")
@@ -312,8 +372,8 @@ def probe(devices, cache_dir):
     missing = []
     for device in devices:
         cached = cache_dir / f"{device.key()}.json"
-        if cached.is_file():
-            data = json.loads(cached.read_text())
+        data = json.loads(cached.read_text()) if cached.is_file() else {}
+        if data.get("version") == PROBE_VERSION:
             shapes[device] = DeviceShape(
                 offset=tuple(data["offset"]), outline=Rect(*data["outline"]),
                 diffusion=Rect(*data["diffusion"]),
@@ -327,27 +387,37 @@ def probe(devices, cache_dir):
     workdir = cache_dir / f"run_{digest}"
     if workdir.exists():
         shutil.rmtree(workdir)
+    # Each device gets a top cell of its own, so that the scale Magic picks for one file, and with
+    # it the offset read back, never depends on which other devices share the run.
     script = Script(top="probe")
     for index, device in enumerate(missing):
         params = " ".join(f"{key} {value}" for key, value in device.parameters().items())
+        script.lines += [f"load probe{index}", "select top cell", "edit"]
         script.lines.append(f"set p [{device.gencell}_defaults]")
         script.lines.append(f"set p [dict merge $p [dict create {params}]]")
         script.lines.append("box position 0 0")
-        script.lines.append(f"magic::gencell {device.gencell} probe{index} {{*}}$p")
-    text = "\n".join(script.header() + script.lines + ["select top cell", "writeall force",
-                                                       "quit -noprompt", ""])
+        script.lines.append(f"magic::gencell {device.gencell} device{index} {{*}}$p")
+    text = "\n".join(script.header() + script.lines + ["writeall force", "quit -noprompt", ""])
     run_magic(text, workdir)
 
-    top = (workdir / "probe.mag").read_text() if (workdir / "probe.mag").is_file() else ""
-    uses = re.findall(r"use (\S+)\s+probe(\d+)\s*\n(?:timestamp \d+\n)?transform 1 0 (-?\d+) 0 1 (-?\d+)", top)
-    found = {int(index): (cell, (int(dx), int(dy))) for cell, index, dx, dy in uses}
     for index, device in enumerate(missing):
-        if index not in found:
+        top_path = workdir / f"probe{index}.mag"
+        if not top_path.is_file():
+            raise ToolError(f"Magic wrote no {top_path} for {device.key()}; see {workdir / 'magic.out'}")
+        _, uses = read_mag(top_path.read_text(), top_path)
+        if f"device{index}" not in uses:
             raise ToolError(f"Magic did not place the probe of {device.key()}; see {workdir / 'magic.out'}")
-        cell, offset = found[index]
-        shape = shape_from_mag(device, (workdir / f"{cell}.mag").read_text(), offset)
+        cell, offset, rotation = uses[f"device{index}"]
+        if rotation != (1, 0, 0, 1):
+            raise ToolError(f"{top_path}: the probe of {device.key()} is placed turned {rotation}")
+        cell_path = workdir / f"{cell}.mag"
+        if not cell_path.is_file():
+            raise ToolError(f"Magic wrote no {cell_path} for {device.key()}")
+        shape = shape_from_mag(device, cell_path.read_text(), offset, cell_path)
         shapes[device] = shape
-        (cache_dir / f"{device.key()}.json").write_text(json.dumps({
+        cached = cache_dir / f"{device.key()}.json"
+        cached.write_text(json.dumps({
+            "version": PROBE_VERSION,
             "offset": list(shape.offset),
             "outline": [shape.outline.x1, shape.outline.y1, shape.outline.x2, shape.outline.y2],
             "diffusion": [shape.diffusion.x1, shape.diffusion.y1, shape.diffusion.x2, shape.diffusion.y2],

@@ -1,0 +1,1 @@
+GDS is not a magic file
