@@ -1,3 +1,5 @@
+import itertools
+
 import pytest
 
 from citadel_flash.magic import Device, LayoutError, Rect, units
@@ -98,9 +100,43 @@ def test_mirror_with_odd_centre_group():
     assert sequence == ["O", "O", "R", "O", "O"]
 
 
-def test_two_odd_groups_cannot_share_a_centroid():
-    with pytest.raises(LayoutError, match=r"groups A, B have odd unit counts"):
-        symmetric_sequence({"A": 1, "B": 3})
+def test_two_odd_groups_take_the_middle_positions():
+    assert symmetric_sequence({"R": 3, "O": 1}) == ["R", "R", "O", "R"]
+    assert symmetric_sequence({"A": 3, "B": 3}) == ["A", "B", "A", "B", "B", "A"]
+
+
+def spread(sequence):
+    """Largest distance between two group centroids of a pattern, in unit pitches."""
+    centres = [centroid(sequence, name) for name in set(sequence)]
+    return max(centres) - min(centres)
+
+
+@pytest.mark.parametrize("counts", [{"A": 3, "B": 1}, {"A": 1, "B": 3}, {"A": 3, "B": 3}, {"A": 5, "B": 1},
+                                    {"A": 1, "B": 1, "C": 2}, {"A": 3, "B": 1, "C": 2}, {"A": 2, "B": 1, "C": 3}])
+def test_two_odd_groups_come_as_close_as_any_order_allows(counts):
+    units = [name for name, count in counts.items() for _ in range(count)]
+    best = min(spread(order) for order in set(itertools.permutations(units)))
+    assert spread(symmetric_sequence(counts)) == pytest.approx(best)
+
+
+def test_one_to_three_mirror_states_its_centroid_offset():
+    mirror = CurrentMirror("mirror", nfet("MREF", d="G", g="G", count=3), [nfet("MOUT", g="G", count=1)])
+    # dummy, MREF, MREF, MOUT, MREF, dummy: MREF at 1, 2 and 4 (7/3), MOUT at 3, so 2/3 of a pitch apart
+    assert mirror.intent()["pattern"] == "AABA"
+    offsets = mirror.intent()["centroid_offset"]
+    assert offsets["MREF"] == [0, 0]
+    assert offsets["MOUT"] == [pytest.approx(2 / 3), 0]
+
+
+def test_common_centroid_pair_states_no_offset():
+    assert DiffPair("pair", nfet("MA", count=4), nfet("MB", count=4)).intent()["centroid_offset"] == {
+        "MA": [0, 0], "MB": [0, 0]}
+
+
+def test_three_odd_groups_are_refused_with_primitive_and_counts():
+    with pytest.raises(LayoutError, match=r"CurrentMirror mirror: unit counts MREF m=1, MOUT1 m=3, MOUT2 m=1 "
+                                          r"are odd in 3 groups"):
+        CurrentMirror("mirror", nfet("MREF", count=1), [nfet("MOUT1", count=3), nfet("MOUT2", count=1)])
 
 
 def test_zero_unit_group_is_refused():

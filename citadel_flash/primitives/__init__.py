@@ -58,6 +58,26 @@ def fold_count(count, centroid):
     return folds
 
 
+def centroid_offsets(row, reference):
+    """Each group's centroid less the reference group's, in unit pitches across and sub-rows up.
+
+    Zero for every group of a true common-centroid pattern. Read from the drawn order, dummies
+    included in the positions.
+    """
+    sums = {}
+    for level, sub_row in enumerate(row.sub_rows()):
+        for position, unit in enumerate(sub_row):
+            if unit.dummy:
+                continue
+            total = sums.setdefault(unit.group, [0, 0, 0])
+            total[0] += position
+            total[1] += level
+            total[2] += 1
+    centroids = {group: (x / count, y / count) for group, (x, y, count) in sums.items()}
+    origin = centroids[reference]
+    return {group: [round(x - origin[0], 6), round(y - origin[1], 6)] for group, (x, y) in centroids.items()}
+
+
 def _ring_for(model):
     if model == "pfet_01v8_lvt":
         return "ntap"
@@ -93,9 +113,11 @@ class _TransistorRow:
         self.model = members[0].model
         self.rail = bodies.pop()
         self.ring_kind = _ring_for(self.model)
+        self.sequence()
 
     def sequence(self):
-        return symmetric_sequence({member.name: member.units for member in self.members})
+        return symmetric_sequence({member.name: member.units for member in self.members},
+                                  f"{self.primitive} {self.name}")
 
     centroid = True
 
@@ -128,6 +150,7 @@ class _TransistorRow:
             "dummies": self.dummies,
             "ring": self.ring_kind,
             "rail": self.rail,
+            "centroid_offset": centroid_offsets(self.row(), self.members[0].name) if self.centroid else {},
         }
 
     def _letters(self):
@@ -218,7 +241,8 @@ class ResistorArray:
 
     def sequence(self):
         if self.centroid:
-            return symmetric_sequence({member.name: member.units for member in self.members})
+            return symmetric_sequence({member.name: member.units for member in self.members},
+                                      f"{self.primitive} {self.name}")
         return [member.name for member in self.members for _ in range(member.units)]
 
     def row(self):
@@ -248,6 +272,7 @@ class ResistorArray:
             "groups": {member.name: member.units for member in self.members},
             "pattern": self.sequence(),
             "centroid": self.centroid,
+            "centroid_offset": centroid_offsets(self.row(), self.members[0].name) if self.centroid else {},
             "folds": self.folds(),
             "dummies": self.dummies,
             "ring": "ptap",

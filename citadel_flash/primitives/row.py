@@ -44,21 +44,24 @@ class PlacedRow:
     well: Rect = None
 
 
-def symmetric_sequence(counts):
+def symmetric_sequence(counts, owner="row"):
     """Order unit groups so that every group's centroid sits at the row centre.
 
-    counts maps a group name to its unit count. At most one group may have an odd count,
-    and it takes the centre position.
+    counts maps a group name to its unit count. One odd group takes the centre position. Two odd
+    groups take the two middle positions, the closest their centroids can come (half a pitch over
+    each group's count from the centre), and the primitive states that offset in its intent.
     """
     if not counts:
-        raise LayoutError("a row needs at least one group")
-    odd = [name for name, count in counts.items() if count % 2]
+        raise LayoutError(f"{owner}: a row needs at least one group")
     for name, count in counts.items():
-        if not isinstance(count, int) or count < 1:
-            raise LayoutError(f"group {name} has {count} units; a unit count must be a whole number of at least 1")
-    if len(odd) > 1:
-        raise LayoutError(f"groups {', '.join(odd)} have odd unit counts, so they cannot share one centroid; "
-                          "at most one group may be odd")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise LayoutError(f"{owner}: group {name} has {count} units; a unit count must be a whole number "
+                              "of at least 1")
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) > 2:
+        listed = ", ".join(f"{name} m={counts[name]}" for name in odd)
+        raise LayoutError(f"{owner}: unit counts {listed} are odd in {len(odd)} groups; a row centres at most "
+                          "two odd groups, so make all but two of these counts even")
     remaining = {name: count // 2 for name, count in counts.items()}
     left = []
     while any(remaining.values()):
@@ -66,8 +69,7 @@ def symmetric_sequence(counts):
             if remaining[name]:
                 left.append(name)
                 remaining[name] -= 1
-    centre = odd
-    return left + centre + left[::-1]
+    return left + odd + left[::-1]
 
 
 def middle_out(nets, placements):
