@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from citadel_flash import build
+from citadel_flash import build, netlist
+from citadel_flash.blocks import cells
 from citadel_flash.magic import LayoutError
 
 CASES = Path(__file__).parent / "cases" / "layout"
@@ -42,3 +43,19 @@ def test_cli_reports_a_missing_netlist(tmp_path, capsys):
                          "--work", str(tmp_path / "work")])
     assert status == 1
     assert "prim_mirror.spice does not exist" in capsys.readouterr().err
+
+
+def test_size_cell_recipe_states_the_one_to_three_offset():
+    subcircuit = netlist.cell(CASES / "prim_mirror_sizes.spice", "prim_mirror_sizes")
+    mirrors = {mirror.name: mirror.intent() for mirror in cells.prim_mirror_sizes(subcircuit)}
+    assert mirrors["mirror4"]["pattern"] == "AABA"
+    assert mirrors["mirror4"]["centroid_offset"]["MOUT4"][0] == pytest.approx(2 / 3)
+    assert mirrors["mirror1"]["ring"] == "ntap"
+    assert all(offset == [0, 0] for name in ("mirror1", "mirror2", "mirror3")
+               for offset in mirrors[name]["centroid_offset"].values())
+
+
+def test_size_cell_without_a_device_names_it():
+    subcircuit = netlist.cell(CASES / "bad" / "prim_mirror_sizes.spice", "prim_mirror_sizes")
+    with pytest.raises(LayoutError, match=r"prim_mirror_sizes: the schematic has no device MOUT4"):
+        cells.prim_mirror_sizes(subcircuit)

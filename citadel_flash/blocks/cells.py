@@ -46,6 +46,21 @@ def prim_guardring(subcircuit):
     return _all_drawn(subcircuit, [Transistors("ptap_ring", [nfet]), Transistors("ntap_ring", [pfet])])
 
 
+def prim_pair_sizes(subcircuit):
+    pairs = [DiffPair(f"pair{index}", *_pick(subcircuit, f"MA{index}", f"MB{index}")) for index in (1, 2, 3)]
+    return _all_drawn(subcircuit, pairs)
+
+
+def prim_mirror_sizes(subcircuit):
+    mirrors = [
+        CurrentMirror("mirror1", *_pick(subcircuit, "MREF1"), _pick(subcircuit, "MOUT1A", "MOUT1B")),
+        CurrentMirror("mirror2", *_pick(subcircuit, "MREF2"), _pick(subcircuit, "MOUT2A", "MOUT2B")),
+        CurrentMirror("mirror3", *_pick(subcircuit, "MREF3"), _pick(subcircuit, "MOUT3")),
+        CurrentMirror("mirror4", *_pick(subcircuit, "MREF4"), _pick(subcircuit, "MOUT4")),
+    ]
+    return _all_drawn(subcircuit, mirrors)
+
+
 def _by_size(name, members, kind=Transistors):
     """One row of each size: a row of unit devices takes one W and L."""
     sizes = []
@@ -97,4 +112,6 @@ RECIPES = {
     "prim_mirror": prim_mirror,
     "prim_resarray": prim_resarray,
     "prim_guardring": prim_guardring,
+    "prim_pair_sizes": prim_pair_sizes,
+    "prim_mirror_sizes": prim_mirror_sizes,
 }

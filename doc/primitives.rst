@@ -1,0 +1,113 @@
+Primitive library
+=================
+
+Every transistor and resistor in our layouts is a unit device drawn by Magic's own generator
+(``magic::gencell`` on the sky130 PCells). The primitives (DiffPair, CurrentMirror, ResistorArray,
+Transistors and GuardRing) decide where each unit goes and which bus each terminal joins. They do not
+know the generator's geometry in advance, so the device probe asks Magic for it. The probe draws each
+distinct unit once, writes the cells out, and reads back three things from the .mag files: where the
+generator puts the device's origin (the offset), its outline and diffusion, and the metal1 of its two
+diffusion stripes and its gate pad. The result is cached in ``build/work/layout/probe`` by model, W
+and L. Every wire of a row is drawn from these numbers, so an error in the probe moves every wire
+against the device's own metal.
+
+Reading the .mag scale
+----------------------
+
+Magic writes a .mag file in the coarsest grid that holds all of its coordinates. sky130A's lambda is
+10 nm. A file whose coordinates are all even in 5 nm units is written in lambda and carries no
+``magscale`` line, while a file with any odd coordinate is written in 5 nm units with
+``magscale 1 2``. The probe used to read every file as 5 nm units. Whenever a generated device landed
+with its origin on even coordinates, the offset came back as half of the real one (``[42, 104]``
+instead of ``[84, 208]`` for nfet_01v8_lvt 1.51/0.26 um) and every bus of the row missed the device
+metal by 0.21 um across and 0.52 um down. Extraction still ran, so only DRC and LVS showed it.
+
+``citadel_flash.magic.read_mag`` now reads the scale that each file states, and lambda where it states
+none. It refuses a file that does not start with ``magic``, a ``magscale`` line that is not two
+positive whole numbers, two such lines, a coordinate that falls off the 5 nm grid at the stated scale,
+a rectangle or transform it cannot read, and a subcell placed without a transform. The probe also
+gives each device a top cell of its own. Before, all devices of one probe run shared one top cell, so
+the scale of that file, and with it the bug, depended on which other sizes happened to be probed in
+the same run. Cached shapes carry a probe version, and shapes cached by the older probe are drawn
+again.
+
+The unit tests in ``tests/test_magic_probe.py`` read the same placement as Magic wrote it at both
+scales (``tests/fixtures/magic_probe``), the same device written by us at both scales, and Magic's
+device cell again at a quarter of lambda, and require the same geometry in um each time. Garbled
+files must fail with a message that names the file and the fault.
+
+Size cells
+----------
+
+Two cells hold the sizes that failed, so that DRC and LVS on every signoff run guard the probe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 14 24 28
+
+   * - cell
+     - primitive
+     - model
+     - W / L (um)
+     - units and pattern
+   * - prim_pair_sizes
+     - DiffPair
+     - nfet_01v8_lvt
+     - 1.51 / 0.26
+     - 8 + 8, ABABABABBABABABA
+   * -
+     - DiffPair
+     - nfet_01v8_lvt
+     - 4.99 / 0.18
+     - 6 + 6, ABABABBABABA
+   * -
+     - DiffPair
+     - pfet_01v8_lvt
+     - 4.86 / 0.64
+     - 2 + 2, ABBA
+   * - prim_mirror_sizes
+     - CurrentMirror
+     - pfet_01v8_lvt
+     - 5.22 / 0.7
+     - reference 4, outputs 6 and 1, ABABBCBBABA
+   * -
+     - CurrentMirror
+     - nfet_01v8_lvt
+     - 6.89 / 0.3
+     - reference 2, outputs 2 and 5, ABCCCCCBA
+   * -
+     - CurrentMirror
+     - nfet_01v8_lvt
+     - 3.53 / 0.26
+     - reference 4, output 1, AABAA
+   * -
+     - CurrentMirror
+     - nfet_01v8_lvt
+     - 1.29 / 0.57
+     - reference 3, output 1, AABA
+
+Each row ends in one dummy on both sides, so the cells extract to 38 and 37 devices. They have no
+testbench.
+
+To see that the cells do guard the probe, both were built once with the fixed probe and once with a
+copy whose scale reading was put back to the old one (every file read as 5 nm units), and each build
+went through ``signoff run --only drc,lvs,pex`` on a scratch configuration that listed only these two
+cells. With the old reading both cells failed DRC (49 and 37 KLayout m1.2 errors, 1649 and 1222 Magic
+met1.2 errors for the pair and the mirror cell) and LVS (for example 8 nfets in the pair cell's
+layout against 4 in its schematic). With the fix both passed DRC, LVS and extraction.
+
+Odd unit counts
+---------------
+
+A common-centroid row mirrors its left half onto its right half. One group with an odd unit count
+takes the centre position and still shares the centroid. Two odd groups cannot both sit at the
+centre, so they take the two middle positions. Their centroids then lie half a pitch over each
+group's count from the centre, which is the least that any order of the units allows (a unit test
+compares it with every order of a few small patterns). A 1:3 mirror is drawn as
+``dummy MREF MREF MOUT MREF dummy``, with MOUT 2/3 of a unit pitch right of MREF's centroid.
+
+Every transistor primitive states the centroid offset of each group from its first group (the
+reference of a mirror, side A of a pair) in its intent, as unit pitches across and sub-rows up. It is
+zero for a true common centroid. Three or more odd groups are refused, with the primitive, the
+groups and their counts named in the message. DiffPair still asks for an even count a side, since a
+pair with an offset between its halves is not what anyone using it would expect.
