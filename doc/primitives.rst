@@ -106,8 +106,43 @@ group's count from the centre, which is the least that any order of the units al
 compares it with every order of a few small patterns). A 1:3 mirror is drawn as
 ``dummy MREF MREF MOUT MREF dummy``, with MOUT 2/3 of a unit pitch right of MREF's centroid.
 
+A row of more than 16 units folds into two sub-rows, and each unit of the bottom sub-row is then
+mirrored through the centre of the array onto a unit of the same group in the top sub-row. With two
+odd groups the two odd units take the two slots beside that centre, one in each sub-row. An 8:7:9
+mirror, for example, has 12 slots a sub-row with the centre at (5.5, 0.5), MOUT1's odd unit at (5, 0)
+and MOUT2's at (6, 1), so their centroids lie (-0.5, -0.5)/7 and (0.5, 0.5)/9 of a pitch and a
+sub-row from the reference.
+
 Every transistor primitive states the centroid offset of each group from its first group (the
 reference of a mirror, side A of a pair) in its intent, as unit pitches across and sub-rows up. It is
 zero for a true common centroid. Three or more odd groups are refused, with the primitive, the
 groups and their counts named in the message. DiffPair still asks for an even count a side, since a
 pair with an offset between its halves is not what anyone using it would expect.
+
+Size sweep
+----------
+
+``studies/size_sweep.py`` draws cells of random legal sizes (DiffPair, CurrentMirror with three
+groups of which at most two are odd, and a series ResistorArray of three units) and writes a
+configuration that lists them, so that ``signoff run --only drc,lvs`` judges them. It runs outside CI.
+Two runs with the fixed probe passed DRC and LVS on every cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - cells
+     - of which mirrors with two odd groups
+     - DRC and LVS
+   * - ``size_sweep.py 20261221 30`` (W up to 7 um, up to 8 units a group)
+     - 15 pairs, 7 mirrors, 8 arrays
+     - 2, one of them folded
+     - 30 of 30 pass
+   * - ``size_sweep.py 7 40 --max-units 12 --max-width 12``
+     - 12 pairs, 12 mirrors, 16 arrays
+     - 6, three of them folded
+     - 40 of 40 pass
+
+In an earlier sweep of the same kind, the intent of a folded 8:7:9 mirror showed its two odd units at
+the ends of the two sub-rows, 0.79 and 0.61 of a pitch from the reference. The layout was clean, so
+DRC and LVS could not see it. The fold now follows the rule above.

@@ -125,7 +125,26 @@ def test_one_to_three_mirror_states_its_centroid_offset():
     assert mirror.intent()["pattern"] == "AABA"
     offsets = mirror.intent()["centroid_offset"]
     assert offsets["MREF"] == [0, 0]
-    assert offsets["MOUT"] == [pytest.approx(2 / 3), 0]
+    assert offsets["MOUT"] == pytest.approx([2 / 3, 0], abs=1e-6)
+
+
+def test_folded_mirror_with_two_odd_groups_keeps_them_at_the_centre():
+    mirror = CurrentMirror("mirror", nfet("MREF", d="G", g="G", count=8),
+                           [nfet("MOUT1", g="G", count=7), nfet("MOUT2", g="G", count=9)])
+    bottom, top = [[unit.group for unit in row if not unit.dummy] for row in mirror.row().sub_rows()]
+    assert len(bottom) == len(top) == 12
+    mismatched = [x for x in range(12) if bottom[x] != top[11 - x]]
+    assert mismatched == [5]
+    assert (bottom[5], top[6]) == ("MOUT1", "MOUT2")
+    # 12 slots a row, centre at (5.5, 0.5): MOUT1's extra unit at (5, 0) and MOUT2's at (6, 1)
+    offsets = mirror.intent()["centroid_offset"]
+    assert offsets["MOUT1"] == pytest.approx([-0.5 / 7, -0.5 / 7], abs=1e-6)
+    assert offsets["MOUT2"] == pytest.approx([0.5 / 9, 0.5 / 9], abs=1e-6)
+
+
+def test_fold_of_an_odd_total_is_refused():
+    with pytest.raises(LayoutError, match=r"row: 17 units cannot fold in two sub-rows"):
+        symmetric_sequence({"A": 8, "B": 9}, folds=2)
 
 
 def test_common_centroid_pair_states_no_offset():

@@ -116,8 +116,9 @@ class _TransistorRow:
         self.sequence()
 
     def sequence(self):
-        return symmetric_sequence({member.name: member.units for member in self.members},
-                                  f"{self.primitive} {self.name}")
+        counts = {member.name: member.units for member in self.members}
+        return symmetric_sequence(counts, f"{self.primitive} {self.name}",
+                                  fold_count(sum(counts.values()), centroid=True))
 
     centroid = True
 
@@ -241,8 +242,9 @@ class ResistorArray:
 
     def sequence(self):
         if self.centroid:
-            return symmetric_sequence({member.name: member.units for member in self.members},
-                                      f"{self.primitive} {self.name}")
+            counts = {member.name: member.units for member in self.members}
+            return symmetric_sequence(counts, f"{self.primitive} {self.name}",
+                                      fold_count(sum(counts.values()), centroid=True))
         return [member.name for member in self.members for _ in range(member.units)]
 
     def row(self):

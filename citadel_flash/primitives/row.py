@@ -44,13 +44,17 @@ class PlacedRow:
     well: Rect = None
 
 
-def symmetric_sequence(counts, owner="row"):
+def symmetric_sequence(counts, owner="row", folds=1):
     """Order unit groups so that every group's centroid sits at the row centre.
 
     counts maps a group name to its unit count. One odd group takes the centre position. Two odd
     groups take the two middle positions, the closest their centroids can come (half a pitch over
     each group's count from the centre), and the primitive states that offset in its intent.
+    With folds = 2 the order is read as two sub-rows, bottom then top, each unit of the bottom row
+    mirrored through the array's centre onto one of the same group in the top row.
     """
+    if folds not in (1, 2):
+        raise LayoutError(f"{owner}: a common-centroid pattern folds in one or two sub-rows, not {folds}")
     if not counts:
         raise LayoutError(f"{owner}: a row needs at least one group")
     for name, count in counts.items():
@@ -69,7 +73,18 @@ def symmetric_sequence(counts, owner="row"):
             if remaining[name]:
                 left.append(name)
                 remaining[name] -= 1
-    return left + odd + left[::-1]
+    if folds == 1:
+        return left + odd + left[::-1]
+    if len(odd) == 1:
+        raise LayoutError(f"{owner}: {sum(counts.values())} units cannot fold in two sub-rows of equal length")
+    if not odd:
+        return left + left[::-1]
+
+    # the two odd units take the slots next to the array's centre, one in each sub-row
+    middle = len(left) // 2
+    bottom = left[:middle] + [odd[0]] + left[middle:]
+    top = left[:middle] + [odd[1]] + left[middle:]
+    return bottom + top[::-1]
 
 
 def middle_out(nets, placements):
