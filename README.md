@@ -39,5 +39,6 @@ SIGNOFF OPEN.
 | signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
 | tests/ | unit tests; cases/ for inputs we write, fixtures/ for files from elsewhere |
 | doc/ | design notes, the design review table and the testbench descriptions |
+| studies/ | the cost deck and the random-size sweep of the primitives, both run outside CI |
 
 Nothing drawn is committed. GDS, extracted netlists and simulation output stay in build/.
