@@ -81,24 +81,37 @@ settled before flash_core is laid out, and the cost is measured again on its ext
 CI step times
 -------------
 
-.ci/run prints the wall time of each step. One run on a fresh clone of the project as of the
-comparator commit, with an empty HOME, on this machine (8 cores):
+.ci/run prints the wall time of each step. The first column is one run on a fresh clone of the
+project as of the comparator commit, with an empty HOME, on all 8 cores of this machine. The second
+is one run on a fresh clone after the probe fix and the two size cells, with an empty HOME, held to
+two cores as the CI machine has them (``taskset -c 0,1 bash .ci/run``).
 
 .. list-table::
    :header-rows: 1
 
    * - step
-     - seconds
+     - comparator commit, 8 cores (s)
+     - probe fix, 2 cores (s)
    * - install
      - 11
+     - 6
    * - unit tests
      - 5
+     - 3
    * - netlists
+     - 1
      - 1
    * - layouts
      - 15
+     - 10
    * - signoff run
      - 89
+     - 190
+   * - total
+     - 121
+     - 210
 
-This machine has more cores than the 2-core CI machine of the plan, and the signoff run spreads
-the 43 latch_offset runs over them, so the signoff step will take longer there.
+On two cores the signoff run takes a little more than twice as long, with the 43 latch_offset
+runs shared by two cores instead of eight. The two size cells add 75 devices that are only checked
+in DRC, LVS and extraction. A signoff run of these three checks on the two cells alone, on all cores
+of this machine, took 6, 1 and 1 s.
