@@ -58,6 +58,13 @@ def fold_count(count, centroid):
     return folds
 
 
+def centroid_sequence(primitive):
+    """Common-centroid order of a primitive's members, folded as its unit count asks."""
+    counts = {member.name: member.units for member in primitive.members}
+    return symmetric_sequence(counts, f"{primitive.primitive} {primitive.name}",
+                              fold_count(sum(counts.values()), centroid=True))
+
+
 def centroid_offsets(row, reference):
     """Each group's centroid less the reference group's, in unit pitches across and sub-rows up.
 
@@ -116,9 +123,7 @@ class _TransistorRow:
         self.sequence()
 
     def sequence(self):
-        counts = {member.name: member.units for member in self.members}
-        return symmetric_sequence(counts, f"{self.primitive} {self.name}",
-                                  fold_count(sum(counts.values()), centroid=True))
+        return centroid_sequence(self)
 
     centroid = True
 
@@ -242,9 +247,7 @@ class ResistorArray:
 
     def sequence(self):
         if self.centroid:
-            counts = {member.name: member.units for member in self.members}
-            return symmetric_sequence(counts, f"{self.primitive} {self.name}",
-                                      fold_count(sum(counts.values()), centroid=True))
+            return centroid_sequence(self)
         return [member.name for member in self.members for _ in range(member.units)]
 
     def row(self):
