@@ -12,14 +12,18 @@ from .blocks import cells, column
 from .magic import LayoutError, ToolError, run_magic
 
 
-def build_cell(name, netlist_dir, out_dir, work_dir):
-    """Draw one cell; the old GDS and intent stay in place until the new ones are complete."""
-    if name not in cells.RECIPES:
-        raise LayoutError(f"no layout recipe for cell {name!r} (known: {', '.join(sorted(cells.RECIPES))})")
+def build_cell(name, netlist_dir, out_dir, work_dir, recipe=None):
+    """Draw one cell; the old GDS and intent stay in place until the new ones are complete.
+
+    recipe names the cell whose recipe draws it, where that is not the cell's own name.
+    """
+    recipe = recipe or name
+    if recipe not in cells.RECIPES:
+        raise LayoutError(f"no layout recipe for cell {recipe!r} (known: {', '.join(sorted(cells.RECIPES))})")
     subcircuit = netlist.cell(Path(netlist_dir) / f"{name}.spice", name)
-    primitives = cells.RECIPES[name](subcircuit)
+    primitives = cells.RECIPES[recipe](subcircuit)
     cell = column.build(name, primitives, subcircuit.ports, Path(work_dir) / "probe",
-                        apart=cells.APART.get(name, ()))
+                        apart=cells.APART.get(recipe, ()))
 
     run_dir = Path(work_dir) / name
     if run_dir.exists():

@@ -12,9 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from citadel_flash.blocks import cells, column  # noqa: E402
-from citadel_flash.magic import LayoutError, run_magic  # noqa: E402
-from citadel_flash import netlist  # noqa: E402
+from citadel_flash import build  # noqa: E402
+from citadel_flash.magic import LayoutError  # noqa: E402
 
 RESISTOR_WIDTHS = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69, "res_high_po_1p41": 1.41}
 
@@ -86,15 +85,12 @@ def main(argv=None):
     for index in range(args.count):
         name = f"sweep{index}"
         recipe, text, about = rng.choice([pair, mirror, resistors])(rng, name, args.max_units, args.max_width)
-        path = netlists / f"{name}.spice"
-        path.write_text(text)
-        subcircuit = netlist.cell(path, name)
+        (netlists / f"{name}.spice").write_text(text)
         try:
-            cell = column.build(name, cells.RECIPES[recipe](subcircuit), subcircuit.ports, work / "probe")
+            build.build_cell(name, netlists, layouts, work, recipe=recipe)
         except LayoutError as error:
             cases.append({"cell": name, "about": about, "refused": str(error)})
             continue
-        run_magic(cell.script.text((layouts / f"{name}.gds").resolve()), work / name)
         cases.append({"cell": name, "about": about})
         drawn.append(name)
 

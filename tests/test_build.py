@@ -59,3 +59,19 @@ def test_size_cell_without_a_device_names_it():
     subcircuit = netlist.cell(CASES / "bad" / "prim_mirror_sizes.spice", "prim_mirror_sizes")
     with pytest.raises(LayoutError, match=r"prim_mirror_sizes: the schematic has no device MOUT4"):
         cells.prim_mirror_sizes(subcircuit)
+
+
+def test_cell_drawn_by_another_cells_recipe(tmp_path):
+    netlists = tmp_path / "netlist"
+    netlists.mkdir()
+    text = (CASES / "prim_diffpair.spice").read_text().replace("prim_diffpair", "sweep0")
+    (netlists / "sweep0.spice").write_text(text)
+    build.build_cell("sweep0", netlists, tmp_path / "gds", tmp_path / "work", recipe="prim_diffpair")
+    intent = json.loads((tmp_path / "gds" / "sweep0.intent.json").read_text())
+    assert intent["cell"] == "sweep0"
+    assert intent["primitives"][0]["pattern"] == "ABBA"
+
+
+def test_unknown_recipe_is_refused(tmp_path):
+    with pytest.raises(LayoutError, match=r"no layout recipe for cell 'nokit_recipe'"):
+        build.build_cell("prim_diffpair", CASES, tmp_path, tmp_path, recipe="nokit_recipe")
