@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import netlist
-from .blocks import cells, column
+from .blocks import cells, floorplan
 from .magic import LayoutError, ToolError, run_magic
 
 
@@ -21,9 +21,8 @@ def build_cell(name, netlist_dir, out_dir, work_dir, recipe=None):
     if recipe not in cells.RECIPES:
         raise LayoutError(f"no layout recipe for cell {recipe!r} (known: {', '.join(sorted(cells.RECIPES))})")
     subcircuit = netlist.cell(Path(netlist_dir) / f"{name}.spice", name)
-    primitives = cells.RECIPES[recipe](subcircuit)
-    cell = column.build(name, primitives, subcircuit.ports, Path(work_dir) / "probe",
-                        apart=cells.APART.get(recipe, ()))
+    plan = cells.RECIPES[recipe](subcircuit)
+    cell = floorplan.compose(name, plan, subcircuit.ports, Path(work_dir) / "probe")
 
     run_dir = Path(work_dir) / name
     if run_dir.exists():

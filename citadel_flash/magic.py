@@ -90,17 +90,27 @@ MIN_WIDTH_UM = {"nfet_01v8_lvt": 0.42, "pfet_01v8_lvt": 0.42}
 MAX_WIDTH_UM = 20.0
 MIN_RES_LENGTH_UM = 0.5
 MAX_RES_LENGTH_UM = 50.0
+MAX_FINGERS = 16
 
 
 @dataclass(frozen=True)
 class Device:
-    """One unit device that Magic's generator draws: a single-finger transistor or one resistor."""
+    """One device that Magic's generator draws: a transistor of one or more fingers, or one resistor.
+
+    width is the width of one finger.
+    """
 
     model: str
     length: float
     width: float = 0.0
+    fingers: int = 1
 
     def __post_init__(self):
+        if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 1:
+            raise LayoutError(f"nf = {self.fingers!r} of {self.model}; a finger count must be a whole number "
+                              "of at least 1")
+        if self.fingers > MAX_FINGERS:
+            raise LayoutError(f"nf = {self.fingers} of {self.model} is over {MAX_FINGERS}; use more units")
         if self.model in MOS_MODELS:
             check_positive("W", self.width)
             check_positive("L", self.length)
@@ -115,6 +125,8 @@ class Device:
             units(self.width, "W")
             units(self.length, "L")
         elif self.model in RES_MODELS:
+            if self.fingers != 1:
+                raise LayoutError(f"{self.model} takes no fingers (nf = {self.fingers}); use more units")
             check_positive("L", self.length)
             if self.width and abs(self.width - RES_MODELS[self.model]) > 1e-9:
                 raise LayoutError(f"W = {self.width} um does not fit {self.model}, "
@@ -141,12 +153,13 @@ class Device:
 
     def parameters(self):
         if self.is_mos:
-            return {"w": f"{self.width:g}", "l": f"{self.length:g}", "m": 1, "nf": 1, "guard": 0,
+            return {"w": f"{self.width:g}", "l": f"{self.length:g}", "m": 1, "nf": self.fingers, "guard": 0,
                     "topc": 0, "botc": 1}
         return {"l": f"{self.length:g}", "m": 1, "nx": 1, "guard": 0}
 
     def key(self):
-        return f"{self.model}_w{self.width:g}_l{self.length:g}"
+        fingers = f"_nf{self.fingers}" if self.fingers > 1 else ""
+        return f"{self.model}_w{self.width:g}_l{self.length:g}{fingers}"
 
 
 def check_positive(name, value):
@@ -237,7 +250,7 @@ def run_magic(tcl_text, workdir):
 # Device probing
 
 # Bumped whenever the probe's reading of a .mag file changes, so that older cached shapes are redrawn
-PROBE_VERSION = 2
+PROBE_VERSION = 3
 
 # A .mag file without a magscale line is written in lambda, 10 nm in sky130A, two internal units
 LAMBDA_UNITS = 2
@@ -342,15 +355,22 @@ def shape_from_mag(device, text, offset, where="a .mag file"):
     if device.is_mos:
         diffusion_layer = "pdiff" if device.is_pfet else "ndiff"
         diffusion = _merged(layers.get(diffusion_layer, []))
-        if len(metal) != 3 or not diffusion:
-            raise ToolError(f"the generated {device.key()} has {len(metal)} metal1 shapes, expected 3 "
-                            "(two contact stripes and the gate pad)")
+        if len(metal) != 2 * device.fingers + 1 or not diffusion:
+            raise ToolError(f"the generated {device.key()} has {len(metal)} metal1 shapes, expected "
+                            f"{2 * device.fingers + 1} ({device.fingers + 1} contact stripes and "
+                            f"{device.fingers} gate pads)")
         diffusion_box = diffusion[0]
         for rect in diffusion[1:]:
             diffusion_box = diffusion_box.union(rect)
-        gate = min(metal, key=lambda rect: rect.cy)
-        stripes = sorted((rect for rect in metal if rect is not gate), key=lambda rect: rect.cx)
-        terminals = {"left": stripes[0], "right": stripes[1], "gate": gate}
+        by_height = sorted(metal, key=lambda rect: rect.cy)
+        gates = sorted(by_height[:device.fingers], key=lambda rect: rect.cx)
+        stripes = sorted(by_height[device.fingers:], key=lambda rect: rect.cx)
+        if max(gate.y2 for gate in gates) >= min(stripe.y1 for stripe in stripes):
+            raise ToolError(f"the generated {device.key()} has its gate pads beside its contact stripes, "
+                            "not below them")
+        terminals = {"left": stripes[0], "right": stripes[-1], "gate": gates[0]}
+        terminals.update({f"sd{index}": stripe for index, stripe in enumerate(stripes[1:-1], 1)})
+        terminals.update({f"gate{index}": gate for index, gate in enumerate(gates[1:], 1)})
     else:
         body = _merged(layers.get("xpolycontact", []) + layers.get("ppolyres", []))
         if len(metal) != 2 or not body:

@@ -128,11 +128,17 @@ def _instance(subcircuit, words, where):
     count = _number(count_text, where)
     if count != int(count) or count < 1:
         raise NetlistError(f"{where}: {name} has m = {count_text}; a unit count must be a whole number")
-    fingers = params.get("nf", "1")
-    if _number(fingers, where) != 1:
-        raise NetlistError(f"{where}: {name} has nf = {fingers}; draw wide devices as m units of nf = 1")
-    subcircuit.members[name] = Member(name=name, model=short, width=width, length=length, units=int(count),
-                                      nets=tuple(zip(TERMINALS[short], nets)))
+    fingers_text = params.get("nf", "1")
+    fingers = _number(fingers_text, where)
+    if fingers != int(fingers) or fingers < 1:
+        raise NetlistError(f"{where}: {name} has nf = {fingers_text}; a finger count must be a whole number")
+    fingers = int(fingers)
+    if fingers > 1 and not short.endswith("lvt"):
+        raise NetlistError(f"{where}: {name} is a resistor with nf = {fingers}; only transistors take fingers")
+    # xschem gives the total width of all fingers; a layout unit takes the width of one
+    subcircuit.members[name] = Member(name=name, model=short, width=round(width / fingers, 6), length=length,
+                                      units=int(count), nets=tuple(zip(TERMINALS[short], nets)),
+                                      fingers=fingers)
 
 
 def cell(path, name):

@@ -47,7 +47,7 @@ def test_cli_reports_a_missing_netlist(tmp_path, capsys):
 
 def test_size_cell_recipe_states_the_one_to_three_offset():
     subcircuit = netlist.cell(CASES / "prim_mirror_sizes.spice", "prim_mirror_sizes")
-    mirrors = {mirror.name: mirror.intent() for mirror in cells.prim_mirror_sizes(subcircuit)}
+    mirrors = {mirror.name: mirror.intent() for mirror in cells.prim_mirror_sizes(subcircuit).primitives()}
     assert mirrors["mirror4"]["pattern"] == "AABA"
     assert mirrors["mirror4"]["centroid_offset"]["MOUT4"][0] == pytest.approx(2 / 3)
     assert mirrors["mirror1"]["ring"] == "ntap"

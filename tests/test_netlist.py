@@ -29,7 +29,8 @@ def test_missing_cell_lists_what_is_there():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("fingers.spice", r"fingers.spice:2: MA has nf = 2"),
+    ("fingers.spice", r"fingers.spice:2: MA has nf = 2.5; a finger count must be a whole number"),
+    ("resistor_fingers.spice", r"resistor_fingers.spice:2: R1 is a resistor with nf = 2"),
     ("bare_resistor.spice", r"bare_resistor.spice:2: R1 is a bare SPICE element"),
     ("no_width.spice", r"no_width.spice:2: MA has no W"),
     ("unterminated.spice", r".subckt pair has no .ends"),
@@ -40,3 +41,9 @@ def test_missing_cell_lists_what_is_there():
 def test_bad_netlists_are_refused_with_their_line(case, message):
     with pytest.raises(netlist.NetlistError, match=message):
         netlist.read(CASES / case)
+
+
+def test_multi_finger_device_gives_the_width_of_one_finger():
+    member = netlist.cell(CASES / "multi_finger.spice", "tail").members["MT"]
+    assert (member.width, member.fingers, member.units) == (16.0, 3, 1)
+    assert member.device().parameters()["nf"] == 3

@@ -227,8 +227,10 @@ def test_long_pair_folds_as_abba_over_baab():
 
 def test_long_unmatched_row_folds_in_three():
     row = Transistors("tails", [nfet("MT", count=40)]).row()
-    # 40 units in three folds of 14, 14 and 12, each with a dummy at both ends
-    assert [len(sub) for sub in row.sub_rows()] == [16, 16, 14]
+    # 40 units in three folds of 14, 14 and 12; an unmatched row takes no dummies unless asked
+    assert [len(sub) for sub in row.sub_rows()] == [14, 14, 12]
+    dummied = Transistors("tails", [nfet("MT", count=40)], dummies=1).row()
+    assert [len(sub) for sub in dummied.sub_rows()] == [16, 16, 14]
 
 
 def test_mirror_must_share_gate():
@@ -274,7 +276,7 @@ def test_unknown_ring_kind_is_refused():
 def test_ring_too_small_is_refused():
     ring = GuardRing("ptap")
     with pytest.raises(LayoutError, match=r"too small"):
-        ring.draw(None, Rect(0, 0, units(0.5), units(0.5)), 0, 0)
+        ring.draw(None, Rect(0, 0, units(0.5), units(0.5)))
 
 
 def test_rect_refuses_inverted_corners():

@@ -4,25 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {Preamplifier} 20 -420 0 0 0.5 0.5 {}
-T {Latch} 940 -560 0 0 0.5 0.5 {}
-T {Driver} 1860 -260 0 0 0.5 0.5 {}
-C {ipin.sym} -300 -400 0 0 {name=p1 lab=INP}
-C {ipin.sym} -300 -350 0 0 {name=p2 lab=INN}
-C {ipin.sym} -300 -300 0 0 {name=p3 lab=CLK}
-C {ipin.sym} -300 -250 0 0 {name=p4 lab=CLKB}
-C {ipin.sym} -300 -200 0 0 {name=p5 lab=EQ}
-C {ipin.sym} -300 -150 0 0 {name=p6 lab=VBN}
-C {ipin.sym} -300 -100 0 0 {name=p7 lab=VBP}
-C {opin.sym} -300 -50 0 0 {name=p8 lab=OUTP}
-C {opin.sym} -300 0 0 0 {name=p9 lab=OUTN}
-C {iopin.sym} -300 50 0 0 {name=p10 lab=VDD}
-C {iopin.sym} -300 100 0 0 {name=p11 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 80 0 0 {name=MPA1
-W=2
+T {Preamplifier} -120 -400 0 0 0.5 0.5 {}
+T {Latch} 1040 -400 0 0 0.5 0.5 {}
+T {Driver} 2240 -400 0 0 0.5 0.5 {}
+C {ipin.sym} -300 200 0 0 {name=p1 lab=INP}
+C {ipin.sym} 300 200 0 1 {name=p2 lab=INN}
+C {ipin.sym} 1040 290 0 0 {name=p3 lab=CLK}
+C {ipin.sym} 1040 90 0 0 {name=p4 lab=CLKB}
+C {ipin.sym} 1780 -130 0 1 {name=p5 lab=EQ}
+C {ipin.sym} -120 290 0 0 {name=p6 lab=VBN}
+C {ipin.sym} -520 -240 0 0 {name=p7 lab=VBP}
+C {opin.sym} 2200 -180 0 0 {name=p8 lab=OUTP}
+C {opin.sym} 2400 -180 0 1 {name=p9 lab=OUTN}
+C {iopin.sym} -620 -300 0 1 {name=p10 lab=VDD}
+C {iopin.sym} -620 460 0 1 {name=p11 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -260 200 0 0 {name=MPA1
+W=6
 L=0.3
 nf=1
-mult=4
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -30,19 +30,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 180 50 180 20 {lab=P1}
-C {lab_pin.sym} 180 20 0 0 {name=l_180_20 sig_type=std_logic lab=P1}
-N 180 110 180 140 {lab=T}
-C {lab_pin.sym} 180 140 0 0 {name=l_180_140 sig_type=std_logic lab=T}
-N 140 80 120 80 {lab=INP}
-C {lab_pin.sym} 120 80 0 0 {name=l_120_80 sig_type=std_logic lab=INP}
-N 180 80 200 80 {lab=VSS}
-C {lab_pin.sym} 200 80 0 1 {name=l_200_80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 80 0 0 {name=MPA2
-W=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 200 0 1 {name=MPA2
+W=6
 L=0.3
 nf=1
-mult=4
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -50,39 +42,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 540 50 540 20 {lab=P2}
-C {lab_pin.sym} 540 20 0 0 {name=l_540_20 sig_type=std_logic lab=P2}
-N 540 110 540 140 {lab=T}
-C {lab_pin.sym} 540 140 0 0 {name=l_540_140 sig_type=std_logic lab=T}
-N 500 80 480 80 {lab=INN}
-C {lab_pin.sym} 480 80 0 0 {name=l_480_80 sig_type=std_logic lab=INN}
-N 540 80 560 80 {lab=VSS}
-C {lab_pin.sym} 560 80 0 1 {name=l_560_80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 260 0 0 {name=MPT
-W=4
-L=0.5
-nf=1
-mult=20
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 360 230 360 200 {lab=T}
-C {lab_pin.sym} 360 200 0 0 {name=l_360_200 sig_type=std_logic lab=T}
-N 360 290 360 320 {lab=VSS}
-C {lab_pin.sym} 360 320 0 0 {name=l_360_320 sig_type=std_logic lab=VSS}
-N 320 260 300 260 {lab=VBN}
-C {lab_pin.sym} 300 260 0 0 {name=l_300_260 sig_type=std_logic lab=VBN}
-N 360 260 380 260 {lab=VSS}
-C {lab_pin.sym} 380 260 0 1 {name=l_380_260 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 -260 0 0 {name=MPL1
-W=5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -240 0 1 {name=MPL1
+W=7.5
 L=0.35
 nf=1
-mult=6
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -90,19 +54,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 180 -230 180 -200 {lab=P1}
-C {lab_pin.sym} 180 -200 0 0 {name=l_180_-200 sig_type=std_logic lab=P1}
-N 180 -290 180 -320 {lab=VDD}
-C {lab_pin.sym} 180 -320 0 0 {name=l_180_-320 sig_type=std_logic lab=VDD}
-N 140 -260 120 -260 {lab=G1}
-C {lab_pin.sym} 120 -260 0 0 {name=l_120_-260 sig_type=std_logic lab=G1}
-N 180 -260 200 -260 {lab=VDD}
-C {lab_pin.sym} 200 -260 0 1 {name=l_200_-260 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -260 0 0 {name=MPL2
-W=5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -240 0 0 {name=MPL2
+W=7.5
 L=0.35
 nf=1
-mult=6
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -110,19 +66,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 540 -230 540 -200 {lab=P2}
-C {lab_pin.sym} 540 -200 0 0 {name=l_540_-200 sig_type=std_logic lab=P2}
-N 540 -290 540 -320 {lab=VDD}
-C {lab_pin.sym} 540 -320 0 0 {name=l_540_-320 sig_type=std_logic lab=VDD}
-N 500 -260 480 -260 {lab=G2}
-C {lab_pin.sym} 480 -260 0 0 {name=l_480_-260 sig_type=std_logic lab=G2}
-N 540 -260 560 -260 {lab=VDD}
-C {lab_pin.sym} 560 -260 0 1 {name=l_560_-260 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -260 0 0 {name=MPB1
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -480 -240 0 0 {name=MPB1
+W=3
 L=0.5
 nf=1
-mult=8
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -130,19 +78,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 40 -230 40 -200 {lab=P1}
-C {lab_pin.sym} 40 -200 0 0 {name=l_40_-200 sig_type=std_logic lab=P1}
-N 40 -290 40 -320 {lab=VDD}
-C {lab_pin.sym} 40 -320 0 0 {name=l_40_-320 sig_type=std_logic lab=VDD}
-N 0 -260 -20 -260 {lab=VBP}
-C {lab_pin.sym} -20 -260 0 0 {name=l_-20_-260 sig_type=std_logic lab=VBP}
-N 40 -260 60 -260 {lab=VDD}
-C {lab_pin.sym} 60 -260 0 1 {name=l_60_-260 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -260 0 0 {name=MPB2
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -240 0 1 {name=MPB2
+W=3
 L=0.5
 nf=1
-mult=8
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -150,19 +90,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 680 -230 680 -200 {lab=P2}
-C {lab_pin.sym} 680 -200 0 0 {name=l_680_-200 sig_type=std_logic lab=P2}
-N 680 -290 680 -320 {lab=VDD}
-C {lab_pin.sym} 680 -320 0 0 {name=l_680_-320 sig_type=std_logic lab=VDD}
-N 640 -260 620 -260 {lab=VBP}
-C {lab_pin.sym} 620 -260 0 0 {name=l_620_-260 sig_type=std_logic lab=VBP}
-N 680 -260 700 -260 {lab=VDD}
-C {lab_pin.sym} 700 -260 0 1 {name=l_700_-260 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 80 0 0 {name=MLI1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MLI1
 W=4
 L=0.3
 nf=1
-mult=4
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -170,19 +102,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 960 50 960 20 {lab=L1}
-C {lab_pin.sym} 960 20 0 0 {name=l_960_20 sig_type=std_logic lab=L1}
-N 960 110 960 140 {lab=TT}
-C {lab_pin.sym} 960 140 0 0 {name=l_960_140 sig_type=std_logic lab=TT}
-N 920 80 900 80 {lab=P1}
-C {lab_pin.sym} 900 80 0 0 {name=l_900_80 sig_type=std_logic lab=P1}
-N 960 80 980 80 {lab=VSS}
-C {lab_pin.sym} 980 80 0 1 {name=l_980_80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 80 0 0 {name=MLI2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 1 {name=MLI2
 W=4
 L=0.3
 nf=1
-mult=4
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -190,15 +114,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1140 50 1140 20 {lab=L2}
-C {lab_pin.sym} 1140 20 0 0 {name=l_1140_20 sig_type=std_logic lab=L2}
-N 1140 110 1140 140 {lab=TT}
-C {lab_pin.sym} 1140 140 0 0 {name=l_1140_140 sig_type=std_logic lab=TT}
-N 1100 80 1080 80 {lab=P2}
-C {lab_pin.sym} 1080 80 0 0 {name=l_1080_80 sig_type=std_logic lab=P2}
-N 1140 80 1160 80 {lab=VSS}
-C {lab_pin.sym} 1160 80 0 1 {name=l_1160_80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1030 260 0 0 {name=MTS
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 290 0 0 {name=MTS
 W=5
 L=0.15
 nf=1
@@ -210,19 +126,23 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1050 230 1050 200 {lab=TT}
-C {lab_pin.sym} 1050 200 0 0 {name=l_1050_200 sig_type=std_logic lab=TT}
-N 1050 290 1050 320 {lab=TC}
-C {lab_pin.sym} 1050 320 0 0 {name=l_1050_320 sig_type=std_logic lab=TC}
-N 1010 260 990 260 {lab=CLK}
-C {lab_pin.sym} 990 260 0 0 {name=l_990_260 sig_type=std_logic lab=CLK}
-N 1050 260 1070 260 {lab=VSS}
-C {lab_pin.sym} 1070 260 0 1 {name=l_1070_260 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1030 420 0 0 {name=MTC
-W=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 370 0 0 {name=MTC
+W=48
 L=0.5
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 1 {name=MLX1
+W=5
+L=0.3
 nf=1
-mult=12
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -230,19 +150,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1050 390 1050 360 {lab=TC}
-C {lab_pin.sym} 1050 360 0 0 {name=l_1050_360 sig_type=std_logic lab=TC}
-N 1050 450 1050 480 {lab=VSS}
-C {lab_pin.sym} 1050 480 0 0 {name=l_1050_480 sig_type=std_logic lab=VSS}
-N 1010 420 990 420 {lab=VBN}
-C {lab_pin.sym} 990 420 0 0 {name=l_990_420 sig_type=std_logic lab=VBN}
-N 1050 420 1070 420 {lab=VSS}
-C {lab_pin.sym} 1070 420 0 1 {name=l_1070_420 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 80 0 0 {name=MLX1
-W=4
-L=0.38
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MLX2
+W=5
+L=0.3
 nf=1
-mult=4
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -250,35 +162,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1400 50 1400 20 {lab=L1}
-C {lab_pin.sym} 1400 20 0 0 {name=l_1400_20 sig_type=std_logic lab=L1}
-N 1400 110 1400 140 {lab=TL}
-C {lab_pin.sym} 1400 140 0 0 {name=l_1400_140 sig_type=std_logic lab=TL}
-N 1360 80 1340 80 {lab=L2}
-C {lab_pin.sym} 1340 80 0 0 {name=l_1340_80 sig_type=std_logic lab=L2}
-N 1400 80 1420 80 {lab=VSS}
-C {lab_pin.sym} 1420 80 0 1 {name=l_1420_80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 80 0 0 {name=MLX2
-W=4
-L=0.38
-nf=1
-mult=4
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 1580 50 1580 20 {lab=L2}
-C {lab_pin.sym} 1580 20 0 0 {name=l_1580_20 sig_type=std_logic lab=L2}
-N 1580 110 1580 140 {lab=TL}
-C {lab_pin.sym} 1580 140 0 0 {name=l_1580_140 sig_type=std_logic lab=TL}
-N 1540 80 1520 80 {lab=L1}
-C {lab_pin.sym} 1520 80 0 0 {name=l_1520_80 sig_type=std_logic lab=L1}
-N 1580 80 1600 80 {lab=VSS}
-C {lab_pin.sym} 1600 80 0 1 {name=l_1600_80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1470 260 0 0 {name=MLS
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 90 0 0 {name=MLS
 W=5
 L=0.15
 nf=1
@@ -290,95 +174,19 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1490 230 1490 200 {lab=TL}
-C {lab_pin.sym} 1490 200 0 0 {name=l_1490_200 sig_type=std_logic lab=TL}
-N 1490 290 1490 320 {lab=LC}
-C {lab_pin.sym} 1490 320 0 0 {name=l_1490_320 sig_type=std_logic lab=LC}
-N 1450 260 1430 260 {lab=CLKB}
-C {lab_pin.sym} 1430 260 0 0 {name=l_1430_260 sig_type=std_logic lab=CLKB}
-N 1490 260 1510 260 {lab=VSS}
-C {lab_pin.sym} 1510 260 0 1 {name=l_1510_260 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1470 420 0 0 {name=MLC
-W=4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 170 0 0 {name=MLC
+W=128
 L=0.5
-nf=1
-mult=40
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nf=8
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1490 390 1490 360 {lab=LC}
-C {lab_pin.sym} 1490 360 0 0 {name=l_1490_360 sig_type=std_logic lab=LC}
-N 1490 450 1490 480 {lab=VSS}
-C {lab_pin.sym} 1490 480 0 0 {name=l_1490_480 sig_type=std_logic lab=VSS}
-N 1450 420 1430 420 {lab=VBN}
-C {lab_pin.sym} 1430 420 0 0 {name=l_1430_420 sig_type=std_logic lab=VBN}
-N 1490 420 1510 420 {lab=VSS}
-C {lab_pin.sym} 1510 420 0 1 {name=l_1510_420 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 -120 0 0 {name=MEQ
-W=5
-L=0.15
-nf=1
-mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 1270 -150 1270 -180 {lab=L1}
-C {lab_pin.sym} 1270 -180 0 0 {name=l_1270_-180 sig_type=std_logic lab=L1}
-N 1270 -90 1270 -60 {lab=L2}
-C {lab_pin.sym} 1270 -60 0 0 {name=l_1270_-60 sig_type=std_logic lab=L2}
-N 1230 -120 1210 -120 {lab=EQ}
-C {lab_pin.sym} 1210 -120 0 0 {name=l_1210_-120 sig_type=std_logic lab=EQ}
-N 1270 -120 1290 -120 {lab=VSS}
-C {lab_pin.sym} 1290 -120 0 1 {name=l_1290_-120 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 80 0 0 {name=MD1N1
-W=2
-L=0.15
-nf=1
-mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-N 1880 50 1880 20 {lab=D1}
-C {lab_pin.sym} 1880 20 0 0 {name=l_1880_20 sig_type=std_logic lab=D1}
-N 1880 110 1880 140 {lab=VSS}
-C {lab_pin.sym} 1880 140 0 0 {name=l_1880_140 sig_type=std_logic lab=VSS}
-N 1840 80 1820 80 {lab=L1}
-C {lab_pin.sym} 1820 80 0 0 {name=l_1820_80 sig_type=std_logic lab=L1}
-N 1880 80 1900 80 {lab=VSS}
-C {lab_pin.sym} 1900 80 0 1 {name=l_1900_80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 -120 0 0 {name=MD1P1
-W=4
-L=0.35
-nf=1
-mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-N 1880 -90 1880 -60 {lab=D1}
-C {lab_pin.sym} 1880 -60 0 0 {name=l_1880_-60 sig_type=std_logic lab=D1}
-N 1880 -150 1880 -180 {lab=VDD}
-C {lab_pin.sym} 1880 -180 0 0 {name=l_1880_-180 sig_type=std_logic lab=VDD}
-N 1840 -120 1820 -120 {lab=L1}
-C {lab_pin.sym} 1820 -120 0 0 {name=l_1820_-120 sig_type=std_logic lab=L1}
-N 1880 -120 1900 -120 {lab=VDD}
-C {lab_pin.sym} 1900 -120 0 1 {name=l_1900_-120 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 80 0 0 {name=MD2N1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1940 -130 0 0 {name=MD1N1
 W=1
 L=0.15
 nf=1
@@ -390,39 +198,23 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 2060 50 2060 20 {lab=OUTP}
-C {lab_pin.sym} 2060 20 0 0 {name=l_2060_20 sig_type=std_logic lab=OUTP}
-N 2060 110 2060 140 {lab=VSS}
-C {lab_pin.sym} 2060 140 0 0 {name=l_2060_140 sig_type=std_logic lab=VSS}
-N 2020 80 2000 80 {lab=D1}
-C {lab_pin.sym} 2000 80 0 0 {name=l_2000_80 sig_type=std_logic lab=D1}
-N 2060 80 2080 80 {lab=VSS}
-C {lab_pin.sym} 2080 80 0 1 {name=l_2080_80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 -120 0 0 {name=MD2P1
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1940 -230 0 0 {name=MD1P1
+W=4
 L=0.35
-nf=1
+nf=4
 mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 2060 -90 2060 -60 {lab=OUTP}
-C {lab_pin.sym} 2060 -60 0 0 {name=l_2060_-60 sig_type=std_logic lab=OUTP}
-N 2060 -150 2060 -180 {lab=VDD}
-C {lab_pin.sym} 2060 -180 0 0 {name=l_2060_-180 sig_type=std_logic lab=VDD}
-N 2020 -120 2000 -120 {lab=D1}
-C {lab_pin.sym} 2000 -120 0 0 {name=l_2000_-120 sig_type=std_logic lab=D1}
-N 2060 -120 2080 -120 {lab=VDD}
-C {lab_pin.sym} 2080 -120 0 1 {name=l_2080_-120 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1860 360 0 0 {name=MD1N2
-W=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2140 -130 0 0 {name=MD2N1
+W=1
 L=0.15
 nf=1
-mult=1
+mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -430,16 +222,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 1880 330 1880 300 {lab=D2}
-C {lab_pin.sym} 1880 300 0 0 {name=l_1880_300 sig_type=std_logic lab=D2}
-N 1880 390 1880 420 {lab=VSS}
-C {lab_pin.sym} 1880 420 0 0 {name=l_1880_420 sig_type=std_logic lab=VSS}
-N 1840 360 1820 360 {lab=L2}
-C {lab_pin.sym} 1820 360 0 0 {name=l_1820_360 sig_type=std_logic lab=L2}
-N 1880 360 1900 360 {lab=VSS}
-C {lab_pin.sym} 1900 360 0 1 {name=l_1900_360 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1860 560 0 0 {name=MD1P2
-W=4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 -230 0 0 {name=MD2P1
+W=1
 L=0.35
 nf=1
 mult=1
@@ -450,15 +234,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 1880 590 1880 620 {lab=D2}
-C {lab_pin.sym} 1880 620 0 0 {name=l_1880_620 sig_type=std_logic lab=D2}
-N 1880 530 1880 500 {lab=VDD}
-C {lab_pin.sym} 1880 500 0 0 {name=l_1880_500 sig_type=std_logic lab=VDD}
-N 1840 560 1820 560 {lab=L2}
-C {lab_pin.sym} 1820 560 0 0 {name=l_1820_560 sig_type=std_logic lab=L2}
-N 1880 560 1900 560 {lab=VDD}
-C {lab_pin.sym} 1900 560 0 1 {name=l_1900_560 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2040 360 0 0 {name=MD2N2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2660 -130 0 1 {name=MD1N2
 W=1
 L=0.15
 nf=1
@@ -470,16 +246,32 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-N 2060 330 2060 300 {lab=OUTN}
-C {lab_pin.sym} 2060 300 0 0 {name=l_2060_300 sig_type=std_logic lab=OUTN}
-N 2060 390 2060 420 {lab=VSS}
-C {lab_pin.sym} 2060 420 0 0 {name=l_2060_420 sig_type=std_logic lab=VSS}
-N 2020 360 2000 360 {lab=D2}
-C {lab_pin.sym} 2000 360 0 0 {name=l_2000_360 sig_type=std_logic lab=D2}
-N 2060 360 2080 360 {lab=VSS}
-C {lab_pin.sym} 2080 360 0 1 {name=l_2080_360 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 560 0 0 {name=MD2P2
-W=2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2660 -230 0 1 {name=MD1P2
+W=4
+L=0.35
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 -130 0 1 {name=MD2N2
+W=1
+L=0.15
+nf=1
+mult=2
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2460 -230 0 1 {name=MD2P2
+W=1
 L=0.35
 nf=1
 mult=1
@@ -490,77 +282,266 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 2060 590 2060 620 {lab=OUTN}
-C {lab_pin.sym} 2060 620 0 0 {name=l_2060_620 sig_type=std_logic lab=OUTN}
-N 2060 530 2060 500 {lab=VDD}
-C {lab_pin.sym} 2060 500 0 0 {name=l_2060_500 sig_type=std_logic lab=VDD}
-N 2020 560 2000 560 {lab=D2}
-C {lab_pin.sym} 2000 560 0 0 {name=l_2000_560 sig_type=std_logic lab=D2}
-N 2060 560 2080 560 {lab=VDD}
-C {lab_pin.sym} 2080 560 0 1 {name=l_2080_560 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 -260 0 0 {name=RPL1
+C {sky130_fd_pr/res_high_po_0p35.sym} -60 -190 0 1 {name=RPL1
 L=8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-N 300 -290 300 -310 {lab=G1}
-C {lab_pin.sym} 300 -310 0 0 {name=l_300_-310 sig_type=std_logic lab=G1}
-N 300 -230 300 -210 {lab=P1}
-C {lab_pin.sym} 300 -210 0 0 {name=l_300_-210 sig_type=std_logic lab=P1}
-N 280 -260 260 -260 {lab=VSS}
-C {lab_pin.sym} 260 -260 0 0 {name=l_260_-260 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 380 -260 0 0 {name=RPL2
+C {sky130_fd_pr/res_high_po_0p35.sym} 60 -190 0 0 {name=RPL2
 L=8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-N 380 -290 380 -310 {lab=G2}
-C {lab_pin.sym} 380 -310 0 0 {name=l_380_-310 sig_type=std_logic lab=G2}
-N 380 -230 380 -210 {lab=P2}
-C {lab_pin.sym} 380 -210 0 0 {name=l_380_-210 sig_type=std_logic lab=P2}
-N 360 -260 340 -260 {lab=VSS}
-C {lab_pin.sym} 340 -260 0 0 {name=l_340_-260 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 940 -440 0 0 {name=RL1A
-L=6.5
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 -230 0 0 {name=RL1A
+L=3.45
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-N 940 -470 940 -490 {lab=VDD}
-C {lab_pin.sym} 940 -490 0 0 {name=l_940_-490 sig_type=std_logic lab=VDD}
-N 940 -410 940 -390 {lab=Q1}
-C {lab_pin.sym} 940 -390 0 0 {name=l_940_-390 sig_type=std_logic lab=Q1}
-N 920 -440 900 -440 {lab=VSS}
-C {lab_pin.sym} 900 -440 0 0 {name=l_900_-440 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 940 -300 0 0 {name=RL1B
-L=6.5
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_0p35.sym} 840 -130 0 0 {name=RL1B
+L=3.45
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-N 940 -330 940 -350 {lab=Q1}
-C {lab_pin.sym} 940 -350 0 0 {name=l_940_-350 sig_type=std_logic lab=Q1}
-N 940 -270 940 -250 {lab=L1}
-C {lab_pin.sym} 940 -250 0 0 {name=l_940_-250 sig_type=std_logic lab=L1}
-N 920 -300 900 -300 {lab=VSS}
-C {lab_pin.sym} 900 -300 0 0 {name=l_900_-300 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1120 -440 0 0 {name=RL2A
-L=6.5
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 -230 0 1 {name=RL2A
+L=3.45
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-N 1120 -470 1120 -490 {lab=VDD}
-C {lab_pin.sym} 1120 -490 0 0 {name=l_1120_-490 sig_type=std_logic lab=VDD}
-N 1120 -410 1120 -390 {lab=Q2}
-C {lab_pin.sym} 1120 -390 0 0 {name=l_1120_-390 sig_type=std_logic lab=Q2}
-N 1100 -440 1080 -440 {lab=VSS}
-C {lab_pin.sym} 1080 -440 0 0 {name=l_1080_-440 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1120 -300 0 0 {name=RL2B
-L=6.5
-model=res_high_po_0p69
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 -130 0 1 {name=RL2B
+L=3.45
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-N 1120 -330 1120 -350 {lab=Q2}
-C {lab_pin.sym} 1120 -350 0 0 {name=l_1120_-350 sig_type=std_logic lab=Q2}
-N 1120 -270 1120 -250 {lab=L2}
-C {lab_pin.sym} 1120 -250 0 0 {name=l_1120_-250 sig_type=std_logic lab=L2}
-N 1100 -300 1080 -300 {lab=VSS}
-C {lab_pin.sym} 1080 -300 0 0 {name=l_1080_-300 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -80 290 0 0 {name=MPTA
+W=16
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 290 0 1 {name=MPTB
+W=16
+L=0.5
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 -130 0 1 {name=MEQ1
+W=2.5
+L=0.15
+nf=1
+mult=2
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 10 0 1 {name=MEQ2
+W=2.5
+L=0.15
+nf=1
+mult=2
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N -240 -270 -240 -300 {lab=VDD}
+N -240 -240 -240 -270 {lab=VDD}
+N -460 -270 -460 -300 {lab=VDD}
+N -460 -240 -460 -270 {lab=VDD}
+N -200 -240 -60 -240 {lab=G1}
+N -60 -240 -60 -220 {lab=G1}
+N -60 -160 -60 -140 {lab=P1}
+N -60 -140 -240 -140 {lab=P1}
+N -460 -210 -460 -140 {lab=P1}
+N -460 -140 -240 -140 {lab=P1}
+N -240 -210 -240 -140 {lab=P1}
+N -240 -140 -240 170 {lab=P1}
+N -240 230 -240 260 {lab=T}
+N -280 200 -300 200 {lab=INP}
+N -500 -240 -520 -240 {lab=VBP}
+N 240 -270 240 -300 {lab=VDD}
+N 240 -240 240 -270 {lab=VDD}
+N 460 -270 460 -300 {lab=VDD}
+N 460 -240 460 -270 {lab=VDD}
+N 200 -240 60 -240 {lab=G2}
+N 60 -240 60 -220 {lab=G2}
+N 60 -160 60 -140 {lab=P2}
+N 60 -140 240 -140 {lab=P2}
+N 460 -210 460 -140 {lab=P2}
+N 460 -140 240 -140 {lab=P2}
+N 240 -210 240 -140 {lab=P2}
+N 240 -140 240 170 {lab=P2}
+N 240 230 240 260 {lab=T}
+N 280 200 300 200 {lab=INN}
+N 500 -240 520 -240 {lab=VBP}
+N -240 260 240 260 {lab=T}
+N -60 290 -60 320 {lab=VSS}
+N -60 320 -60 360 {lab=VSS}
+N -60 360 0 360 {lab=VSS}
+N 60 290 60 320 {lab=VSS}
+N 60 320 60 360 {lab=VSS}
+N 60 360 0 360 {lab=VSS}
+N 0 360 0 460 {lab=VSS}
+N -100 290 -120 290 {lab=VBN}
+N 100 290 120 290 {lab=VBN}
+N -40 -190 40 -190 {lab=VSS}
+N -240 200 240 200 {lab=VSS}
+N 840 -260 840 -300 {lab=VDD}
+N 840 -200 840 -160 {lab=Q1}
+N 720 -30 720 -100 {lab=L1}
+N 720 -100 980 -100 {lab=L1}
+N 980 -100 980 -30 {lab=L1}
+N 980 30 980 60 {lab=TL}
+N 720 30 720 260 {lab=TT}
+N 720 0 850 0 {lab=VSS}
+N 850 0 980 0 {lab=VSS}
+N 850 0 850 220 {lab=VSS}
+N 850 220 990 220 {lab=VSS}
+N 1360 -260 1360 -300 {lab=VDD}
+N 1360 -200 1360 -160 {lab=Q2}
+N 1480 -30 1480 -100 {lab=L2}
+N 1480 -100 1220 -100 {lab=L2}
+N 1220 -100 1220 -30 {lab=L2}
+N 1220 30 1220 60 {lab=TL}
+N 1480 30 1480 260 {lab=TT}
+N 1480 0 1350 0 {lab=VSS}
+N 1350 0 1220 0 {lab=VSS}
+N 1350 0 1350 220 {lab=VSS}
+N 1350 220 1210 220 {lab=VSS}
+N 980 60 1220 60 {lab=TL}
+N 720 260 1480 260 {lab=TT}
+N 1020 0 1060 0 {lab=L2}
+N 1060 0 1140 -60 {lab=L2}
+N 1140 -60 1220 -60 {lab=L2}
+N 1180 0 1140 0 {lab=L1}
+N 1140 0 1060 -60 {lab=L1}
+N 1060 -60 980 -60 {lab=L1}
+N 1100 120 1100 140 {lab=LC}
+N 1100 170 1100 200 {lab=VSS}
+N 1100 200 1100 220 {lab=VSS}
+N 990 220 1210 220 {lab=VSS}
+N 1100 90 1210 90 {lab=VSS}
+N 1210 90 1210 220 {lab=VSS}
+N 1060 90 1040 90 {lab=CLKB}
+N 1060 170 1040 170 {lab=VBN}
+N 1100 320 1100 340 {lab=TC}
+N 1100 370 1100 400 {lab=VSS}
+N 1100 400 1100 410 {lab=VSS}
+N 1100 410 1100 460 {lab=VSS}
+N 1100 290 1210 290 {lab=VSS}
+N 1210 290 1210 410 {lab=VSS}
+N 1210 410 1100 410 {lab=VSS}
+N 1060 290 1040 290 {lab=CLK}
+N 1060 370 1040 370 {lab=VBN}
+N -240 0 680 0 {lab=P1}
+N 240 30 600 30 {lab=P2}
+N 600 30 600 430 {lab=P2}
+N 600 430 1560 430 {lab=P2}
+N 1560 430 1560 0 {lab=P2}
+N 1560 0 1520 0 {lab=P2}
+N 820 -230 800 -230 {lab=VSS}
+N 800 -230 800 -130 {lab=VSS}
+N 800 -130 820 -130 {lab=VSS}
+N 980 -100 980 -280 {lab=L1}
+N 980 -280 1720 -280 {lab=L1}
+N 1720 -280 1720 -160 {lab=L1}
+N 1720 40 1580 40 {lab=L1}
+N 1720 10 1580 10 {lab=VSS}
+N 1760 10 1780 10 {lab=EQ}
+N 1380 -230 1400 -230 {lab=VSS}
+N 1400 -230 1400 -130 {lab=VSS}
+N 1400 -130 1380 -130 {lab=VSS}
+N 1400 -130 1720 -130 {lab=VSS}
+N 1760 -130 1780 -130 {lab=EQ}
+N 1720 -40 1720 -20 {lab=L2}
+N 1480 -100 1600 -100 {lab=L2}
+N 1600 -100 1600 -40 {lab=L2}
+N 1600 -40 1720 -40 {lab=L2}
+N 1720 -40 1720 -100 {lab=L2}
+N 1960 -260 1960 -300 {lab=VDD}
+N 1960 -230 1960 -260 {lab=VDD}
+N 1960 -130 1960 -100 {lab=VSS}
+N 1960 -100 1960 -80 {lab=VSS}
+N 1960 -200 1960 -160 {lab=D1}
+N 1920 -230 1880 -230 {lab=L1}
+N 1880 -230 1880 -130 {lab=L1}
+N 1880 -130 1920 -130 {lab=L1}
+N 2160 -260 2160 -300 {lab=VDD}
+N 2160 -230 2160 -260 {lab=VDD}
+N 2160 -130 2160 -100 {lab=VSS}
+N 2160 -100 2160 -80 {lab=VSS}
+N 2160 -200 2160 -160 {lab=OUTP}
+N 2120 -230 2080 -230 {lab=D1}
+N 2080 -230 2080 -130 {lab=D1}
+N 2080 -130 2120 -130 {lab=D1}
+N 1960 -180 2080 -180 {lab=D1}
+N 2160 -180 2200 -180 {lab=OUTP}
+N 2640 -260 2640 -300 {lab=VDD}
+N 2640 -230 2640 -260 {lab=VDD}
+N 2640 -130 2640 -100 {lab=VSS}
+N 2640 -100 2640 -80 {lab=VSS}
+N 2640 -200 2640 -160 {lab=D2}
+N 2680 -230 2720 -230 {lab=L2}
+N 2720 -230 2720 -130 {lab=L2}
+N 2720 -130 2680 -130 {lab=L2}
+N 2440 -260 2440 -300 {lab=VDD}
+N 2440 -230 2440 -260 {lab=VDD}
+N 2440 -130 2440 -100 {lab=VSS}
+N 2440 -100 2440 -80 {lab=VSS}
+N 2440 -200 2440 -160 {lab=OUTN}
+N 2480 -230 2520 -230 {lab=D2}
+N 2520 -230 2520 -130 {lab=D2}
+N 2520 -130 2480 -130 {lab=D2}
+N 2640 -180 2520 -180 {lab=D2}
+N 2440 -180 2400 -180 {lab=OUTN}
+N 1960 -80 2640 -80 {lab=VSS}
+N 2300 -80 2300 460 {lab=VSS}
+N 1720 -180 1880 -180 {lab=L1}
+N 1720 -40 2760 -40 {lab=L2}
+N 2760 -40 2760 -180 {lab=L2}
+N 2760 -180 2720 -180 {lab=L2}
+N -620 -300 2640 -300 {lab=VDD}
+N -620 460 2300 460 {lab=VSS}
+C {lab_pin.sym} 520 -240 0 1 {name=l1 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 120 290 0 1 {name=l2 sig_type=std_logic lab=VBN}
+C {lab_wire.sym} 20 -190 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 20 200 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1090 220 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 170 0 0 {name=l6 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1040 370 0 0 {name=l7 sig_type=std_logic lab=VBN}
+C {lab_wire.sym} 800 -170 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 40 0 0 {name=l9 sig_type=std_logic lab=L1}
+C {lab_pin.sym} 1580 10 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 10 0 1 {name=l11 sig_type=std_logic lab=EQ}
+C {lab_wire.sym} 1500 -130 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} -130 0 0 0 {name=l13 sig_type=std_logic lab=P1}
+C {lab_wire.sym} 400 30 0 0 {name=l14 sig_type=std_logic lab=P2}
+C {lab_wire.sym} -130 -240 0 0 {name=l15 sig_type=std_logic lab=G1}
+C {lab_wire.sym} 170 -240 0 1 {name=l16 sig_type=std_logic lab=G2}
+C {lab_wire.sym} -150 260 0 0 {name=l17 sig_type=std_logic lab=T}
+C {lab_wire.sym} 800 -100 0 0 {name=l18 sig_type=std_logic lab=L1}
+C {lab_wire.sym} 1440 -100 0 0 {name=l19 sig_type=std_logic lab=L2}
+C {lab_wire.sym} 840 -180 0 1 {name=l20 sig_type=std_logic lab=Q1}
+C {lab_wire.sym} 1360 -180 0 0 {name=l21 sig_type=std_logic lab=Q2}
+C {lab_wire.sym} 1180 60 0 0 {name=l22 sig_type=std_logic lab=TL}
+C {lab_wire.sym} 900 260 0 0 {name=l23 sig_type=std_logic lab=TT}
+C {lab_wire.sym} 1100 130 0 0 {name=l24 sig_type=std_logic lab=LC}
+C {lab_wire.sym} 1100 330 0 0 {name=l25 sig_type=std_logic lab=TC}
+C {lab_wire.sym} 2050 -180 0 0 {name=l26 sig_type=std_logic lab=D1}
+C {lab_wire.sym} 2550 -180 0 1 {name=l27 sig_type=std_logic lab=D2}

@@ -71,10 +71,10 @@ C {lab_pin.sym} -700 270 0 0 {name=l_-700_270 sig_type=std_logic lab=vdd}
 N -700 350 -700 370 {lab=vbn}
 C {lab_pin.sym} -700 370 0 0 {name=l_-700_370 sig_type=std_logic lab=vbn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 320 0 0 {name=MBN
-W=4
+W=16
 L=0.5
 nf=1
-mult=4
+mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -96,10 +96,10 @@ C {lab_pin.sym} -380 270 0 0 {name=l_-380_270 sig_type=std_logic lab=vbp}
 N -380 350 -380 370 {lab=0}
 C {lab_pin.sym} -380 370 0 0 {name=l_-380_370 sig_type=std_logic lab=0}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -240 320 0 0 {name=MBP
-W=2
+W=8
 L=0.5
 nf=1
-mult=4
+mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1000 -50 0 0 {name=l_1000_-50 sig_type=std_logic lab=outn}
 N 1000 30 1000 50 {lab=0}
 C {lab_pin.sym} 1000 50 0 0 {name=l_1000_50 sig_type=std_logic lab=0}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 120 0 0 {name=MRN
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -157,10 +157,10 @@ C {lab_pin.sym} 1200 120 0 1 {name=l_1200_120 sig_type=std_logic lab=0}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -80 0 0 {name=MRP
 W=4
 L=0.35
-nf=1
+nf=4
 mult=1
-ad="'W * 0.29'" pd="'2*(W + 0.29)'"
-as="'W * 0.29'" ps="'2*(W + 0.29)'"
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt

@@ -2,6 +2,7 @@
 
 from ..magic import LayoutError
 from ..primitives import CurrentMirror, DiffPair, ResistorArray, Transistors
+from .floorplan import Floorplan, Group, Stack
 
 
 def _pick(subcircuit, *names):
@@ -12,7 +13,15 @@ def _pick(subcircuit, *names):
     return [subcircuit.members[name] for name in names]
 
 
-def _all_drawn(subcircuit, primitives):
+def _stacked(primitives):
+    """One primitive a tier, each in its own ring, bottom to top."""
+    return Floorplan([[Group([primitive])] for primitive in primitives])
+
+
+def _all_drawn(subcircuit, floorplan):
+    if isinstance(floorplan, list):
+        floorplan = _stacked(floorplan)
+    primitives = floorplan.primitives()
     drawn = [member.name for primitive in primitives for member in primitive.members]
     left = sorted(set(subcircuit.members) - set(drawn))
     if left:
@@ -23,7 +32,7 @@ def _all_drawn(subcircuit, primitives):
     if subcircuit.instances:
         raise LayoutError(f"{subcircuit.name}: subcell instances {', '.join(sorted(subcircuit.instances))} "
                           "are not drawn by this generator")
-    return primitives
+    return floorplan
 
 
 def prim_diffpair(subcircuit):
@@ -61,50 +70,52 @@ def prim_mirror_sizes(subcircuit):
     return _all_drawn(subcircuit, mirrors)
 
 
-def _by_size(name, members, kind=Transistors):
-    """One row of each size: a row of unit devices takes one W and L."""
-    sizes = []
-    for member in members:
-        size = (member.model, member.width, member.length)
-        if size not in sizes:
-            sizes.append(size)
-    rows = []
-    for index, size in enumerate(sizes):
-        group = [member for member in members if (member.model, member.width, member.length) == size]
-        rows.append(kind(f"{name}{index}" if len(sizes) > 1 else name, group))
-    return rows
-
-
-def _prefixed(subcircuit, *prefixes):
-    """Devices whose names start with one of the prefixes, in name order."""
-    found = sorted(name for name in subcircuit.members if name.startswith(prefixes))
-    if not found:
-        raise LayoutError(f"{subcircuit.name}: the schematic has no device named {' or '.join(prefixes)}...")
-    return [subcircuit.members[name] for name in found]
-
-
 def comparator(subcircuit):
-    """Bottom to top: tails, preamplifier, its loads, latch, latch loads, drivers."""
-    preamp = DiffPair("preamp_pair", *_pick(subcircuit, "MPA1", "MPA2"))
-    loads = DiffPair("preamp_load", *_pick(subcircuit, "MPL1", "MPL2"))
-    bleed = DiffPair("preamp_bleed", *_pick(subcircuit, "MPB1", "MPB2"))
-    latch_input = DiffPair("latch_input", *_pick(subcircuit, "MLI1", "MLI2"))
-    latch_cross = DiffPair("latch_cross", *_pick(subcircuit, "MLX1", "MLX2"))
-    inductor_resistors = ResistorArray("preamp_gate_res", _prefixed(subcircuit, "RPL"), rail="VSS")
-    latch_resistors = ResistorArray("latch_load_res", _prefixed(subcircuit, "RL"), rail="VSS")
-    tails = _by_size("tails", _pick(subcircuit, "MPT", "MTC", "MLC"))
-    switches = _by_size("switches", _pick(subcircuit, "MTS", "MLS", "MEQ"))
-    first_n = _by_size("driver1_n", _prefixed(subcircuit, "MD1N"))
-    first_p = _by_size("driver1_p", _prefixed(subcircuit, "MD1P"))
-    second_n = _by_size("driver2_n", _prefixed(subcircuit, "MD2N"))
-    second_p = _by_size("driver2_p", _prefixed(subcircuit, "MD2P"))
-    rows = (tails + [preamp, loads, bleed, inductor_resistors, latch_input] + switches +
-            [latch_cross, latch_resistors] + first_n + first_p + second_n + second_p)
-    return _all_drawn(subcircuit, rows)
+    """Tails and switches at the bottom, the latch with its drivers and loads beside it, the preamplifier on top.
 
+    Every group holding a differential net is centred on the cell's axis or has a mirrored twin, so
+    that side 1 and side 2 route as mirror images.
+    """
+    def pick(*names):
+        return _pick(subcircuit, *names)
 
-# Differential nets whose channel tracks get a supply track between them
-APART = {"comparator": (("P1", "P2"), ("L1", "L2"), ("D1", "D2"), ("INP", "INN"))}
+    tails = Transistors("tails", pick("MTC", "MLC"))
+    switches = Transistors("switches", pick("MTS", "MLS"))
+    latch_cross = DiffPair("latch_cross", *pick("MLX1", "MLX2"))
+    # side 2 takes the row ends here and side 1 in the cross pair, so that each latch node has one
+    # drain at a row end next to a dummy
+    latch_input = DiffPair("latch_input", *pick("MLI2", "MLI1"))
+    equaliser = Transistors("equaliser", pick("MEQ1", "MEQ2"))
+    driver_n1 = Transistors("driver_n1", pick("MD2N1", "MD1N1"))
+    driver_n2 = Transistors("driver_n2", pick("MD2N2", "MD1N2"), mirrored=True)
+    driver_p1 = Transistors("driver_p1", pick("MD2P1", "MD1P1"))
+    driver_p2 = Transistors("driver_p2", pick("MD2P2", "MD1P2"), mirrored=True)
+    latch_res1 = ResistorArray("latch_load_res1", pick("RL1A", "RL1B"), rail="VSS")
+    latch_res2 = ResistorArray("latch_load_res2", pick("RL2A", "RL2B"), rail="VSS", mirrored=True)
+    preamp = DiffPair("preamp_pair", *pick("MPA1", "MPA2"))
+    preamp_tail1 = Transistors("preamp_tail1", pick("MPTA"))
+    preamp_tail2 = Transistors("preamp_tail2", pick("MPTB"), mirrored=True)
+    gate_res1 = ResistorArray("preamp_gate_res1", pick("RPL1"), rail="VSS")
+    gate_res2 = ResistorArray("preamp_gate_res2", pick("RPL2"), rail="VSS", mirrored=True)
+    loads = DiffPair("preamp_load", *pick("MPL1", "MPL2"))
+    bleeds = DiffPair("preamp_bleed", *pick("MPB1", "MPB2"))
+    floorplan = Floorplan(
+        tiers=[
+            [Group([tails, switches])],
+            [Group([latch_input])],
+            [Stack([Group([driver_n1]), Group([driver_p1])]), Group([latch_cross]),
+             Stack([Group([driver_n2]), Group([driver_p2])])],
+            [Group([latch_res1, equaliser, latch_res2])],
+            [Group([preamp_tail1]), Group([preamp]), Group([preamp_tail2])],
+            [Group([gate_res1]), Group([loads]), Group([gate_res2])],
+            [Group([bleeds])],
+        ],
+        twins=(("L1", "L2"), ("D1", "D2"), ("P1", "P2"), ("G1", "G2"), ("Q1", "Q2"), ("INP", "INN"),
+               ("OUTP", "OUTN")),
+        critical=("L1", "L2", "D1", "D2", "OUTP", "OUTN"),
+        beside=("VDD", "VSS", "VBN", "VBP", "CLK", "CLKB", "EQ"))
+    return _all_drawn(subcircuit, floorplan)
+
 
 RECIPES = {
     "comparator": comparator,

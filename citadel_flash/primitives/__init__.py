@@ -26,9 +26,10 @@ class Cell:
 
 @dataclass(frozen=True)
 class Member:
-    """One schematic device that a primitive draws as unit devices in parallel.
+    """One schematic device that a primitive draws as m units in parallel, each of nf fingers.
 
-    nets maps terminal names (d, g, s, b for a transistor; p, n for a resistor) to nets.
+    nets maps terminal names (d, g, s, b for a transistor; p, n for a resistor) to nets. width is
+    the width of one finger.
     """
 
     name: str
@@ -37,12 +38,13 @@ class Member:
     length: float
     units: int
     nets: tuple
+    fingers: int = 1
 
     def net(self, terminal):
         return dict(self.nets)[terminal]
 
     def device(self):
-        return Device(self.model, self.length, self.width)
+        return Device(self.model, self.length, self.width, self.fingers)
 
 
 def _check_units(member):
@@ -96,11 +98,15 @@ class _TransistorRow:
 
     primitive = "Transistors"
 
-    def __init__(self, name, members, dummies=1):
+    # least dummies a side: matched rows end in a dummy, unmatched rows may go without
+    min_dummies = 1
+
+    def __init__(self, name, members, dummies=1, mirrored=False):
         if not members:
             raise LayoutError(f"{name}: no devices given")
-        if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
-            raise LayoutError(f"{name}: dummies = {dummies!r}; every row ends in at least one dummy a side")
+        if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < self.min_dummies:
+            raise LayoutError(f"{name}: dummies = {dummies!r}; a {self.primitive} row ends in at least "
+                              f"{self.min_dummies} dummy a side")
         models = {member.model for member in members}
         if len(models) != 1 or next(iter(models)) not in MOS_MODELS:
             raise LayoutError(f"{name}: devices must share one transistor model of {', '.join(MOS_MODELS)}, "
@@ -111,12 +117,17 @@ class _TransistorRow:
         for member in members:
             _check_units(member)
             member.device()
+            if member.fingers > 1 and self.centroid:
+                raise LayoutError(f"{name}: {member.name} has nf = {member.fingers}; the units of a "
+                                  f"{self.primitive} interleave, so each is one finger (use m = "
+                                  f"{member.units * member.fingers} of nf = 1)")
         bodies = {member.net("b") for member in members}
         if len(bodies) != 1:
             raise LayoutError(f"{name}: devices of one ring must share one body net, got {sorted(bodies)}")
         self.name = name
         self.members = list(members)
         self.dummies = dummies
+        self.mirrored = mirrored
         self.model = members[0].model
         self.rail = bodies.pop()
         self.ring_kind = _ring_for(self.model)
@@ -132,24 +143,27 @@ class _TransistorRow:
 
     def row(self):
         by_name = {member.name: member for member in self.members}
-        device = self.members[0].device()
         units = []
         for index, name in enumerate(self.sequence()):
             member = by_name[name]
-            # alternate source and drain sides so that neighbouring units mirror
+            device = member.device()
+            # Neighbouring units mirror, drains outward: the drains of an ABBA pair then face a dummy or
+            # their own net, never the other side's drain, which would couple the two outputs.
             if index % 2:
-                nets = {"left": member.net("d"), "right": member.net("s"), "gate": member.net("g")}
-            else:
                 nets = {"left": member.net("s"), "right": member.net("d"), "gate": member.net("g")}
+            else:
+                nets = {"left": member.net("d"), "right": member.net("s"), "gate": member.net("g")}
             units.append(Unit(device, name, nets))
-        return UnitRow(self.name, units, self.rail, self.ring_kind, self.folds(), self.dummies)
+        return UnitRow(self.name, units, self.rail, self.ring_kind, self.folds(), self.dummies, self.mirrored,
+                       balanced=self.centroid)
 
     def intent(self):
         return {
             "primitive": self.primitive,
             "name": self.name,
             "model": self.model,
-            "unit": {"w": self.members[0].width, "l": self.members[0].length},
+            "unit": {"w": self.members[0].width, "l": self.members[0].length, "nf": self.members[0].fingers},
+            "mirrored": self.mirrored,
             "groups": {member.name: member.units for member in self.members},
             "pattern": "".join(self._letters()),
             "folds": self.folds(),
@@ -207,10 +221,15 @@ class CurrentMirror(_TransistorRow):
 class Transistors(_TransistorRow):
     """Unmatched devices of one model and size sharing a row and a ring (switches, tails, inverters).
 
-    Units are placed in the order given, each device's units side by side.
+    Units are placed in the order given, each device's units side by side. A unit may have several
+    fingers on shared diffusion, and the row needs no dummies.
     """
 
     centroid = False
+    min_dummies = 0
+
+    def __init__(self, name, members, dummies=0, mirrored=False):
+        super().__init__(name, members, dummies, mirrored)
 
     def sequence(self):
         return [member.name for member in self.members for _ in range(member.units)]
@@ -225,7 +244,7 @@ class ResistorArray:
 
     primitive = "ResistorArray"
 
-    def __init__(self, name, members, rail, dummies=1, centroid=False):
+    def __init__(self, name, members, rail, dummies=1, centroid=False, mirrored=False):
         if not members:
             raise LayoutError(f"{name}: no resistors given")
         if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 1:
@@ -243,6 +262,7 @@ class ResistorArray:
         self.rail = rail
         self.dummies = dummies
         self.centroid = centroid
+        self.mirrored = mirrored
         self.sequence()
 
     def sequence(self):
@@ -263,7 +283,8 @@ class ResistorArray:
                 nets = {"top": nets["bottom"], "bottom": nets["top"]}
             units.append(Unit(device, name, nets))
             previous = nets
-        return UnitRow(self.name, units, self.rail, "ptap", self.folds(), self.dummies)
+        return UnitRow(self.name, units, self.rail, "ptap", self.folds(), self.dummies, self.mirrored,
+                       balanced=self.centroid)
 
     def folds(self):
         return fold_count(len(self.sequence()), self.centroid)
@@ -282,4 +303,5 @@ class ResistorArray:
             "dummies": self.dummies,
             "ring": "ptap",
             "rail": self.rail,
+            "mirrored": self.mirrored,
         }

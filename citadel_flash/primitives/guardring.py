@@ -12,6 +12,7 @@ CONTACT = units(0.17)
 METAL1 = units(0.23)
 WELL_MARGIN = units(0.4)
 VIA1 = units(0.26)
+TIE_PITCH = units(5)
 
 
 class GuardRing:
@@ -42,8 +43,8 @@ class GuardRing:
     def well(self, inner):
         return self.outer(inner).grown(WELL_MARGIN)
 
-    def draw(self, script, inner, exit_x, exit_y):
-        """Paint the ring around inner; returns the metal2 exit that ties it to its rail at exit_x."""
+    def draw(self, script, inner):
+        """Paint the ring around inner; returns the metal2 strips along its bottom and top sides, for its rail."""
         if inner.width < 4 * METAL1 or inner.height < 4 * METAL1:
             raise LayoutError(f"a guard ring of {inner.width * 0.005:.3f} by {inner.height * 0.005:.3f} um "
                               "is too small to enclose a device")
@@ -61,12 +62,18 @@ class GuardRing:
             script.paint("viali", strip)
             script.paint("metal1", side)
 
-        right = sides["right"]
-        if not right.y1 + VIA1 <= exit_y <= right.y2 - VIA1:
-            raise LayoutError(f"ring exit at y = {exit_y} lies off the ring's right side")
-        via = Rect(right.cx - VIA1 // 2, exit_y - VIA1 // 2, right.cx - VIA1 // 2 + VIA1, exit_y - VIA1 // 2 + VIA1)
-        script.paint("metal1", via.grown(units(0.06)))
-        script.paint("via1", via)
-        stub = Rect(via.x1 - units(0.05), via.y1, exit_x, via.y2)
-        script.paint("metal2", stub)
-        return stub
+        return tuple(self._tie(script, sides[name]) for name in ("bottom", "top"))
+
+    def _tie(self, script, side):
+        """A metal2 strip along one side, on vias at both ends and every 5 um between."""
+        first = side.x1 + METAL1
+        last = side.x2 - METAL1 - VIA1
+        count = max(1, (last - first) // TIE_PITCH)
+        for index in range(count + 1):
+            x = first + (last - first) * index // count
+            via = Rect(x, side.cy - VIA1 // 2, x + VIA1, side.cy - VIA1 // 2 + VIA1)
+            script.paint("metal1", via.grown(units(0.06)))
+            script.paint("via1", via)
+        tie = Rect(first - units(0.05), side.cy - VIA1 // 2, last + VIA1 + units(0.05), side.cy - VIA1 // 2 + VIA1)
+        script.paint("metal2", tie)
+        return tie

@@ -10,13 +10,12 @@ DEVICE_GAP = {"nfet_01v8_lvt": units(0.4), "pfet_01v8_lvt": units(0.4)}
 RESISTOR_GAP = units(0.8)
 VIA1 = units(0.26)
 BUS_HEIGHT = units(0.26)
-BUS_PITCH = units(0.8)
+BUS_PITCH = units(0.5)
 BUS_CLEAR = units(0.4)
-RING_CLEAR = units(0.5)
-EXIT = units(0.6)
 METAL1_END = units(0.05)
 SUB_ROW_GAP = units(0.6)
 LOWER = ("gate", "bottom")
+BUS_END = units(0.1)
 
 
 @dataclass
@@ -30,18 +29,18 @@ class Unit:
 
 
 @dataclass
-class Exit:
-    """A metal2 bus end at the right edge of a row, for the block router."""
+class Bus:
+    """A metal2 bus of one net, spanning the terminals it joins; the block router taps it anywhere."""
 
     net: str
     rect: Rect
+    reach: tuple = None
 
 
 @dataclass
 class PlacedRow:
     outline: Rect
-    exits: list
-    well: Rect = None
+    buses: list
 
 
 def symmetric_sequence(counts, owner="row", folds=1):
@@ -87,24 +86,42 @@ def symmetric_sequence(counts, owner="row", folds=1):
     return bottom + top[::-1]
 
 
-def middle_out(nets, placements):
+def middle_out(nets, counts):
     """Bus order with the most used net in the middle, so that it sits between a pair's halves."""
     if len(nets) < 3:
         return nets
-    uses = {net: sum(list(unit.nets.values()).count(net) for unit, _, _ in placements) for net in nets}
-    busiest = max(nets, key=lambda net: (uses[net], -nets.index(net)))
+    busiest = max(nets, key=lambda net: (counts.get(net, 0), -nets.index(net)))
     rest = [net for net in nets if net != busiest]
     half = len(rest) // 2
     return rest[:half] + [busiest] + rest[half:]
 
 
-class UnitRow:
-    """Draws units left to right in one or more stacked sub-rows inside one ring.
+def terminal_net(nets, terminal, fingers=1):
+    """The net of a device terminal: the stripes of a multi-finger device alternate left and right nets."""
+    if terminal.startswith("gate"):
+        return nets["gate"]
+    if terminal in ("top", "bottom"):
+        return nets[terminal]
+    index = {"left": 0, "right": fingers}.get(terminal)
+    if index is None:
+        index = int(terminal[2:])
+    return nets["left"] if index % 2 == 0 else nets["right"]
 
-    Each sub-row ends in dummies on both sides and has its own buses above and below.
+
+def is_lower(terminal):
+    return terminal.startswith("gate") or terminal == "bottom"
+
+
+class UnitRow:
+    """Draws units left to right in one or more stacked sub-rows, with their buses.
+
+    Each sub-row ends in dummies on both sides (when the row has them), tied to the rail on a bus
+    of their own. The ring around the row is drawn by the block that places it, so that rows of one
+    well type can share one. A mirrored row is the same row read right to left, buses at the same
+    heights, so that a twin drawn mirrored is its exact mirror image.
     """
 
-    def __init__(self, name, units_in_row, rail, ring_kind, folds=1, dummies=1):
+    def __init__(self, name, units_in_row, rail, ring_kind, folds=1, dummies=1, mirrored=False, balanced=False):
         if not units_in_row:
             raise LayoutError(f"row {name} has no units")
         kinds = {unit.device.model for unit in units_in_row}
@@ -119,13 +136,39 @@ class UnitRow:
         self.ring = GuardRing(ring_kind)
         self.folds = folds
         self.dummies = dummies
+        self.mirrored = mirrored
+        self.balanced = balanced
 
     def sub_rows(self):
-        """The units of each sub-row, bottom first, with the dummies added at both ends."""
+        """The units of each sub-row, bottom first, with the dummies added at both ends, as drawn."""
         size = -(-len(self.units) // self.folds)
         chunks = [self.units[start:start + size] for start in range(0, len(self.units), size)]
         dummy = Unit(self.units[0].device, "dummy", {}, dummy=True)
-        return [[dummy] * self.dummies + chunk + [dummy] * self.dummies for chunk in chunks]
+        rows = [[dummy] * self.dummies + chunk + [dummy] * self.dummies for chunk in chunks]
+        if self.mirrored:
+            rows = [[_mirror(unit) for unit in reversed(row)] for row in rows]
+        return rows
+
+    def _bus_order(self, chunk, side):
+        """Nets of the upper or lower buses, read from the row as the schematic orders it."""
+        if self.mirrored:
+            chunk = [_mirror(unit) for unit in reversed(chunk)]
+        nets = []
+        counts = {}
+        for unit in chunk:
+            if unit.dummy:
+                continue
+            for terminal, net in unit.nets.items():
+                if (terminal in LOWER) == (side == "lower") and net not in nets:
+                    nets.append(net)
+                if (terminal in LOWER) == (side == "lower"):
+                    counts[net] = counts.get(net, 0) + 1
+        if any(unit.dummy for unit in chunk) and side == "lower":
+            if self.rail not in nets:
+                nets.append(self.rail)
+            # the quiet rail goes between two gate buses, to keep a pair's gates apart
+            counts[self.rail] = len(chunk) + 1
+        return middle_out(nets, counts)
 
     def _layout(self, chunk, shapes):
         """Unit positions and bus heights of one sub-row, relative to its first device origin."""
@@ -141,22 +184,12 @@ class UnitRow:
             placements.append((unit, shape, x))
             x += body.x2 + gap
 
-        upper_nets, lower_nets = [], []
-        for unit, _, _ in placements:
-            if unit.dummy:
-                continue
-            for terminal, net in unit.nets.items():
-                target = lower_nets if terminal in LOWER else upper_nets
-                if net not in target:
-                    target.append(net)
-
-        upper_nets = middle_out(upper_nets, placements)
-        lower_nets = middle_out(lower_nets, placements)
-
+        upper_nets = self._bus_order(chunk, "upper")
+        lower_nets = self._bus_order(chunk, "lower")
         row_top = max(shape.terminals[name].y2 for _, shape, _ in placements
-                      for name in shape.terminals if name not in LOWER)
+                      for name in shape.terminals if not is_lower(name))
         row_bottom = min(shape.terminals[name].y1 for _, shape, _ in placements
-                         for name in shape.terminals if name in LOWER)
+                         for name in shape.terminals if is_lower(name))
         upper_y = {net: row_top + BUS_CLEAR + index * BUS_PITCH for index, net in enumerate(upper_nets)}
         lower_y = {net: row_bottom - BUS_CLEAR - BUS_HEIGHT - index * BUS_PITCH
                    for index, net in enumerate(lower_nets)}
@@ -164,39 +197,40 @@ class UnitRow:
             "placements": placements,
             "upper": upper_y,
             "lower": lower_y,
-            "middle": (row_top + row_bottom) // 2,
             "top": max(upper_y.values(), default=row_top) + BUS_HEIGHT,
             "bottom": min(lower_y.values(), default=row_bottom),
             "left": min(x + shape.outline.x1 for _, shape, x in placements),
             "right": max(x + shape.outline.x2 for _, shape, x in placements),
         }
 
-    def draw(self, script, origin, shapes):
-        """Paint the row with its lower-left corner at origin; returns the outline and bus exits."""
-        is_mos = self.units[0].device.is_mos
-        layouts = [self._layout(chunk, shapes) for chunk in self.sub_rows()]
+    def measure(self, shapes):
+        """Width and height of the row, buses included, without a ring."""
+        layouts, offsets = self._stack(shapes)
+        left = min(layout["left"] for layout in layouts)
+        right = max(layout["right"] for layout in layouts)
+        return right - left, layouts[-1]["top"] + offsets[-1] - layouts[0]["bottom"]
 
-        # stack the sub-rows, bottom first
+    def _stack(self, shapes):
+        layouts = [self._layout(chunk, shapes) for chunk in self.sub_rows()]
         offsets = []
         y = 0
         for index, layout in enumerate(layouts):
             offset = y - layout["bottom"] if index else 0
             offsets.append(offset)
             y = layout["top"] + offset + SUB_ROW_GAP
+        return layouts, offsets
+
+    def draw(self, script, origin, shapes):
+        """Paint the row with the lower-left corner of its extent at origin; returns outline and buses."""
+        layouts, offsets = self._stack(shapes)
         left = min(layout["left"] for layout in layouts)
-        right = max(layout["right"] for layout in layouts)
         bottom = layouts[0]["bottom"]
-        top = layouts[-1]["top"] + offsets[-1]
-        ring_inner = Rect(left - RING_CLEAR, bottom - RING_CLEAR, right + RING_CLEAR, top + RING_CLEAR)
-        ring_outer = self.ring.outer(ring_inner)
+        dx = origin[0] - left
+        dy = origin[1] - bottom
+        right = max(layout["right"] for layout in layouts) + dx
+        top = layouts[-1]["top"] + offsets[-1] + dy
 
-        # shift so that the ring's outer corner sits at origin
-        dx = origin[0] - ring_outer.x1
-        dy = origin[1] - ring_outer.y1
-        ring_inner = ring_inner.moved(dx, dy)
-        edge = ring_outer.x2 + dx + EXIT
-
-        exits = []
+        buses = []
         count = 0
         for layout, offset in zip(layouts, offsets):
             shift = dy + offset
@@ -207,11 +241,14 @@ class UnitRow:
                 count += 1
                 terminals = {name: rect.moved(*device_origin) for name, rect in shape.terminals.items()}
                 if unit.dummy:
-                    self._strap_dummy(script, terminals, ring_inner, is_mos)
-                    continue
-                for terminal, net in unit.nets.items():
-                    pad = terminals[terminal]
-                    lower = terminal in LOWER
+                    pads = {"gate": self._strap_dummy(script, terminals, unit.device.is_mos)}
+                    nets = {"gate": self.rail}
+                else:
+                    pads = terminals
+                    nets = {name: terminal_net(unit.nets, name, unit.device.fingers) for name in terminals}
+                for terminal, net in nets.items():
+                    pad = pads[terminal]
+                    lower = is_lower(terminal)
                     bus = (layout["lower"] if lower else layout["upper"])[net] + shift
                     via = Rect(pad.cx - VIA1 // 2, bus, pad.cx - VIA1 // 2 + VIA1, bus + VIA1)
                     if lower:
@@ -220,38 +257,49 @@ class UnitRow:
                         script.paint("metal1", Rect(pad.x1, pad.y1, pad.x2, via.y2 + METAL1_END))
                     script.paint("metal1", Rect(via.x1, via.y1 - METAL1_END, via.x2, via.y2 + METAL1_END))
                     script.paint("via1", via)
-                    span = bus_span.setdefault((lower, net), [via.x1, bus])
+                    span = bus_span.setdefault((lower, net), [via.x1, via.x2, bus])
                     span[0] = min(span[0], via.x1)
-            for (_, net), (start, bus) in bus_span.items():
-                rect = Rect(start - units(0.1), bus, edge, bus + BUS_HEIGHT)
+                    span[1] = max(span[1], via.x2)
+            if self.balanced:
+                # A common-centroid row taps each group from both ends: every signal bus of a side
+                # spans the whole row, so that the two halves of a pair see buses of one length.
+                for lower in (False, True):
+                    spans = [span for (side, net), span in bus_span.items() if side == lower and net != self.rail]
+                    if spans:
+                        start, end = min(span[0] for span in spans), max(span[1] for span in spans)
+                        for (side, net), span in bus_span.items():
+                            if side == lower and net != self.rail:
+                                span[0], span[1] = start, end
+            for (_, net), (start, end, bus) in bus_span.items():
+                rect = Rect(start - BUS_END, bus, end + BUS_END, bus + BUS_HEIGHT)
                 script.paint("metal2", rect)
-                exits.append(Exit(net, rect))
+                # the bus may grow along its own track anywhere over the row
+                buses.append(Bus(net, rect, (origin[0], right)))
+        return PlacedRow(outline=Rect(origin[0], origin[1], right, top), buses=buses)
 
-        # ring, tied to the rail on its right side
-        ring_exit = self.ring.draw(script, ring_inner, edge, layouts[0]["middle"] + dy)
-        exits.append(Exit(self.rail, ring_exit))
-        outline = Rect(origin[0], origin[1], edge, ring_outer.y2 + dy)
-        well = None
-        if self.ring.kind == "ntap":
-            well = self.ring.well(ring_inner)
-            script.paint("nwell", well)
-        return PlacedRow(outline=outline, exits=exits, well=well)
-
-    def _strap_dummy(self, script, terminals, ring_inner, is_mos):
-        """Tie every terminal of a dummy to the ring's metal1, which is the rail."""
+    def _strap_dummy(self, script, terminals, is_mos):
+        """Join every terminal of a dummy on one metal1 plate; returns the pad that reaches the rail bus."""
         if is_mos:
-            plate = Rect(terminals["left"].x1, terminals["gate"].y1, terminals["right"].x2, terminals["left"].y2)
+            stripes = [rect for name, rect in terminals.items() if not is_lower(name)]
+            gates = [rect for name, rect in terminals.items() if is_lower(name)]
+            plate = Rect(min(rect.x1 for rect in stripes), min(rect.y1 for rect in gates),
+                         max(rect.x2 for rect in stripes), max(rect.y2 for rect in stripes))
             script.paint("metal1", plate)
-            self._to_ring(script, plate, ring_inner)
-            return
-        for name in ("top", "bottom"):
-            pad = terminals[name]
-            script.paint("metal1", pad)
-            self._to_ring(script, pad, ring_inner)
+            gate = gates[0]
+            return Rect(gate.x1, plate.y1, gate.x2, gate.y2)
+        top, bottom = terminals["top"], terminals["bottom"]
+        script.paint("metal1", top)
+        script.paint("metal1", bottom)
+        # both ends of a resistor dummy reach the rail through one strip along its body
+        left = max(top.x1, bottom.x1)
+        script.paint("metal1", Rect(left, bottom.y1, left + units(0.23), top.y2))
+        return bottom
 
-    def _to_ring(self, script, rect, ring_inner):
-        height = Rect(rect.x1, rect.cy - units(0.12), rect.x2, rect.cy + units(0.12))
-        if rect.cx < ring_inner.cx:
-            script.paint("metal1", Rect(ring_inner.x1 - units(0.1), height.y1, rect.x2, height.y2))
-        else:
-            script.paint("metal1", Rect(rect.x1, height.y1, ring_inner.x2 + units(0.1), height.y2))
+
+def _mirror(unit):
+    """A unit as seen in a mirror: a device of an odd finger count changes its source and drain sides."""
+    if unit.dummy or not unit.device.is_mos or unit.device.fingers % 2 == 0:
+        return unit
+    nets = dict(unit.nets)
+    nets["left"], nets["right"] = nets["right"], nets["left"]
+    return Unit(unit.device, unit.group, nets, unit.dummy)
