@@ -43,7 +43,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -220 -240 0 1 {name=MPL1
-W=7.5
+W=12
 L=0.35
 nf=1
 mult=2
@@ -55,7 +55,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 -240 0 0 {name=MPL2
-W=7.5
+W=12
 L=0.35
 nf=1
 mult=2

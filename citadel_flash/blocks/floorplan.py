@@ -119,7 +119,7 @@ class _Tracks:
         self.keep_out = False
 
     def _spacing(self, net, other_net):
-        if self.keep_out and (net in self.critical or other_net in self.critical):
+        if self.keep_out and net != other_net and (net in self.critical or other_net in self.critical):
             return KEEP_OUT
         return METAL_SPACING
 
@@ -324,19 +324,17 @@ class _Router:
         return jogs
 
     def _jog(self, net, spine, rect, span, reach, planned, positions):
+        """A riser on the bus and a metal4 height that reach the spine, nearest the bus first."""
         for step in range(12):
             for y in ([rect.cy] if step == 0 else [rect.cy + step * TRUNK_PITCH, rect.cy - step * TRUNK_PITCH]):
-                left, right = sorted((spine, rect.cx))
-                if not self.tracks.trunk_free(y, left, right, net):
-                    continue
-                if any(abs(y - other_y) < TRUNK_PITCH and not (right < other_left or other_right < left)
-                       for other_left, other_right, other_y in planned):
-                    continue
                 bottom, top = min(y, rect.cy), max(y, rect.cy)
-                x = next((x for x in positions(*span) + positions(*reach)
-                          if self.tracks.riser_free(x, bottom, top, net)), None)
-                if x is not None:
-                    return (x, y, rect)
+                for x in positions(*span) + positions(*reach):
+                    left, right = min(spine, x) - TRUNK_WIDTH // 2, max(spine, x) + TRUNK_WIDTH // 2
+                    if any(abs(y - other_y) < TRUNK_PITCH and not (right < other_left or other_right < left)
+                           for other_left, other_right, other_y in planned):
+                        continue
+                    if self.tracks.riser_free(x, bottom, top, net) and self.tracks.trunk_free(y, left, right, net):
+                        return (x, y, rect)
         return None
 
     def _riser(self, route, x, low, high):
