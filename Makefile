@@ -41,9 +41,9 @@ test:
 
 # Cost of the extracted comparator, outside CI; needs a signoff run first for the netlist
 EXTRACTED := build/signoff/frontend/netlists
-# flash_core estimate: 15 comparators of 177 extracted devices, 10 amplifiers of about 40, ladder and
+# flash_core estimate: 15 comparators of 83 extracted devices, 10 amplifiers of about 40, ladder and
 # bubble about 280; a static sample of about 400 iterations, a ramp corner of about 81600
-COST_PROJECTIONS := --project 3340 400 --project 3340 81600
+COST_PROJECTIONS := --project 1925 400 --project 1925 81600
 cost:
 	@test -s $(EXTRACTED)/comparator.spice || { echo "no extracted comparator; run make first" >&2; exit 1; }
 	@mkdir -p build/work/cost

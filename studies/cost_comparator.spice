@@ -14,18 +14,18 @@
 * supplies and bias
 VDD VDD 0 1.5
 IBN VDD VBN 20u
-XBN VBN VBN 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4 nf=1 m=1
+XBN VBN VBN 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=1 m=1
 IBP VBP 0 20u
-XBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 m=1
+XBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 m=1
 
 * clocks: track while CLK is high, equalise at the start of track
 VCLK CLK 0 PULSE(0 1.5 0 20p 20p 980p 2n)
 VCLKB CLKB 0 PULSE(1.5 0 0 20p 20p 980p 2n)
 VEQ EQ 0 PULSE(0 1.5 0 20p 20p 150p 2n)
 
-* input alternating by 2 mV around 0.8 V
-VINP INP 0 PULSE(0.801 0.799 0 20p 20p 1.98n 4n)
-VINN INN 0 PULSE(0.799 0.801 0 20p 20p 1.98n 4n)
+* input alternating by 50 mV around VDD - 0.34 V, so that the decision toggles every cycle
+VINP INP 0 PULSE(1.185 1.135 0 20p 20p 1.98n 4n)
+VINN INN 0 PULSE(1.135 1.185 0 20p 20p 1.98n 4n)
 
 XDUT INP INN CLK CLKB EQ VBN VBP OUTP OUTN VDD 0 comparator
 .tran 5p 20n

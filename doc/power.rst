@@ -1,0 +1,283 @@
+Power
+=====
+
+The front end draws most of its power as steady current. The ten interpolating amplifiers and the
+preamplifier and latch tails of the 15 comparators run from VDD all the time, and the bias block and
+the ladder add a little more. The rest is switching power. Every period the clock buffers swing the
+gates of the comparator switches (MTS, MLS and MEQ) and of the track-and-hold switches and their
+dummies, and the bubble NANDs switch because the comparator outputs return high in every track
+phase. The specification's power row allows 15 mW at tt (1.5 V, 27 C), and the front-end plan
+(section Budgets) closes its table at 14.5 mW or less to keep some margin.
+
+The table below is the budget at tt, line by line. The comparators are measured, the ladder follows
+from its resistance, and the clock and NAND lines are summed from gate loads that we measured in
+ngspice. The amplifiers, which are not built yet, get what is left.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - current at 1.5 V
+     - power
+     - from
+     - kind
+   * - 15 comparators, 245.3 uA each
+     - 3.68 mA
+     - 5.52 mW
+     - comparator_supply row of ``signoff run signoff/frontend.toml``
+     - measured
+   * - clock buffers, EQ pulse generator and switch gates, 1.62 pF at 500 MHz
+     - 1.22 mA
+     - 1.83 mW
+     - studies/clock_load.spice, ngspice at tt, plus wiring and buffer load
+     - gates measured, wiring and buffer load estimated
+   * - bubble NANDs, 15 bits switching every period
+     - 0.21 mA
+     - 0.32 mW
+     - one-bit slice in studies/clock_load.spice, ngspice at tt
+     - estimate
+   * - bias and ladder
+     - 0.30 mA
+     - 0.45 mW
+     - ladder resistance, bias as budgeted in the front-end plan
+     - computed and budgeted
+   * - 10 interpolating amplifiers, 0.42 mA each
+     - 4.20 mA
+     - 6.30 mW
+     - allocation
+     - not built
+   * - total
+     - 9.61 mA
+     - 14.42 mW
+     -
+     -
+
+The amplifiers must be sized for 0.42 mA each, the current of the front-end plan. The table closes
+at 14.5 mW with at most 0.425 mA an amplifier. The 0.48 mA of finding O5 in the design review of the
+front-end plan does not fit, because it would bring the total to 15.32 mW, above the specification.
+At 14.42 mW the front end is 0.58 mW (about 4 %) under the 15 mW power row. The fft bench reads that
+row with a sine that toggles about half of the bubble logic, so it should read a little less than
+this table.
+
+Comparators
+-----------
+
+Each comparator draws 245.3 uA at tt, the comparator_supply row of ``signoff run
+signoff/frontend.toml`` on the extracted comparator. That figure is the average supply current over
+eight 500 MHz periods with the decision toggling every cycle and 15 fF on each output. It leaves out
+the bias diodes and the clock and EQ drive, which come from ideal sources in that bench and are
+counted in the lines below. Fifteen comparators draw 3.68 mA, or 5.52 mW.
+
+Clocking
+--------
+
+CLK, CLKB and EQ each make one full swing a period, so each net costs C V^2 f. The T/H
+tracks while CLK is low, so its nfets are driven from CLKB and its pfets from CLK, and each dummy
+from the opposite phase of its switch. We measured the effective gate capacitance of every switch
+type with studies/clock_load.spice in ngspice at tt. Each gate is driven 0 to 1.5 V at 500 MHz with
+30 ps edges, source and drain are held at a DC level near the one they see in the circuit, and the
+gate current is integrated over a rising edge. The charge Q is what an ideal driver draws from its
+supply each period, C is Q / 1.5 V, and the power is Q V f. The falling edge returns the same charge
+within 0.3 %. The bodies are at ground for the nfets and at VDD for the pfets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - W/L (um) and units
+     - gate
+     - source and drain
+     - charge a period (fC)
+     - capacitance (fF)
+     - power at 500 MHz (uW)
+   * - MTS, nfet_01v8_lvt
+     - 5/0.15, 2
+     - CLK
+     - drain 0.3 V, source 0 V
+     - 17.43
+     - 11.62
+     - 13.1
+   * - MLS, nfet_01v8_lvt
+     - 5/0.15, 2
+     - CLKB
+     - drain 0.3 V, source 0 V
+     - 17.43
+     - 11.62
+     - 13.1
+   * - MEQ, nfet_01v8_lvt
+     - 2.5/0.15, 4
+     - EQ
+     - 0.7 V
+     - 12.87
+     - 8.58
+     - 9.7
+   * - T/H switch, nfet_01v8_lvt
+     - 20/0.15, 1
+     - CLKB
+     - 0.8 V
+     - 24.96
+     - 16.64
+     - 18.7
+   * - T/H switch, pfet_01v8_lvt
+     - 30/0.35, 1
+     - CLK
+     - 0.8 V
+     - 40.68
+     - 27.12
+     - 30.5
+   * - T/H nfet dummies, one each side
+     - 10/0.15, 2
+     - CLK
+     - 0.8 V
+     - 24.90
+     - 16.60
+     - 18.7
+   * - T/H pfet dummies, one each side
+     - 15/0.35, 2
+     - CLKB
+     - 0.8 V
+     - 40.68
+     - 27.12
+     - 30.5
+
+The gate loads add up by net as follows. Both T/H inputs (INP and INN) are counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - gates
+     - gate load (fF)
+   * - CLK
+     - 15 MTS, 2 T/H pfets, 4 T/H nfet dummies
+     - 261.7
+   * - CLKB
+     - 15 MLS, 2 T/H nfets, 4 T/H pfet dummies
+     - 261.8
+   * - EQ
+     - 15 MEQ
+     - 128.7
+   * - total
+     -
+     - 652.3 (0.73 mW)
+
+The design review of the front-end plan (section "Review of the compact-comparator change", finding
+C4) counted 0.66 pF for the comparator switches and 0.37 pF for the T/H. We measure 0.48 and
+0.17 pF. The difference is that the review took the full oxide capacitance. A switch whose source
+and drain sit at a fixed level is inverted only over the part of the swing beyond that level and a
+threshold, so its effective capacitance over a 0 to 1.5 V swing is well below Cox W L. This shows
+most in the T/H switches at 0.8 V. The held levels matter less for the comparator switches, and MTS
+draws 7 % more with both its drain and source at ground.
+
+The wiring and the buffers' own load are estimates, not measurements, until the clock tree is drawn.
+Only the wiring inside the comparator is taken from a layout, the extracted netlist that
+``signoff run signoff/frontend.toml`` writes for the comparator (every capacitor on CLK, CLKB and EQ
+summed). We assume the
+comparators sit side by side at the drawn width of 29.9 um, with CLK, CLKB and EQ running along the
+row on met4 at 0.25 fF per um. The buffer chains and the EQ pulse generator add their own input and
+output capacitance, which we take as 30 % of the load they drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - capacitance (fF)
+     - basis
+   * - switch gates
+     - 652
+     - measured, table above
+   * - clock wiring inside 15 comparators (CLK 2.50, CLKB 2.57, EQ 5.53 fF each)
+     - 159
+     - extracted comparator of the sign-off run
+   * - three nets along the row, 30 um a comparator at 0.25 fF/um
+     - 338
+     - assumed, 22.5 fF a comparator pitch
+   * - runs from the buffers to the T/H and to the row, 400 um at 0.25 fF/um
+     - 100
+     - assumed
+   * - buffers and EQ pulse generator, 30 % of the 1249 fF they drive
+     - 375
+     - assumed
+   * - total
+     - 1623 (1.83 mW)
+     -
+
+This comes to 1.62 pF, near the 1.6 pF and 1.8 mW of the front-end plan. The measured gates are
+0.38 pF below the review's count, and the wiring and buffer load we assume (0.97 pF) are 0.40 pF
+above the 0.57 pF that the review left for them. Every 0.1 pF on the clock nets costs 0.11 mW, or
+7.5 uA an amplifier.
+
+Bubble NANDs
+------------
+
+Each of the 15 bits has three 2-input NANDs and one 3-input NAND, all of minimum-size lvt devices
+(nfet 0.42/0.15 um and pfet 0.42/0.35 um, the shortest pfet_01v8_lvt the kit models). In track
+every comparator output is high, so every 2-input NAND output is low and every decision is high. In
+the worst case (input below the lowest threshold) every comparator output falls in the latch phase,
+so every 2-input NAND output and every decision makes one full swing a period. The same deck
+measures the minimum devices. An input presents 1.42 fF (0.46 fF nfet with its source and drain at
+ground, 0.96 fF pfet with its source and drain at VDD), and an off drain swung 0 to 1.5 V presents
+0.28 fF (nfet) or 0.23 fF (pfet).
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - a bit
+     - load
+     - capacitance (fF)
+   * - 2-input NAND output
+     - 3
+     - one 3-input NAND input, two pfet drains and one nfet drain, 1 fF of wire (assumed)
+     - 3.16
+   * - decision (D01 to D15)
+     - 1
+     - three pfet drains and one nfet drain, 5 fF of wire and load (assumed)
+     - 5.97
+   * - one bit
+     -
+     -
+     - 15.5 (23.2 fC a period)
+
+From the summed loads, 15 bits take 0.26 mW. The deck also simulates one bit with its three
+comparator outputs falling 20 ps apart with 60 ps edges and the loads above. It draws 28.6 fC a
+period from VDD, 23 % more than the summed loads, because it includes the crowbar current, the
+stack nodes and the gate-drain overlaps, which see the input and the output swing in opposite
+directions. Edges from 30 to 100 ps, with and without the stagger, changed it by less than 5 % in
+copies of the deck. We carry the slice, 15 x 28.6 fC at 1.5 V and 500 MHz, so 0.32 mW. This is
+0.07 mW above the plan's 0.25 mW. It is still an estimate, because the NANDs are not drawn and their
+wire and the load on the decisions are assumed.
+
+The 2-input NAND inputs hang on the comparator outputs, at most six a net (8.5 fF). The comparator
+drivers charge them, and the 15 fF on each output in the comparator_supply bench covers them, so
+they are in the comparator line and not here.
+
+Bias and ladder
+---------------
+
+The ladder has 9 segments of 500 ohm between VREFP and VREFN, 0.45 V apart, so it carries
+0.45 V / 4.5 kohm = 0.1 mA. We count it at 1.5 V as the plan does (0.15 mW). This is more than the
+0.045 mW the ladder dissipates and the 0.10 mW that VREFP delivers. The bias block (IBIAS of 20 uA
+into the front end and the mirrors that make VBN and VBP) is not drawn, so it keeps the plan's
+0.2 mA (0.30 mW). The line is 0.3 mA and 0.45 mW, which the plan rounds to 0.5 mW.
+
+Interpolating amplifiers
+------------------------
+
+The other lines add up to 8.12 mW. That leaves 6.38 mW under 14.5 mW, or 4.25 mA for the ten
+amplifiers, 0.425 mA each. The plan's 0.42 mA fits with 0.08 mW to spare (0.07 pF of clock load),
+so the amplifiers are sized for 0.42 mA at tt.
+
+Rerunning the study
+-------------------
+
+The sign-off does not run studies/clock_load.spice, so its figures are kept here. The deck uses
+``@PDK_ROOT@`` for the kit path like the cost deck, and one command from the top of the repository
+runs it on one thread in about a second:
+
+.. code-block:: sh
+
+   sed "s|@PDK_ROOT@|${PDK_ROOT:-/opt/pdk}|" studies/clock_load.spice | ngspice -b
+
+It prints the rising and falling charge, capacitance and driver power of each device, the gate load
+of CLK, CLKB and EQ, and the charge of one bubble bit a period with its power for 15 bits.
