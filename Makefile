@@ -39,7 +39,8 @@ signoff-only:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Cost of the extracted comparator, outside CI; needs a signoff run first for the netlist
+# Cost of the extracted comparator, alone and 23 times over (flash_core scale), outside CI; needs a
+# signoff run first for the netlist
 EXTRACTED := build/signoff/frontend/netlists
 # flash_core estimate: 15 comparators of 83 extracted devices, 10 amplifiers of about 40, ladder and
 # bubble about 280; a static sample of about 400 iterations, a ramp corner of about 81600
@@ -51,6 +52,11 @@ cost:
 	    studies/cost_comparator.spice > build/work/cost/deck.spice
 	$(PYTHON) -m citadel_flash.cost build/work/cost/deck.spice $(EXTRACTED)/comparator.spice \
 	    --workdir build/work/cost $(COST_PROJECTIONS)
+	@mkdir -p build/work/cost_scale
+	sed -e 's|@PDK_ROOT@|$(PDK_ROOT)|' -e 's|@NETLIST@|$(abspath $(EXTRACTED)/comparator.spice)|' \
+	    studies/cost_flash_scale.spice > build/work/cost_scale/deck.spice
+	$(PYTHON) -m citadel_flash.cost build/work/cost_scale/deck.spice $(EXTRACTED)/comparator.spice \
+	    --workdir build/work/cost_scale --instances 23 $(COST_PROJECTIONS)
 
 clean:
 	rm -rf build

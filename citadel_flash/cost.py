@@ -97,9 +97,12 @@ def main(argv=None):
     parser.add_argument("netlist", help="the extracted netlist that the deck includes")
     parser.add_argument("--workdir", default="build/work/cost")
     parser.add_argument("--project", nargs=2, action="append", metavar=("DEVICES", "ITERATIONS"), default=[])
+    parser.add_argument("--instances", type=int, default=1, help="copies of the netlist's cell in the deck")
     args = parser.parse_args(argv)
     try:
-        devices = count_devices(Path(args.netlist).read_text())
+        if args.instances < 1:
+            raise CostError(f"--instances {args.instances}: the deck holds at least one copy of the cell")
+        devices = count_devices(Path(args.netlist).read_text()) * args.instances
         output, wall = run(Path(args.deck).resolve(), args.workdir)
         summary = summarise(parse_accounting(output), devices)
     except (CostError, OSError) as error:

@@ -22,7 +22,18 @@ and a code is missing when its width is zero or less.
      - comparator
      - Transient trip-point search at 500 MS/s, 40 seeds at ss_1v35_hot for the offset, plus the
        decision time and the latch low level against the driver trip point at every corner.
-     - built, rows ``comparator_*``
+     - built, rows ``comparator_offset``, ``comparator_decision`` and ``comparator_low_margin``
+   * - comparator_supply
+     - comparator
+     - 20 ns at 500 MS/s at tt with a held input of plus and minus 50 mV that changes sign at the
+       start of every track phase. The average current from the comparator's own VDD over the last
+       eight periods is printed only if the decision alternated in every latch phase.
+     - built, row ``comparator_supply``
+   * - comparator_levels
+     - comparator
+     - Operating point in track, latch low level and a replica of the first inverter, for the stack
+       table of the comparator note. No row reads it.
+     - built
    * - static
      - flash_core
      - DC sweep of the differential input in LSB/8 steps with the latches held in track. Each

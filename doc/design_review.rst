@@ -49,11 +49,10 @@ Findings
      - Thresholds are read at the latch outputs in track. The latch_offset bench bounds the
        cross-coupled pair at ss_1v35_hot, and one whole-core transient on a fixed seed is compared with
        the static thresholds of the same seed.
-     - latch_offset bench of the comparator, rows comparator_offset (met after extraction, 6.6 mV
-       at ss_1v35_hot) and comparator_decision (not met, pending row
-       ``frontend:spec:comparator_decision``). Static-against-transient
-       comparison test, which needs flash_core and the static bench (pending rows
-       ``release:cell:flash_core`` and ``release:bench:static``).
+     - latch_offset bench of the comparator, rows comparator_offset (met after extraction, 5.3 mV
+       at ss_1v35_hot) and comparator_decision (met after extraction, 446 ps at ss_1v35_hot).
+       Static-against-transient comparison test, which needs flash_core and the static bench
+       (pending rows ``release:cell:flash_core`` and ``release:bench:static``).
    * - O4
      - Dividing one preamplifier pair's W by four gives that comparator about 7.4 mV. This is under the
        8 mV offset limit and leaves the yield near 99.8 %, so the planted fault would not be caught.
@@ -125,6 +124,8 @@ Findings
        models that signoff includes. It is 11 ms a device, about 12 s for flash_core, which brings the
        estimate to about 47 min. No sample count or corner is cut.
      - Measured time of each CI step, printed by the CI script and recorded in each issue's report.
+       The projection of every planned CI run in the cost note, which does not close yet (pending
+       row ``release:ci:projection``, see C3).
    * - B2
      - This is O4 in binomial terms. Even a design dominated by the preamplifier and sitting at its
        limit fails the 36-of-40 yield test in only 37 % of seed sets.
@@ -149,9 +150,10 @@ Findings
        part of the previous decision at the strobe.
      - major
      - The cross pair is 16/0.38 um with about 60 fF a node, for a 60 ps regeneration constant. An
-       equalising switch clears the latch at the start of track.
-     - latch_offset bench, rows comparator_offset (met) and comparator_decision (not met after
-       extraction, pending row ``frontend:spec:comparator_decision``).
+       equalising switch clears the latch at the start of track. The compact comparator draws the
+       cross pair at 10/0.3 um, and its offset stays inside the comparator_offset row.
+     - latch_offset bench, rows comparator_offset (met after extraction, 5.3 mV) and
+       comparator_decision (met after extraction, 446 ps at ss_1v35_hot).
    * - B5
      - The channel charge of the T/H switches changes by about 115 fF per volt. Half-size dummies
        cancel it only when the charge splits evenly, and a 40/60 split gives 8 mV at the end
@@ -213,3 +215,76 @@ were found by reading the plan and the specification, and nothing was simulated.
      - ``make yield`` fails when the 500-sample yield is below 0.9 or any comparator's 500-sample offset
        sigma is above 8 mV. A release needs a passing run on the released design.
      - ``make yield`` on the released design (pending row ``release:study:yield_500``).
+
+Review of the compact-comparator change
+---------------------------------------
+
+The change drew the comparator in two dimensions with mirrored halves and wider units, put its
+average supply current under a row of its own, and limited the wiring on the latch nodes. It was
+read by a reviewer who had no part in it, with the requirements, the whole plan and the measured
+comparator and cost notes, and the plan was fixed. Nothing in the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - C1
+     - The latch cannot give up enough current for 240 uA a comparator. Half its tail decided in
+       708 ps at ss_1v35_hot on the schematic and not at all at ff_1v65_cold, where the low level
+       (0.86 V) stayed above the 0.779 V trip point. Taking about 40 uA from the preamplifier
+       instead raises the bleed share of the offset to about 7.3 mV after extraction.
+     - critical
+     - The row is 250 uA, and the 48 uA of the four inverters comes first. The amplifiers give up
+       0.06 mA each so that the power table still closes. The inverters turned out to need their
+       current for speed (comparator note, section From the first comparator to this one), so the
+       preamplifier gave up 60 uA with a wider input pair and the latch tail 40 uA with larger
+       loads.
+     - comparator_supply row (met after extraction, 245.3 uA) and comparator_offset row (met
+       after extraction, 5.3 mV at ss_1v35_hot).
+   * - C2
+     - 10 fF of wiring on each latch node still misses 500 ps at ss_1v35_hot. The schematic and
+       both extracted layouts lie on one line of about 5 ps a fF at tt and 7 ps a fF at ss, so 10 fF
+       gives 504 to 522 ps, and the worst sample adds 27 ps.
+     - major
+     - About 5 fF including coupling, or less device capacitance on the latch nodes. The layout
+       reached 19.5 and 20.1 fF, a third of it from the devices' own stripes and buses, so the row
+       is met through the devices: a cross pair of 10/0.3 um, a latch input pair of 8 um a side,
+       and a first inverter that drives D faster.
+     - comparator_decision row after extraction at every corner (met, 446 ps at ss_1v35_hot, 302 ps
+       at tt, 224 ps at ff_1v65_cold).
+   * - C3
+     - At 90 devices a comparator flash_core comes to about 2000 devices, not 1100, and the fft is a
+       full 72-sample transient. The benches alone take about 78 CPU minutes and the whole CI about
+       61 minutes on two cores, and device count alone cannot close it.
+     - critical
+     - Project from the real count, and use the transient step, the shortest ramp that reads every
+       code centre and faults that re-run only what their rows need. The measured setup of a
+       1909-device netlist (53 s) grows faster than the device count, and the projection does not
+       close yet.
+     - Projection and two-core CI time in the cost note, redone for each extracted block (pending
+       row ``release:ci:projection``).
+   * - C4
+     - The clocking line counted 1 pF. The MTS, MLS and MEQ gates of 15 comparators alone are
+       0.66 pF and the T/H switches and dummies 0.37 pF, so with wiring, buffer self-load and the
+       EQ pulse generator it is about 1.6 pF (1.8 mW). The bubble NANDs switch every cycle. The
+       total came to about 15.2 mW even at 240 uA a comparator.
+     - major
+     - Clocking from summed gate loads (1.8 mW), NANDs 0.25 mW, amplifiers at 0.42 mA, total
+       14.45 mW. The measured gate loads are 0.65 pF, and with the assumed wiring and buffer load
+       the line is 1.62 pF (1.83 mW).
+     - Power note, line by line, closing at 14.42 mW. Power row of the fft bench (pending row
+       ``frontend:spec:power*``).
+   * - C5
+     - A common-centroid row mirrored about the cell's axis maps A onto A, so its two nets cannot
+       also be mirror twins.
+     - minor
+     - Twin routes between the mirrored halves, and inside a common-centroid row each group tapped
+       from both ends.
+     - The block composer's twin check, which refuses a cell whose twin nets differ by more than
+       2 um on a layer (the comparator's differ by 1.5 um), with its unit tests. comparator_offset
+       row. The matching-intent check (pending row ``release:check:matching_intent``).

@@ -3,13 +3,52 @@ Primitive library
 
 Every transistor and resistor in our layouts is a unit device drawn by Magic's own generator
 (``magic::gencell`` on the sky130 PCells). The primitives (DiffPair, CurrentMirror, ResistorArray,
-Transistors and GuardRing) decide where each unit goes and which bus each terminal joins. They do not
-know the generator's geometry in advance, so the device probe asks Magic for it. The probe draws each
-distinct unit once, writes the cells out, and reads back three things from the .mag files: where the
-generator puts the device's origin (the offset), its outline and diffusion, and the metal1 of its two
-diffusion stripes and its gate pad. The result is cached in ``build/work/layout/probe`` by model, W
-and L. Every wire of a row is drawn from these numbers, so an error in the probe moves every wire
-against the device's own metal.
+Transistors and GuardRing) decide where each unit goes and which bus each terminal joins. A unit of a
+matched row is one finger. A unit of a Transistors row (tails, switches, inverters) may have several
+fingers on shared diffusion, which a schematic asks for with nf, and such a row needs no dummies.
+The primitives do not know the generator's geometry in advance, so the device probe asks Magic for
+it. The probe draws each distinct unit once, writes the cells out, and reads back three things from
+the .mag files: where the generator puts the device's origin (the offset), its outline and
+diffusion, and the metal1 of its diffusion stripes and gate pads. The result is cached in
+``build/work/layout/probe`` by model, W, L and finger count. Every wire of a row is drawn from these
+numbers, so an error in the probe moves every wire against the device's own metal.
+
+Short multi-finger devices are a trap. At L = 0.15 um the generator staggers the gate contacts of
+neighbouring fingers above and below the device, and the probe then refuses the device by name. Such
+devices are drawn as m units of one finger.
+
+Block composer
+--------------
+
+``citadel_flash.blocks.floorplan`` draws a cell from the floorplan that its recipe in
+``citadel_flash/blocks/cells.py`` states. The floorplan is a stack of tiers, bottom to top. A tier
+holds groups left to right, centred on the cell's vertical axis, and a stack of groups can take one
+place in a tier. A group is one or more primitives of one well type side by side inside one guard
+ring, and neighbouring n-wells closer than the well spacing are joined. A primitive can be drawn
+mirrored, read right to left with its buses at the same heights, so that a twin on the other side of
+the axis is its exact mirror image.
+
+Each row brings metal2 buses that span only the terminals they join, and the buses of a
+common-centroid row all span the whole row, so that each group is tapped from both ends. The router
+joins a net with one metal3 riser where its buses overlap, and otherwise with a metal3 spine reached
+along each bus or by a short metal4 jog. Dummies and rows at a ring's side tie to the ring, and the
+ring ties to its rail from its bottom or its top side. A recipe can name:
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - effect
+   * - twins
+     - pairs of nets routed as mirror images; the cell is refused if a pair differs by more than 2 um
+       on a routing layer
+   * - critical
+     - nets routed first, which every other net keeps 2.5 um clear of where it can
+   * - beside
+     - nets (supplies, bias, clocks) routed on one spine on each side of the cell, so that both
+       halves see the same wiring
+
+The comparator note shows the comparator's floorplan and what it gives.
 
 Reading the .mag scale
 ----------------------
@@ -142,6 +181,9 @@ Two runs with the fixed probe passed DRC and LVS on every cell:
      - 12 pairs, 12 mirrors, 16 arrays
      - 6, three of them folded
      - 40 of 40 pass
+
+After the block composer replaced the single column of rows, ``size_sweep.py 20261222 12`` (3
+mirrors and 9 arrays) and ``size_sweep.py 20261223 30`` passed as given in the table below.
 
 In an earlier sweep of the same kind, the intent of a folded 8:7:9 mirror showed its two odd units at
 the ends of the two sub-rows, 0.79 and 0.61 of a pitch from the reference. The layout was clean, so

@@ -43,7 +43,10 @@ def trip_point(log_text):
     found = re.findall(r"^offset_mv\s*=\s*(\S+)", log_text, re.M)
     if len(found) != 1:
         raise CostError(f"the run log has {len(found)} offset_mv lines, expected one")
-    return float(found[0]) / 1000
+    try:
+        return float(found[0]) / 1000
+    except ValueError as error:
+        raise CostError(f"the run log gives offset_mv = {found[0]!r}, not a number") from error
 
 
 def decision_deck(run_text, trial, step_ps):

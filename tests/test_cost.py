@@ -54,3 +54,8 @@ def test_device_count_leaves_out_parasitics():
 def test_netlist_without_devices_fails():
     with pytest.raises(cost.CostError, match=r"no sky130 transistor or resistor"):
         cost.count_devices("Cw0 a b 1f\n")
+
+
+def test_zero_instances_are_refused(capsys):
+    assert cost.main([str(CASES / "acct_mirror.txt"), str(CASES / "acct_mirror.txt"), "--instances", "0"]) == 1
+    assert "--instances 0" in capsys.readouterr().err

@@ -1,4 +1,4 @@
-* cost of fifteen extracted comparators side by side: setup and iterations at flash_core scale
+* cost at flash_core scale: 23 extracted comparators, 1909 devices, two 500 MHz cycles with accounting on
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
 .include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
 .include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
@@ -42,6 +42,14 @@ XDUT12 INP INN CLK CLKB EQ VBN VBP OUTP12 OUTN12 VDD 0 comparator
 XDUT13 INP INN CLK CLKB EQ VBN VBP OUTP13 OUTN13 VDD 0 comparator
 XDUT14 INP INN CLK CLKB EQ VBN VBP OUTP14 OUTN14 VDD 0 comparator
 XDUT15 INP INN CLK CLKB EQ VBN VBP OUTP15 OUTN15 VDD 0 comparator
-.tran 5p 20n
+XDUT16 INP INN CLK CLKB EQ VBN VBP OUTP16 OUTN16 VDD 0 comparator
+XDUT17 INP INN CLK CLKB EQ VBN VBP OUTP17 OUTN17 VDD 0 comparator
+XDUT18 INP INN CLK CLKB EQ VBN VBP OUTP18 OUTN18 VDD 0 comparator
+XDUT19 INP INN CLK CLKB EQ VBN VBP OUTP19 OUTN19 VDD 0 comparator
+XDUT20 INP INN CLK CLKB EQ VBN VBP OUTP20 OUTN20 VDD 0 comparator
+XDUT21 INP INN CLK CLKB EQ VBN VBP OUTP21 OUTN21 VDD 0 comparator
+XDUT22 INP INN CLK CLKB EQ VBN VBP OUTP22 OUTN22 VDD 0 comparator
+XDUT23 INP INN CLK CLKB EQ VBN VBP OUTP23 OUTN23 VDD 0 comparator
+.tran 5p 4n
 .print tran v(OUTP1) v(OUTN1)
 .end

@@ -16,7 +16,7 @@ that xschem writes.
 |---|---|
 | `make` | netlists every schematic, builds every layout into build/, and runs `signoff run signoff/frontend.toml` |
 | `make test` | runs the unit tests |
-| `make cost` | measures ngspice setup and iteration time on the extracted comparator (after `make`, outside CI) |
+| `make cost` | measures ngspice setup and iteration time on the extracted comparator, alone and 23 times over (after `make`, outside CI) |
 
 `.ci/run` does both on a fresh machine and prints the time of each step and the pending list.
 
@@ -34,11 +34,11 @@ SIGNOFF OPEN.
 
 | path | contents |
 |---|---|
-| citadel_flash/ | primitives, Magic Tcl writer, netlist reader, block router, sizing equations |
+| citadel_flash/ | primitives, Magic Tcl writer, netlist reader, block composer, sizing equations |
 | xschem/ | cell schematics, symbols and testbenches |
 | signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
 | tests/ | unit tests; cases/ for inputs we write, fixtures/ for files from elsewhere |
 | doc/ | design notes, the design review table and the testbench descriptions |
-| studies/ | the cost deck and the random-size sweep of the primitives, both run outside CI |
+| studies/ | cost decks, the time-step and clock-load studies and the random-size sweep of the primitives, all run outside CI |
 
 Nothing drawn is committed. GDS, extracted netlists and simulation output stay in build/.
