@@ -166,7 +166,7 @@ C4) counted 0.66 pF for the comparator switches and 0.37 pF for the T/H. We meas
 0.17 pF. The difference is that the review took the full oxide capacitance. A switch whose source
 and drain sit at a fixed level is inverted only over the part of the swing beyond that level and a
 threshold, so its effective capacitance over a 0 to 1.5 V swing is well below Cox W L. This shows
-most in the T/H switches at 0.8 V. As a check by hand, MTS has 10 um by 0.15 um of gate, and the
+most in the T/H switches at 0.8 V. For comparison, MTS has 10 um by 0.15 um of gate, and the
 oxide of 4.15 nm gives 8.3 fF/um2, so Cox W L is 12.5 fF against the 11.6 fF measured. The held levels matter less for the comparator switches, and MTS
 draws 7 % more with both its drain and source at ground.
 

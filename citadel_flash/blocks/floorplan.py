@@ -125,18 +125,16 @@ class _Tracks:
 
     def riser_free(self, x, low, high, net):
         rect = riser_rect(x, low, high)
-        for other_net, other in self.risers:
-            # a riser of the same net in the same column merges with it
-            if other_net == net and other.x1 == rect.x1:
-                continue
-            if _closer_than(rect, other, self._spacing(net, other_net)):
-                return False
-        return True
+        return self._free(rect, self.risers, net, lambda other: other.x1 == rect.x1)
 
     def trunk_free(self, y, low, high, net):
         rect = Rect(low, y - TRUNK_WIDTH // 2, high, y - TRUNK_WIDTH // 2 + TRUNK_WIDTH)
-        for other_net, other in self.trunks:
-            if other_net == net and other.y1 == rect.y1:
+        return self._free(rect, self.trunks, net, lambda other: other.y1 == rect.y1)
+
+    def _free(self, rect, drawn, net, in_line):
+        """No other net within its spacing; a piece of the same net in line with rect merges with it."""
+        for other_net, other in drawn:
+            if other_net == net and in_line(other):
                 continue
             if _closer_than(rect, other, self._spacing(net, other_net)):
                 return False
