@@ -164,7 +164,7 @@ Size sweep
 ``studies/size_sweep.py`` draws cells of random legal sizes (DiffPair, CurrentMirror with three
 groups of which at most two are odd, and a series ResistorArray of three units) and writes a
 configuration that lists them, so that ``signoff run --only drc,lvs`` judges them. It runs outside CI.
-Two runs with the fixed probe passed DRC and LVS on every cell:
+Every run with the fixed probe passed DRC and LVS on every cell:
 
 .. list-table::
    :header-rows: 1
@@ -181,9 +181,16 @@ Two runs with the fixed probe passed DRC and LVS on every cell:
      - 12 pairs, 12 mirrors, 16 arrays
      - 6, three of them folded
      - 40 of 40 pass
+   * - ``size_sweep.py 20261222 12``, block composer
+     - 3 mirrors, 9 arrays
+     - none
+     - 12 of 12 pass
+   * - ``size_sweep.py 20261223 30``, block composer
+     - 14 pairs, 5 mirrors, 11 arrays
+     - 2
+     - 30 of 30 pass
 
-After the block composer replaced the single column of rows, ``size_sweep.py 20261222 12`` (3
-mirrors and 9 arrays) and ``size_sweep.py 20261223 30`` passed as given in the table below.
+The last two runs drew the cells with the block composer that replaced the single column of rows.
 
 In an earlier sweep of the same kind, the intent of a folded 8:7:9 mirror showed its two odd units at
 the ends of the two sub-rows, 0.79 and 0.61 of a pitch from the reference. The layout was clean, so
