@@ -1,10 +1,9 @@
 """Places primitives in two dimensions from a cell's floorplan and routes their nets locally.
 
-A floorplan is a stack of tiers, bottom to top. A tier holds ring groups left to right, centred on
-the cell's vertical axis, and a group holds primitives of one well type side by side inside one
-guard ring. Each primitive brings its metal2 buses. A net is joined by metal3 risers on its buses,
-and by a metal4 trunk where no single riser reaches every bus, so no route leaves the area that its
-devices span.
+Tiers stack bottom to top, and each holds ring groups side by side, centred on the cell's axis. A
+net is joined by one metal3 riser where its metal2 buses overlap, otherwise by a metal3 spine that
+each bus reaches along its own track or by a short metal4 jog, so no route leaves the area that its
+devices span; supply and bias nets may run on spines beside the cell instead.
 """
 
 from dataclasses import dataclass, field
