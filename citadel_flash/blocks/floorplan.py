@@ -3,7 +3,7 @@
 Tiers stack bottom to top, and each holds ring groups side by side, centred on the cell's axis. A
 net is joined by one metal3 riser where its metal2 buses overlap, otherwise by a metal3 spine that
 each bus reaches along its own track or by a short metal4 jog, so no route leaves the area that its
-devices span; supply and bias nets may run on spines beside the cell instead.
+devices span. Supply and bias nets may run on spines beside the cell instead.
 """
 
 from dataclasses import dataclass, field
