@@ -12,12 +12,12 @@ CASES = Path(__file__).parent / "cases" / "step_study"
 
 
 def test_trip_point_is_read_in_volts():
-    assert step_study.trip_point((CASES / "run.log").read_text()) == pytest.approx(0.0114375)
+    assert step_study.trip_point((CASES / "run.txt").read_text()) == pytest.approx(0.0114375)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("two_offsets.log", r"2 offset_mv lines"),
-    ("garbled.log", r"offset_mv = 'eleven', not a number"),
+    ("two_offsets.txt", r"2 offset_mv lines"),
+    ("garbled.txt", r"offset_mv = 'eleven', not a number"),
 ])
 def test_unreadable_run_logs_fail(case, message):
     with pytest.raises(CostError, match=message):
