@@ -165,7 +165,8 @@ project first (about 2 minutes for a flash_core layout, an estimate until flash_
 On two cores that is 85 minutes. DRC, LVS and extraction of every cell add about 8 minutes (the
 plan's estimate, until the front end is drawn), and install, tests, netlists and layouts about
 3 minutes, for about 96 minutes against the 60-minute limit and the 45 minutes the plan asks of
-the projection. It does not close, and the row ``release:ci:projection`` stays in signoff/pending.
+the projection. It does not close. The pending list takes only the keys of the locked list, which
+has no row for the CI projection, so the shortfall is recorded here until the projection closes.
 
 The levers of the plan are already in the table. The 20 ps step cut each transient to a third,
 and no fault re-runs a corner or a sample that its row does not read. The shortest ramp that reads

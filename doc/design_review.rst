@@ -124,8 +124,7 @@ Findings
        models that signoff includes. It is 11 ms a device, about 12 s for flash_core, which brings the
        estimate to about 47 min. No sample count or corner is cut.
      - Measured time of each CI step, printed by the CI script and recorded in each issue's report.
-       The projection of every planned CI run in the cost note, which does not close yet (pending
-       row ``release:ci:projection``, see C3).
+       The projection of every planned CI run in the cost note, which does not close yet (see C3).
    * - B2
      - This is O4 in binomial terms. Even a design dominated by the preamplifier and sitting at its
        limit fails the 36-of-40 yield test in only 37 % of seed sets.
@@ -266,8 +265,8 @@ comparator and cost notes, and the plan was fixed. Nothing in the specification 
        code centre and faults that re-run only what their rows need. The measured setup of a
        1909-device netlist (53 s) grows faster than the device count, and the projection does not
        close yet.
-     - Projection and two-core CI time in the cost note, redone for each extracted block (pending
-       row ``release:ci:projection``).
+     - Projection and two-core CI time in the cost note, redone for each extracted block. The
+       projection does not close yet (about 96 minutes on two cores), and the cost note records it.
    * - C4
      - The clocking line counted 1 pF. The MTS, MLS and MEQ gates of 15 comparators alone are
        0.66 pF and the T/H switches and dummies 0.37 pF, so with wiring, buffer self-load and the
