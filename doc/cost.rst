@@ -201,13 +201,13 @@ with an empty HOME, held to two cores as the CI machine has them (``taskset -c 0
      - 1
    * - layouts
      - 10
-     - 13
+     - 14
    * - signoff run
      - 190
-     - 89
+     - 87
    * - total
      - 210
-     - 116
+     - 115
 
 The sign-off of the compact comparator takes half the time of the first one, because its 43
 latch_offset runs simulate 83 devices instead of 177.
