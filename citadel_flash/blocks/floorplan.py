@@ -140,6 +140,13 @@ class _Tracks:
         return True
 
 
+def _unpack(pins):
+    """Buses, their via spans, how far each may grow, and the buses already joined to each."""
+    rects = [pin[0] for pin in pins]
+    return (rects, [_span(rect) for rect in rects], [_reach(pin[1]) for pin in pins],
+            [pin[2] if len(pin) > 2 else [] for pin in pins])
+
+
 def _span(rect):
     """Where a via2 can sit on a bus without growing it."""
     if rect.width >= VIA2:
@@ -202,10 +209,7 @@ class _Router:
         self.routes[net] = route
         if len(pins) < 2:
             return route
-        rects = [pin[0] for pin in pins]
-        spans = [_span(rect) for rect in rects]
-        reaches = [_reach(pin[1]) for pin in pins]
-        alternatives = [pin[2] if len(pin) > 2 else [] for pin in pins]
+        rects, spans, reaches, alternatives = _unpack(pins)
         low_y = min(rect.cy for rect in rects)
         high_y = max(rect.cy for rect in rects)
         centre = sum(rect.cx for rect in rects) // len(rects)
@@ -277,10 +281,7 @@ class _Router:
             chosen = [pin for pin in pins if (pin[0].x1 < 0 if side < 0 else pin[0].x2 > 0)]
             if not chosen:
                 continue
-            rects = [pin[0] for pin in chosen]
-            spans = [_span(rect) for rect in rects]
-            reaches = [_reach(pin[1]) for pin in chosen]
-            alternatives = [pin[2] if len(pin) > 2 else [] for pin in chosen]
+            rects, spans, reaches, alternatives = _unpack(chosen)
             mirrored = [-rect.cx for rect in route.risers] if side > 0 else []
 
             def positions(low, high, mirrored=mirrored, edge=edge):
@@ -353,7 +354,7 @@ class _Router:
 
 
 def _ring_kind(group):
-    kinds = {primitive.row().ring.kind for primitive in group.primitives}
+    kinds = {primitive.ring_kind for primitive in group.primitives}
     if len(kinds) != 1:
         names = ", ".join(primitive.name for primitive in group.primitives)
         raise LayoutError(f"group of {names} mixes ring types {sorted(kinds)}; one ring takes one well type")

@@ -243,6 +243,7 @@ class ResistorArray:
     """
 
     primitive = "ResistorArray"
+    ring_kind = "ptap"
 
     def __init__(self, name, members, rail, dummies=1, centroid=False, mirrored=False):
         if not members:
@@ -283,7 +284,7 @@ class ResistorArray:
                 nets = {"top": nets["bottom"], "bottom": nets["top"]}
             units.append(Unit(device, name, nets))
             previous = nets
-        return UnitRow(self.name, units, self.rail, "ptap", self.folds(), self.dummies, self.mirrored,
+        return UnitRow(self.name, units, self.rail, self.ring_kind, self.folds(), self.dummies, self.mirrored,
                        balanced=self.centroid)
 
     def folds(self):
@@ -301,7 +302,7 @@ class ResistorArray:
             "centroid_offset": centroid_offsets(self.row(), self.members[0].name) if self.centroid else {},
             "folds": self.folds(),
             "dummies": self.dummies,
-            "ring": "ptap",
+            "ring": self.ring_kind,
             "rail": self.rail,
             "mirrored": self.mirrored,
         }

@@ -14,7 +14,6 @@ BUS_PITCH = units(0.5)
 BUS_CLEAR = units(0.4)
 METAL1_END = units(0.05)
 SUB_ROW_GAP = units(0.6)
-LOWER = ("gate", "bottom")
 BUS_END = units(0.1)
 
 
@@ -159,10 +158,11 @@ class UnitRow:
             if unit.dummy:
                 continue
             for terminal, net in unit.nets.items():
-                if (terminal in LOWER) == (side == "lower") and net not in nets:
+                if is_lower(terminal) != (side == "lower"):
+                    continue
+                if net not in nets:
                     nets.append(net)
-                if (terminal in LOWER) == (side == "lower"):
-                    counts[net] = counts.get(net, 0) + 1
+                counts[net] = counts.get(net, 0) + 1
         if any(unit.dummy for unit in chunk) and side == "lower":
             if self.rail not in nets:
                 nets.append(self.rail)
