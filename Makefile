@@ -9,7 +9,7 @@ CELLS := prim_diffpair prim_mirror prim_resarray prim_guardring prim_pair_sizes 
 BENCHES := tb_latch_offset tb_comparator_levels tb_comparator_supply
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layouts signoff signoff-only test cost clean
+.PHONY: all netlists layouts intent signoff signoff-only test cost clean
 
 all: signoff
 
@@ -30,7 +30,11 @@ build/netlist/tb_%.spice: xschem/tb_%.sch $(wildcard xschem/*.sch) $(wildcard xs
 layouts: netlists
 	$(PYTHON) -m citadel_flash.build $(CELLS)
 
-signoff: layouts
+# Matching-intent check of every built cell; it reads build/gds and builds nothing
+intent:
+	$(PYTHON) -m citadel_flash.intent $(CELLS:%=build/gds/%.gds)
+
+signoff: layouts intent
 	signoff run signoff/frontend.toml
 
 signoff-only:

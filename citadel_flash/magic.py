@@ -211,6 +211,11 @@ class Script:
         self.lines.append(f"port {name} make {index}")
         self.lines.append(f"port {name} use signal")
 
+    def label(self, name, layer, rect):
+        """A plain label on metal already drawn under rect: it names the net and makes no port."""
+        self.lines.append(f"box {rect.x1} {rect.y1} {rect.x2} {rect.y2}")
+        self.lines.append(f"label {name} FreeSans 0.2um 0 0 0 c {layer}")
+
     def text(self, gds_path):
         return "\n".join(self.header() + self.lines + [
             "select top cell", "writeall force", f"gds write {gds_path}", "quit -noprompt", ""])

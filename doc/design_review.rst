@@ -286,4 +286,6 @@ comparator and cost notes, and the plan was fixed. Nothing in the specification 
        from both ends.
      - The block composer's twin check, which refuses a cell whose twin nets differ by more than
        2 um on a layer (the comparator's differ by 1.5 um), with its unit tests. comparator_offset
-       row. The matching-intent check (pending row ``release:check:matching_intent``).
+       row. The matching-intent check, run by CI on every built cell, holds the comparator's
+       common-centroid rows to their centroids. It does not read how each group is tapped, so the
+       both-ends tapping has no check of its own.

@@ -295,3 +295,24 @@ def test_series_resistors_share_a_side_at_their_common_node():
     units = [unit for row in array.row().sub_rows() for unit in row if not unit.dummy]
     assert [unit.nets for unit in units] == [{"top": "A", "bottom": "M1"}, {"top": "M2", "bottom": "M1"},
                                              {"top": "M2", "bottom": "B"}]
+
+
+def test_mirrored_one_to_three_mirror_claims_the_offset_reversed():
+    mirror = CurrentMirror("mirror", nfet("MREF", d="G", g="G", count=3), [nfet("MOUT", g="G", count=1)])
+    mirror.mirrored = True
+    assert mirror.intent()["centroid_offset"]["MOUT"] == pytest.approx([-2 / 3, 0], abs=1e-6)
+
+
+def test_intent_names_each_group_nets_and_fingers():
+    pair = DiffPair("pair", nfet("MA", g="INP", d="OUTN"), nfet("MB", g="INN", d="OUTP"))
+    intent = pair.intent()
+    assert intent["nets"]["MA"] == {"d": "OUTN", "g": "INP", "s": "S", "b": "VSS"}
+    assert intent["nets"]["MB"]["g"] == "INN"
+    assert intent["fingers"] == {"MA": 1, "MB": 1}
+
+
+def test_claimed_offsets_come_from_the_pattern_not_the_drawn_row(monkeypatch):
+    # a drawing fault that swaps two units must not move the claim with it
+    pair = DiffPair("pair", nfet("MA", g="INP"), nfet("MB", g="INN"))
+    monkeypatch.setattr(DiffPair, "row", lambda self: pytest.fail("the claim read the drawn row"))
+    assert pair.intent()["centroid_offset"] == {"MA": [0, 0], "MB": [0, 0]}

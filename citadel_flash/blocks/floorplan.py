@@ -389,6 +389,7 @@ def compose(name, floorplan, ports, probe_dir):
 
     script = Script(top=name)
     pins = {}
+    boxes = {}
     wells = []
     y = 0
     width = 0
@@ -403,7 +404,7 @@ def compose(name, floorplan, ports, probe_dir):
                 group_width, group_height = group_sizes[id(group)]
                 left = x + (element_width - group_width) // 2
                 outer = Rect(left, stacked_y, left + group_width, stacked_y + group_height)
-                well = _draw_group(script, group, rows, sizes, shapes, outer, pins)
+                well = _draw_group(script, group, rows, sizes, shapes, outer, pins, boxes)
                 if well:
                     wells.append(well)
                 stacked_y += group_height + gap
@@ -449,6 +450,11 @@ def compose(name, floorplan, ports, probe_dir):
         script.port(port, layer, pad, index)
         port_shapes.append((port, layer, pad))
 
+    # internal nets carry a plain label too, so that the layout check can name every terminal
+    for net in sorted(set(pins) - set(ports)):
+        bus = pins[net][0][0]
+        script.label(net, "metal2", Rect(bus.x1, bus.y1, bus.x1 + PORT_SIZE, bus.y2))
+
     drawn = [rect for route in router.routes.values() for rect in route.risers + route.trunks]
     if drawn:
         outline = Rect(min([-(outline.width // 2)] + [rect.x1 for rect in drawn]), 0,
@@ -456,7 +462,10 @@ def compose(name, floorplan, ports, probe_dir):
     mismatch = check_twins(router.routes, floorplan.twins)
     intent = {
         "cell": name,
-        "primitives": [primitive.intent() for primitive in primitives],
+        "primitives": [dict(primitive.intent(), box_um=[round(micrometres(value), 3) for value in
+                                                        (boxes[primitive.name].x1, boxes[primitive.name].y1,
+                                                         boxes[primitive.name].x2, boxes[primitive.name].y2)])
+                       for primitive in primitives],
         "floorplan": [[[[primitive.name for primitive in group.primitives] for group in _groups(element)]
                        for element in tier] for tier in floorplan.tiers],
         "routes": {net: route.lengths() for net, route in sorted(router.routes.items()) if route.risers},
@@ -504,8 +513,11 @@ def _gaps(tier):
             for index in range(len(tier) - 1)]
 
 
-def _draw_group(script, group, rows, sizes, shapes, outer, pins):
-    """Rows side by side inside one ring, bottom-aligned; returns the n-well drawn, if any."""
+def _draw_group(script, group, rows, sizes, shapes, outer, pins, boxes):
+    """Rows side by side inside one ring, bottom-aligned; returns the n-well drawn, if any.
+
+    boxes collects the outline of each primitive's row, buses included.
+    """
     ring = GuardRing(_ring_kind(group))
     inner = outer.grown(-ring.width)
     rail = _rails(group)
@@ -513,6 +525,7 @@ def _draw_group(script, group, rows, sizes, shapes, outer, pins):
     for index, primitive in enumerate(group.primitives):
         row = rows[primitive.name]
         placed = row.draw(script, (x, inner.y1 + RING_CLEAR), shapes)
+        boxes[primitive.name] = placed.outline
         for bus in placed.buses:
             # a rail bus of a row at the ring's side runs straight onto the ring
             sides = [side for side, at_edge in (("left", index == 0), ("right", index == len(group.primitives) - 1))

@@ -67,24 +67,32 @@ def centroid_sequence(primitive):
                               fold_count(sum(counts.values()), centroid=True))
 
 
-def centroid_offsets(row, reference):
+def centroid_offsets(sequence, folds, dummies, reference, mirrored=False):
     """Each group's centroid less the reference group's, in unit pitches across and sub-rows up.
 
-    Zero for every group of a true common-centroid pattern. Read from the drawn order, dummies
-    included in the positions.
+    Zero for every group of a true common-centroid pattern. Read from the pattern that the primitive
+    intends, folded and flanked by dummies as drawn, and never from the drawn row itself, so that the
+    layout check compares the geometry with an independent claim.
     """
+    size = -(-len(sequence) // folds)
+    chunks = [sequence[start:start + size] for start in range(0, len(sequence), size)]
     sums = {}
-    for level, sub_row in enumerate(row.sub_rows()):
-        for position, unit in enumerate(sub_row):
-            if unit.dummy:
-                continue
-            total = sums.setdefault(unit.group, [0, 0, 0])
+    for level, chunk in enumerate(chunks):
+        if mirrored:
+            chunk = chunk[::-1]
+        for position, group in enumerate(chunk, dummies):
+            total = sums.setdefault(group, [0, 0, 0])
             total[0] += position
             total[1] += level
             total[2] += 1
     centroids = {group: (x / count, y / count) for group, (x, y, count) in sums.items()}
     origin = centroids[reference]
     return {group: [round(x - origin[0], 6), round(y - origin[1], 6)] for group, (x, y) in centroids.items()}
+
+
+def member_nets(members):
+    """Terminal nets of each member, as the layout check reads them."""
+    return {member.name: dict(member.nets) for member in members}
 
 
 def _ring_for(model):
@@ -170,8 +178,15 @@ class _TransistorRow:
             "dummies": self.dummies,
             "ring": self.ring_kind,
             "rail": self.rail,
-            "centroid_offset": centroid_offsets(self.row(), self.members[0].name) if self.centroid else {},
+            "centroid_offset": self._offsets(),
+            "nets": member_nets(self.members),
+            "fingers": {member.name: member.fingers for member in self.members},
         }
+
+    def _offsets(self):
+        if not self.centroid:
+            return {}
+        return centroid_offsets(self.sequence(), self.folds(), self.dummies, self.members[0].name, self.mirrored)
 
     def _letters(self):
         letters = {member.name: chr(ord("A") + index) for index, member in enumerate(self.members)}
@@ -299,7 +314,9 @@ class ResistorArray:
             "groups": {member.name: member.units for member in self.members},
             "pattern": self.sequence(),
             "centroid": self.centroid,
-            "centroid_offset": centroid_offsets(self.row(), self.members[0].name) if self.centroid else {},
+            "centroid_offset": (centroid_offsets(self.sequence(), self.folds(), self.dummies,
+                                                 self.members[0].name, self.mirrored) if self.centroid else {}),
+            "nets": member_nets(self.members),
             "folds": self.folds(),
             "dummies": self.dummies,
             "ring": self.ring_kind,

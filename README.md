@@ -6,7 +6,8 @@ library that draws it. The design follows the interpolating flash of Wang and Li
 
 Every layout is drawn by Python that writes Magic Tcl and places sky130_fd_pr devices through
 Magic's own generators. The primitives (common-centroid differential pairs, current mirrors,
-res_high_po arrays and guard rings) each write their matching intent as JSON next to the layout.
+res_high_po arrays and guard rings) each write their matching intent as JSON next to the layout, and
+a layout check of our own, in KLayout's Python module, holds the GDS to it.
 Device sizes live in the xschem schematics, and the layout generators read them from the netlists
 that xschem writes.
 
@@ -14,16 +15,17 @@ that xschem writes.
 
 | command | what it does |
 |---|---|
-| `make` | netlists every schematic, builds every layout into build/, and runs `signoff run signoff/frontend.toml` |
+| `make` | netlists every schematic, builds every layout into build/, runs the matching-intent check and then `signoff run signoff/frontend.toml` |
 | `make test` | runs the unit tests |
+| `make intent` | runs the matching-intent check on every built cell (after the layouts are built) |
 | `make cost` | measures ngspice setup and iteration time on the extracted comparator, alone and 23 times over (after `make`, outside CI) |
 
-`.ci/run` does both on a fresh machine and prints the time of each step and the pending list.
+`.ci/run` runs the unit tests, the build, the intent check and sign-off on a fresh machine, and prints the time of each step and the pending list.
 
 ## Tools
 
 The project needs Magic, netgen, KLayout, xschem and ngspice on PATH, the sky130A PDK under
-`$PDK_ROOT` (default /opt/pdk), Python 3.11 with pytest, and the sign-off command `signoff`, which is
+`$PDK_ROOT` (default /opt/pdk), Python 3.11 with pytest and the klayout module, and the sign-off command `signoff`, which is
 installed and tested on the machine. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs
 the testbenches on the extracted netlists over corners and mismatch, and holds each figure against
 the specification in signoff/frontend.limits.toml. Only a last line of SIGNOFF PASS is signed off.
@@ -37,7 +39,7 @@ SIGNOFF OPEN.
 | citadel_flash/ | primitives, Magic Tcl writer, netlist reader, block composer, sizing equations |
 | xschem/ | cell schematics, symbols and testbenches |
 | signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
-| tests/ | unit tests; cases/ for inputs we write, fixtures/ for files from elsewhere |
+| tests/ | unit tests; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted patches |
 | doc/ | design notes, the design review table and the testbench descriptions |
 | studies/ | cost decks, the time-step and clock-load studies and the random-size sweep of the primitives, all run outside CI |
 
