@@ -3,9 +3,10 @@ Primitive library
 
 Every transistor and resistor in our layouts is a unit device drawn by Magic's own generator
 (``magic::gencell`` on the sky130 PCells). The primitives (DiffPair, CurrentMirror, ResistorArray,
-Transistors and GuardRing) decide where each unit goes and which bus each terminal joins. A unit of a
-matched row is one finger. A unit of a Transistors row (tails, switches, inverters) may have several
-fingers on shared diffusion, which a schematic asks for with nf, and such a row needs no dummies.
+Transistors, TransmissionGate and GuardRing) decide where each unit goes and which bus each terminal
+joins. A unit of a matched row is one finger. A unit of a Transistors row (tails, switches, inverters)
+may have several fingers on shared diffusion, which a schematic asks for with nf, and such a row
+needs no dummies.
 The primitives do not know the generator's geometry in advance, so the device probe asks Magic for
 it. The probe draws each distinct unit once, writes the cells out, and reads back three things from
 the .mag files: where the generator puts the device's origin (the offset), its outline and
@@ -49,6 +50,99 @@ ring ties to its rail from its bottom or its top side. A recipe can name:
        halves see the same wiring
 
 The comparator note shows the comparator's floorplan and what it gives.
+
+Transmission gate
+-----------------
+
+``TransmissionGate`` is an nfet_01v8_lvt switch and a pfet_01v8_lvt switch between the same two nets,
+the nfet gated by the clock (CLK) and the pfet by its complement (CLKB). A ring takes one well type, so
+the gate is drawn as two halves, ``nmos`` in a ptap ring and ``pmos`` in an ntap ring, and the recipe
+places them as two groups of one tier with nmos on the left. Each half is one row of units, and the
+router joins the IN, OUT and clock buses of the two halves across the gap between the rings. The pmos
+half is the mirror image of the nmos half, so the output ends of both rows meet at the cell's axis and
+the inputs sit at the outer ends. We keep OUT short because it is the hold node in the track and hold.
+A gate built with ``mirrored=True`` is drawn the other way round, for the second side of a differential
+track and hold.
+
+Dummy switches are optional. When they are used, every switch gets one on its input side and one on
+its output side, each with source and drain on its own end and its gate on the other clock (CLKB for
+the nfet dummies, CLK for the pfet dummies). A dummy has the switch's unit W, L and nf and exactly
+half its unit count, so the switch's unit count must be even. A row reads input dummy, switch, output
+dummy. The first switch unit turns its input side
+towards the input dummy and the units then alternate. Note that the rows end in no rail dummies. The
+half-size devices are switches with their gate off their diffusion, so LVS keeps them and they must be
+drawn in the schematic.
+
+The constructor refuses, with a LayoutError that names the parameter (``nfet``, ``pfet``,
+``nfet_dummies`` or ``pfet_dummies``):
+
+- a dummy whose unit count is not exactly half of its switch's, or whose W, L or nf differ from it
+- dummies with an odd switch unit count, dummies on one switch only, or a dummy pair that is not two
+  devices
+- a pfet shorter than 0.35 um
+- a switch or dummy of the wrong model (an nfet where the pfet belongs, for example)
+- switches that do not join the same two nets, switches on one gate net, a gate or body on a
+  switched net, and a body net shared by both halves
+- a dummy that is not shorted across one end of its switch, that sits on the same end as the other
+  dummy, that shares its switch's clock or that has another body net
+
+Each half states its own intent:
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - content
+   * - primitive, name, part
+     - ``TransmissionGate``, the half's name (``tgate_nmos``), ``nmos`` or ``pmos``
+   * - model, unit
+     - the model and the unit's w, l and nf
+   * - mirrored
+     - whether the row reads right to left
+   * - groups, nets
+     - unit count and d, g, s and b nets of each device
+   * - pattern
+     - unit order by letter, the switch as A (``BBAAAACC``)
+   * - dummies
+     - 0, because the rows end in no rail dummies
+   * - ring, rail
+     - ptap and the nfet body net, or ntap and the pfet body net
+   * - device_ratio
+     - total pfet W over total nfet W
+   * - dummy_ratio
+     - 0.5, or null without dummies
+
+The test cell prim_tgate draws one gate with dummies. It has no testbench, so charge injection and
+how well the dummies cancel it have not been simulated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - model
+     - W / L (um)
+     - units
+   * - MN
+     - nfet_01v8_lvt
+     - 2 / 0.15
+     - 4
+   * - MNDI, MNDO
+     - nfet_01v8_lvt
+     - 2 / 0.15
+     - 2 each
+   * - MP
+     - pfet_01v8_lvt
+     - 3 / 0.35
+     - 4
+   * - MPDI, MPDO
+     - pfet_01v8_lvt
+     - 3 / 0.35
+     - 2 each
+
+The cell was checked with ``signoff run --only drc,lvs,pex`` on a scratch configuration that listed
+only prim_tgate. DRC, LVS and extraction passed. The layout is 23.6 by 8.0 um (189 um2) and extracts
+to 16 transistors, which LVS matches to the six schematic devices once parallel units are merged.
+Extraction gives 39 fF of wiring capacitance, of which 5.6 fF lies between IN and OUT.
 
 Reading the .mag scale
 ----------------------

@@ -1,7 +1,7 @@
 """Which primitives draw each cell, with the sizes and nets taken from its schematic netlist."""
 
 from ..magic import LayoutError
-from ..primitives import CurrentMirror, DiffPair, ResistorArray, Transistors
+from ..primitives import CurrentMirror, DiffPair, ResistorArray, Transistors, TransmissionGate
 from .floorplan import Floorplan, Group, Stack
 
 
@@ -53,6 +53,12 @@ def prim_resarray(subcircuit):
 def prim_guardring(subcircuit):
     nfet, pfet = _pick(subcircuit, "MN", "MP")
     return _all_drawn(subcircuit, [Transistors("ptap_ring", [nfet]), Transistors("ntap_ring", [pfet])])
+
+
+def prim_tgate(subcircuit):
+    nfet, pfet, *dummies = _pick(subcircuit, "MN", "MP", "MNDI", "MNDO", "MPDI", "MPDO")
+    gate = TransmissionGate("tgate", nfet, pfet, nfet_dummies=dummies[:2], pfet_dummies=dummies[2:])
+    return _all_drawn(subcircuit, Floorplan([[Group([gate.nmos]), Group([gate.pmos])]]))
 
 
 def prim_pair_sizes(subcircuit):
@@ -123,6 +129,7 @@ RECIPES = {
     "prim_mirror": prim_mirror,
     "prim_resarray": prim_resarray,
     "prim_guardring": prim_guardring,
+    "prim_tgate": prim_tgate,
     "prim_pair_sizes": prim_pair_sizes,
     "prim_mirror_sizes": prim_mirror_sizes,
 }

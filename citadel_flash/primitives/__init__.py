@@ -10,7 +10,7 @@ from .row import Unit, UnitRow, symmetric_sequence
 MAX_UNITS_PER_ROW = 16
 
 __all__ = ["Cell", "CurrentMirror", "DiffPair", "GuardRing", "ResistorArray", "Transistors",
-           "Member", "symmetric_sequence"]
+           "TransmissionGate", "TransmissionGateHalf", "Member", "symmetric_sequence"]
 
 
 @dataclass
@@ -306,3 +306,7 @@ class ResistorArray:
             "rail": self.rail,
             "mirrored": self.mirrored,
         }
+
+
+# built on the rows above
+from .tgate import TransmissionGate, TransmissionGateHalf  # noqa: E402
