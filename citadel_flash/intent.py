@@ -376,6 +376,9 @@ def check_dummy_ratio(primitive, groups):
         return []
     name = primitive["name"]
     nets = primitive["nets"]
+    pooled = [group for group in groups if group not in nets]
+    if pooled:
+        return [f"{name}: groups {', '.join(pooled)} sit on the same nets, so no dummy ratio can be read"]
     mains = [group for group in groups if nets[group].get("d") != nets[group].get("s")]
     cancelling = [group for group in groups if nets[group].get("d") == nets[group].get("s")]
     if len(mains) != 1 or not cancelling:

@@ -55,11 +55,11 @@ class Drawing:
         if net is not None:
             self.label(net, (x1 + x2) / 2, (y1 + y2) / 2)
 
-    def unit(self, x, nets, shift=0.0):
+    def unit(self, x, nets, shift=0.0, width=1.0):
         """One nfet finger, W 1 um and L 0.15 um, its gate centred at x + 0.3 + shift, y 0.5."""
         x += shift
         gate, left, right = nets
-        self.box(DIFF, x, 0.0, x + 0.6, 1.0)
+        self.box(DIFF, x, 0.0, x + 0.6, width)
         self.box(POLY, x + 0.225, -0.13, x + 0.375, 1.5)
         self.box(POLY, x + 0.2, 1.2, x + 0.4, 1.5)
         self.terminal(gate, x + 0.2, 1.22, x + 0.4, 1.48, (x + 0.215, 1.265, x + 0.385, 1.435))
@@ -119,5 +119,34 @@ def write_pair(directory, cell="synthetic", pattern="ABBA", shifts=None, slit=0.
     gds = directory / f"{cell}.gds"
     drawing.write(gds)
     intent = pair_intent(cell, [-0.2, -0.3, width + 0.2, 1.7])
+    (directory / f"{cell}.intent.json").write_text(json.dumps(intent))
+    return gds
+
+
+def tgate_units(input_dummies=2, switches=4, output_dummies=2):
+    """Unit nets of the nmos half of a transmission gate: input dummies, switch, output dummies."""
+    return ([("CLKB", "IN", "IN")] * input_dummies + [("CLK", "IN", "OUT")] * switches
+            + [("CLKB", "OUT", "OUT")] * output_dummies)
+
+
+def write_tgate(directory, units, widths=None, claimed=(4, 2, 2), cell="synthetic"):
+    """Draw the nmos half of a transmission gate in a ring; widths maps a unit index to its W in um."""
+    drawing = Drawing(cell)
+    for index, nets in enumerate(units):
+        drawing.unit(index * PITCH_UM, nets, width=(widths or {}).get(index, 1.0))
+    width = (len(units) - 1) * PITCH_UM + 0.6
+    drawing.ring((-0.5, -0.6, width + 0.5, 2.0))
+    gds = directory / f"{cell}.gds"
+    drawing.write(gds)
+    switches, input_dummies, output_dummies = claimed
+    intent = {"cell": cell, "primitives": [{
+        "primitive": "TransmissionGate", "name": "tgate_nmos", "rail": "VSS",
+        "box_um": [-0.2, -0.3, width + 0.2, 1.7],
+        "groups": {"MN": switches, "MNDI": input_dummies, "MNDO": output_dummies},
+        "nets": {"MN": {"d": "OUT", "g": "CLK", "s": "IN", "b": "VSS"},
+                 "MNDI": {"d": "IN", "g": "CLKB", "s": "IN", "b": "VSS"},
+                 "MNDO": {"d": "OUT", "g": "CLKB", "s": "OUT", "b": "VSS"}},
+        "dummy_ratio": 0.5,
+    }]}
     (directory / f"{cell}.intent.json").write_text(json.dumps(intent))
     return gds

@@ -4,7 +4,7 @@ import pytest
 
 from citadel_flash import intent
 from citadel_flash.intent import Device, IntentError, check_cell
-from synthetic_cell import pair_units, write_pair
+from synthetic_cell import pair_units, tgate_units, write_pair, write_tgate
 
 
 def problems_of(gds):
@@ -131,6 +131,27 @@ def test_rows_sort_either_order(order):
     devices = [device(x, y=y) for x, y in ((2.0, 5.0), (1.0, 5.0), (0.0, 0.0), (3.0, 0.0))][::order]
     rows = intent.rows_of(devices)
     assert [[unit.x for unit in row] for row in rows] == [[0.0, 3.0], [1.0, 2.0]]
+
+
+# transmission gate
+
+def test_half_size_dummies_pass(tmp_path):
+    assert problems_of(write_tgate(tmp_path, tgate_units())) == []
+
+
+def test_dummy_just_past_half_size_fails(tmp_path):
+    # the last dummy drawn 1.008 um wide: (1 + 1.008) / 4 = 0.502 of the switch, past 0.5 by 0.002
+    problems = problems_of(write_tgate(tmp_path, tgate_units(), widths={7: 1.008}))
+    assert problems == ["synthetic: tgate_nmos: MNDO has 0.502 of the gate area of MN, where 0.5 is claimed"]
+
+
+def test_dummy_within_a_thousandth_of_half_size_passes(tmp_path):
+    assert problems_of(write_tgate(tmp_path, tgate_units(), widths={7: 1.002})) == []
+
+
+def test_dummy_of_a_quarter_fails(tmp_path):
+    problems = problems_of(write_tgate(tmp_path, tgate_units(output_dummies=1), claimed=(4, 2, 1)))
+    assert problems == ["synthetic: tgate_nmos: MNDO has 0.250 of the gate area of MN, where 0.5 is claimed"]
 
 
 # inputs

@@ -65,6 +65,7 @@ def test_each_half_states_its_intent():
         "nets": {"MN": {"d": "OUT", "g": "CLK", "s": "IN", "b": "VSS"},
                  "MNDI": {"d": "IN", "g": "CLKB", "s": "IN", "b": "VSS"},
                  "MNDO": {"d": "OUT", "g": "CLKB", "s": "OUT", "b": "VSS"}},
+        "fingers": {"MN": 1, "MNDI": 1, "MNDO": 1},
         "pattern": "BBAAAACC",
         "dummies": 0,
         "ring": "ptap",

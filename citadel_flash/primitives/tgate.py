@@ -63,6 +63,7 @@ class TransmissionGateHalf(Transistors):
             "groups": {member.name: member.units for member in self.members},
             "nets": {member.name: {terminal: member.net(terminal) for terminal in "dgsb"}
                      for member in self.members},
+            "fingers": {member.name: member.fingers for member in self.members},
             "pattern": "".join(self._letters()),
             "dummies": self.dummies,
             "ring": self.ring_kind,
