@@ -5,8 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_CELL := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
 XSCHEM_BENCH := xschem -n -s -q -x --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :xschem' --rcfile $(XSCHEMRC)
 
-CELLS := prim_diffpair prim_mirror prim_resarray prim_guardring prim_pair_sizes prim_mirror_sizes comparator
-BENCHES := tb_latch_offset tb_comparator_levels tb_comparator_supply
+CELLS := prim_diffpair prim_mirror prim_resarray prim_guardring prim_pair_sizes prim_mirror_sizes comparator ladder
+BENCHES := tb_latch_offset tb_comparator_levels tb_comparator_supply tb_ladder
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
 
 .PHONY: all netlists layouts signoff signoff-only test cost clean

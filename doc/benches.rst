@@ -34,6 +34,11 @@ and a code is missing when its width is zero or less.
      - Operating point in track, latch low level and a replica of the first inverter, for the stack
        table of the comparator note. No row reads it.
      - built
+   * - ladder
+     - ladder
+     - Operating point with VREFP at 1.025 V and VREFN at 0.575 V. Gives the largest tap error
+       against VCM + k x 25 mV over T1 to T8 and the current from VREFP.
+     - built, rows ``ladder_tap_error`` and ``ladder_current``
    * - static
      - flash_core
      - DC sweep of the differential input in LSB/8 steps with the latches held in track. Each

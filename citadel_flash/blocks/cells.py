@@ -50,6 +50,11 @@ def prim_resarray(subcircuit):
     return _all_drawn(subcircuit, [ResistorArray("array", members, rail="VSS")])
 
 
+def ladder(subcircuit):
+    segments = _pick(subcircuit, *(f"R{index}" for index in range(1, 10)))
+    return _all_drawn(subcircuit, [ResistorArray("ladder", segments, rail="VSS")])
+
+
 def prim_guardring(subcircuit):
     nfet, pfet = _pick(subcircuit, "MN", "MP")
     return _all_drawn(subcircuit, [Transistors("ptap_ring", [nfet]), Transistors("ntap_ring", [pfet])])
@@ -119,6 +124,7 @@ def comparator(subcircuit):
 
 RECIPES = {
     "comparator": comparator,
+    "ladder": ladder,
     "prim_diffpair": prim_diffpair,
     "prim_mirror": prim_mirror,
     "prim_resarray": prim_resarray,
