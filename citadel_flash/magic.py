@@ -82,7 +82,8 @@ class Rect:
 # Devices
 
 MOS_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
-RES_MODELS = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69, "res_high_po_1p41": 1.41}
+RES_MODELS = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69, "res_high_po_1p41": 1.41,
+              "res_high_po_2p85": 2.85, "res_high_po_5p73": 5.73}
 
 # Kit minimums: pfet_01v8_lvt has no model below 0.35 um, nfet_01v8_lvt none under 0.42 um wide
 MIN_LENGTH_UM = {"nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}

@@ -4,17 +4,13 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .magic import MOS_MODELS, RES_MODELS
 from .primitives import Member
 
 PREFIX = "sky130_fd_pr__"
-TERMINALS = {
-    "nfet_01v8_lvt": ("d", "g", "s", "b"),
-    "pfet_01v8_lvt": ("d", "g", "s", "b"),
-    "res_high_po_0p35": ("p", "n", "b"),
-    "res_high_po_0p69": ("p", "n", "b"),
-    "res_high_po_1p41": ("p", "n", "b"),
-}
-RESISTOR_WIDTH = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69, "res_high_po_1p41": 1.41}
+TERMINALS = {model: ("d", "g", "s", "b") for model in MOS_MODELS}
+TERMINALS.update({model: ("p", "n", "b") for model in RES_MODELS})
+RESISTOR_WIDTH = RES_MODELS
 
 
 class NetlistError(ValueError):

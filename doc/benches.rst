@@ -38,7 +38,8 @@ and a code is missing when its width is zero or less.
      - ladder
      - Operating point with VREFP at 1.025 V and VREFN at 0.575 V. Gives the largest tap error
        against VCM + k x 25 mV over T1 to T8 and the current from VREFP.
-     - built, rows ``ladder_tap_error`` and ``ladder_current``
+     - built, rows ``ladder_tap_error``, ``ladder_current`` and ``ladder_tap_mismatch`` (40 samples
+       at ss_1v35_hot)
    * - static
      - flash_core
      - DC sweep of the differential input in LSB/8 steps with the latches held in track. Each

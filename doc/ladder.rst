@@ -30,15 +30,21 @@ VSS   supply    body of the resistors and the guard ring
 Sizes
 -----
 
-Every segment (R1 at the top to R9 at the bottom) is one res_high_po_1p41 unit, 1.41 um wide and
-0.965 um long, which gives 500 ohm at tt. In the continuous models that signoff simulates, a unit is
-about 278 ohm of end resistance plus 230 ohm for each um of length, so 0.965 um is the length on the
-5 nm grid nearest 500 ohm. The ladder then draws 100 uA from VREFP at tt, which is the plan's ladder
-share of the 0.3 mA bias-and-ladder line of the power budget.
+Every segment (R1 at the top to R9 at the bottom) is one res_high_po_5p73 unit, 5.73 um wide and
+7.6 um long, which gives 503 ohm at tt. The ladder then draws 99.4 uA from VREFP at tt, which is the
+plan's ladder share of the 0.3 mA bias-and-ladder line of the power budget.
+
+The first cut followed the plan's unit of 1.41 um by about 1 um (res_high_po_1p41, 0.965 um long
+for 500 ohm). It met both rows without mismatch, where a ladder of equal segments is exact, but its
+segments match poorly. With mismatch on, the worst tap of each sample was 0.94 to 5.98 mV off at
+ss_1v35_hot (40 samples, sigma 1.08 mV), and 142 of 300 samples at tt were over 2.5 mV. Most of that
+comes from the resistor heads, whose mismatch in the kit's model falls with the unit's width and not
+with its length. The 5.73 um unit has 32 times the area of the first one, and its worst tap is 0.11
+to 0.97 mV off in the same 40 samples (sigma 0.17 mV). The mismatch row below keeps it there.
 
 Note that the kit's older model library (sky130.lib.spice) gives a different unit. It puts a voltage
-coefficient on the ends, and at 50 mV across a unit it never falls below about 593 ohm at any
-length. We sized with the continuous models because they are what the sign-off runs.
+coefficient on the ends, and at 50 mV across a 1.41 um unit it never falls below about 593 ohm at
+any length. We sized with the continuous models because they are what the sign-off runs.
 
 Layout
 ------
@@ -49,52 +55,42 @@ are turned over in turn, so each tap joins the two ends it owns on one short met
 T7 and VREFN run along the top of the row and VREFP, T2, T4, T6 and T8 along the bottom, together
 with the VSS bus of the dummies. Every tap is a port on its own bus, and no net needs metal3.
 
-The layout is 24.97 um by 12.35 um (317.8 um2 in the sign-off's area figure) and extracts to
-11 resistors, of which the two dummies have all three terminals on VSS.
+The layout is 72.5 um by 18.9 um (1394 um2 in the sign-off's area figure) and extracts to
+11 resistors, of which the two dummies have all three terminals on VSS. The long side suits the
+flash core, where the taps run along the row of interpolating amplifiers.
 
 The ladder is extracted with wire resistance (``parasitics = "rc"``), because series resistance is
-the only thing that can move a tap at DC. Magic puts 15 to 16.5 ohm between each resistor end and
-the metal of its tap, and this includes the contacts of the resistor head. We have not checked
-whether the model's head resistance already covers these contacts. If it does, the extracted current
-is about 6 % too low, while the tap error still shows what uneven end wiring costs.
+the only thing that can move a tap at DC. Magic puts a few ohms between each resistor end and the
+metal of its tap, and this includes the contacts of the resistor head. We have not checked whether
+the model's head resistance already covers these contacts. If it does, the extracted current is
+about 3 % too low, while the tap error still shows what uneven end wiring costs.
 
 Testbench and results
 ---------------------
 
 The ladder testbench drives VREFP at 1.025 V and VREFN at 0.575 V from ideal sources and runs an
 operating point. It prints ``tap_error_mv``, the largest difference between T1 to T8 and
-VCM + k x 25 mV, and ``current_ua``, the current out of VREFP. The two rows ``ladder_tap_error``
-(at most 2.5 mV) and ``ladder_current`` (at most 150 uA) hold them at every corner. The current
-follows the sheet resistance corner and temperature, and the supply does not enter.
+VCM + k x 25 mV, and ``current_ua``, the current out of VREFP. The rows ``ladder_tap_error``
+(at most 2.5 mV) and ``ladder_current`` (at most 150 uA) hold them at every corner, and
+``ladder_tap_mismatch`` holds the tap error in each of 40 mismatch samples at ss_1v35_hot to the
+same 2.5 mV. The current follows the sheet resistance corner and temperature, and the supply does
+not enter.
 
-The schematic figures come from ``signoff sim ... ladder --schematic`` and the extracted ones from
-``signoff run ... --only drc,lvs,pex,spec``, both on a scratch configuration that listed only the
-ladder, its testbench and its two rows.
+The schematic figures come from ``signoff sim signoff/frontend.toml ladder --schematic`` and the
+extracted ones from ``signoff run signoff/frontend.toml``, both on the 5.73 um ladder.
 
 ====================== ===== ======== ============ ============ ================
 Figure                 Unit  tt       ss_1v35_hot  ff_1v65_cold Limit
 ====================== ===== ======== ============ ============ ================
-tap error, schematic   mV    < 1e-11  < 1e-11      < 1e-11      at most 2.5
-tap error, extracted   mV    0.102    0.089        0.118        at most 2.5, met
-current, schematic     uA    99.97    87.29        116.91       at most 150
-current, extracted     uA    93.83    82.55        108.64       at most 150, met
+tap error, schematic   mV    < 1e-10  < 1e-10      < 1e-10      at most 2.5
+tap error, extracted   mV    0.270    0.232        0.321        at most 2.5, met
+worst of 40, extracted mV             0.840                     at most 2.5, met
+current, schematic     uA    99.36    85.04        118.98       at most 150
+current, extracted     uA    96.09    82.63        114.32       at most 150, met
 ====================== ===== ======== ============ ============ ================
 
-The same run passed DRC and LVS (9 resistors and 11 ports match) and extracted 16.6 fF of wiring.
-With capacitance alone the extracted current is 99.74, 87.09 and 116.64 uA and the tap error stays
-below 1e-11 mV.
-
-Mismatch
---------
-
-Both rows are judged without mismatch, where a ladder of equal segments is exact. The segments do
-not match well, though. A 300-sample run of the schematic at tt
-(``signoff sim ... ladder --schematic --samples 300``) gave a worst tap error of 2.61 mV on average,
-with a standard deviation of 1.09 mV and a range of 0.81 to 6.28 mV, and 142 of the 300 samples were
-above 2.5 mV. The current spread by 0.87 uA (one sigma). Most of the error comes from the resistor
-heads, whose mismatch in the kit's model falls with the unit's width and the number of units in
-parallel, but not with its length. The ladder error adds to every comparator's threshold error, so
-it belongs in the offset budget, which does not count it yet.
+The extracted tap error is the cost of the end wiring, which is not the same for every tap. A
+300-sample run of the schematic at tt (``--samples 300``) put the worst tap at 0.11 to 1.03 mV.
 
 Planted fault
 -------------
@@ -102,5 +98,4 @@ Planted fault
 The fault ``ladder_tap_open`` gives the T4 end of R5 a net of its own in the layout recipe and
 leaves the schematic alone. LVS must then fail on the ladder, and it does: the layout has 12 nets
 against 11, with port T4 one resistor end short. The patched recipe still writes a GDS, so the
-catch is LVS and not a crash. signoff's fault check caught it in the scratch run and in
-``signoff run signoff/frontend.toml --only drc,lvs,pex,faults``.
+catch is LVS and not a crash. signoff's fault check caught it in ``signoff run signoff/frontend.toml``.

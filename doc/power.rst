@@ -257,7 +257,8 @@ Bias and ladder
 ---------------
 
 The ladder has 9 segments of 500 ohm between VREFP and VREFN, 0.45 V apart, so it carries
-0.45 V / 4.5 kohm = 0.1 mA. We count it at 1.5 V as the plan does (0.15 mW). This is more than the
+0.45 V / 4.5 kohm = 0.1 mA. The built ladder draws 96.1 uA at tt after extraction (signoff run of
+the ladder bench). We count 0.1 mA at 1.5 V as the plan does (0.15 mW). This is more than the
 0.045 mW the ladder dissipates and the 0.10 mW that VREFP delivers. The bias block (IBIAS of 20 uA
 into the front end and the mirrors that make VBN and VBP) is not drawn, so it keeps the plan's
 0.2 mA (0.30 mW). The line is 0.3 mA and 0.45 mW, which the plan rounds to 0.5 mW.

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Reference ladder, VREFP at the top} -200 -200 0 0 0.4 0.4 {}
-T {res_high_po_1p41, one unit a segment} -200 -160 0 0 0.3 0.3 {}
+T {res_high_po_5p73, one unit a segment} -200 -160 0 0 0.3 0.3 {}
 N 0 -50 0 -30 {lab=VREFP}
 N 0 -50 120 -50 {lab=VREFP}
 C {devices/iopin.sym} 120 -50 0 0 {name=p1 lab=VREFP}
@@ -44,65 +44,65 @@ C {devices/iopin.sym} 120 750 0 0 {name=p9 lab=T8}
 N 0 830 0 850 {lab=VREFN}
 N 0 850 120 850 {lab=VREFN}
 C {devices/iopin.sym} 120 850 0 0 {name=p10 lab=VREFN}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 0 0 0 {name=R1
-L=0.965
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 0 0 0 {name=R1
+L=7.6
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 N -20 0 -80 0 {lab=VSS}
 N -80 0 -80 100 {lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 100 0 0 {name=R2
-L=0.965
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 100 0 0 {name=R2
+L=7.6
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 N -20 100 -80 100 {lab=VSS}
 N -80 100 -80 200 {lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 200 0 0 {name=R3
-L=0.965
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 200 0 0 {name=R3
+L=7.6
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 N -20 200 -80 200 {lab=VSS}
 N -80 200 -80 300 {lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 300 0 0 {name=R4
-L=0.965
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 300 0 0 {name=R4
+L=7.6
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 N -20 300 -80 300 {lab=VSS}
 N -80 300 -80 400 {lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 400 0 0 {name=R5
-L=0.965
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 400 0 0 {name=R5
+L=7.6
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 N -20 400 -80 400 {lab=VSS}
 N -80 400 -80 500 {lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 500 0 0 {name=R6
-L=0.965
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 500 0 0 {name=R6
+L=7.6
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 N -20 500 -80 500 {lab=VSS}
 N -80 500 -80 600 {lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 600 0 0 {name=R7
-L=0.965
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 600 0 0 {name=R7
+L=7.6
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 N -20 600 -80 600 {lab=VSS}
 N -80 600 -80 700 {lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 700 0 0 {name=R8
-L=0.965
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 700 0 0 {name=R8
+L=7.6
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 N -20 700 -80 700 {lab=VSS}
 N -80 700 -80 800 {lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 0 800 0 0 {name=R9
-L=0.965
-model=res_high_po_1p41
+C {sky130_fd_pr/res_high_po_5p73.sym} 0 800 0 0 {name=R9
+L=7.6
+model=res_high_po_5p73
 spiceprefix=X
 mult=1}
 N -20 800 -80 800 {lab=VSS}
