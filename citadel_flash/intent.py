@@ -1,11 +1,4 @@
-"""Matching-intent check: reads a cell's GDS with KLayout and holds each primitive to its intent file.
-
-Every gate (poly over diffusion) and every res_high_po body is found in the geometry, its terminals
-are named from the labels through KLayout's own connectivity extraction, and the primitive's groups,
-centroids, end dummies and guard ring are judged from those alone. The intent file only says what
-was meant: the groups with their nets, the rail, the claimed centroid offsets and where each
-primitive lies. python3 -m citadel_flash.intent build/gds/CELL.gds ...
-"""
+"""Matching-intent check: holds each primitive in a built GDS to the intent file written beside it."""
 
 import argparse
 import json
