@@ -190,24 +190,38 @@ with an empty HOME, held to two cores as the CI machine has them (``taskset -c 0
    * - step
      - probe fix (s)
      - compact comparator (s)
+     - intent check and ladder (s)
    * - install
      - 6
+     - 8
      - 8
    * - unit tests
      - 3
      - 5
+     - 5
    * - netlists
+     - 1
      - 1
      - 1
    * - layouts
      - 10
      - 14
+     - 15
+   * - intent check
+     -
+     -
+     - 1
    * - signoff run
      - 190
      - 87
+     - 104
    * - total
      - 210
      - 115
+     - 134
 
 The sign-off of the compact comparator takes half the time of the first one, because its 43
 latch_offset runs simulate 83 devices instead of 177.
+
+The intent-check change added prim_tgate and the ladder to every check, the ladder bench at three
+corners and 40 mismatch samples, and three planted faults, which together cost 17 s of sign-off.
