@@ -28,20 +28,20 @@ def pfet(name="MP", d="IN", g="CLKB", s="OUT", b="VDD", count=4, width=3.0, leng
     return device(name, model, d, g, s, b, count, width, length)
 
 
-def nfet_dummies(count=2, **changes):
-    first = dict(name="MNDI", d="IN", g="CLKB", s="IN", count=count)
-    second = dict(name="MNDO", d="OUT", g="CLKB", s="OUT", count=count)
+def dummy_pair(make, prefix, clock, count, changes):
+    first = dict(name=f"{prefix}I", d="IN", g=clock, s="IN", count=count)
+    second = dict(name=f"{prefix}O", d="OUT", g=clock, s="OUT", count=count)
     first.update(changes.get("input", {}))
     second.update(changes.get("output", {}))
-    return [nfet(**first), nfet(**second)]
+    return [make(**first), make(**second)]
+
+
+def nfet_dummies(count=2, **changes):
+    return dummy_pair(nfet, "MND", "CLKB", count, changes)
 
 
 def pfet_dummies(count=2, **changes):
-    first = dict(name="MPDI", d="IN", g="CLK", s="IN", count=count)
-    second = dict(name="MPDO", d="OUT", g="CLK", s="OUT", count=count)
-    first.update(changes.get("input", {}))
-    second.update(changes.get("output", {}))
-    return [pfet(**first), pfet(**second)]
+    return dummy_pair(pfet, "MPD", "CLK", count, changes)
 
 
 def gate(**changes):

@@ -353,20 +353,20 @@ class _Router:
         self.script.paint("via3", via)
 
 
-def _ring_kind(group):
-    kinds = {primitive.ring_kind for primitive in group.primitives}
-    if len(kinds) != 1:
+def _one_per_ring(group, attribute, mixed, rule):
+    values = {getattr(primitive, attribute) for primitive in group.primitives}
+    if len(values) != 1:
         names = ", ".join(primitive.name for primitive in group.primitives)
-        raise LayoutError(f"group of {names} mixes ring types {sorted(kinds)}; one ring takes one well type")
-    return kinds.pop()
+        raise LayoutError(f"group of {names} {mixed} {sorted(values)}; {rule}")
+    return values.pop()
+
+
+def _ring_kind(group):
+    return _one_per_ring(group, "ring_kind", "mixes ring types", "one ring takes one well type")
 
 
 def _rails(group):
-    rails = {primitive.rail for primitive in group.primitives}
-    if len(rails) != 1:
-        names = ", ".join(primitive.name for primitive in group.primitives)
-        raise LayoutError(f"group of {names} ties to rails {sorted(rails)}; one ring has one rail")
-    return rails.pop()
+    return _one_per_ring(group, "rail", "ties to rails", "one ring has one rail")
 
 
 def compose(name, floorplan, ports, probe_dir):
