@@ -25,7 +25,7 @@ that xschem writes.
 ## Tools
 
 The project needs Magic, netgen, KLayout, xschem and ngspice on PATH, the sky130A PDK under
-`$PDK_ROOT` (default /opt/pdk), Python 3.11 with pytest and the klayout module, and the sign-off command `signoff`, which is
+`$PDK_ROOT` (default /opt/pdk), Python 3.11 with pytest, numpy and the klayout module, and the sign-off command `signoff`, which is
 installed and tested on the machine. `signoff` runs the kit's DRC and LVS, extracts parasitics, runs
 the testbenches on the extracted netlists over corners and mismatch, and holds each figure against
 the specification in signoff/frontend.limits.toml. Only a last line of SIGNOFF PASS is signed off.
@@ -36,7 +36,7 @@ SIGNOFF OPEN.
 
 | path | contents |
 |---|---|
-| citadel_flash/ | primitives, Magic Tcl writer, netlist reader, block composer, sizing equations |
+| citadel_flash/ | primitives, Magic Tcl writer, netlist reader, block composer, sizing equations, interpolation network model |
 | xschem/ | cell schematics, symbols and testbenches |
 | signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
 | tests/ | unit tests; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted patches |
