@@ -19,9 +19,9 @@ ROW_TOLERANCE_UM = 0.01
 # how far past a gate or resistor body its terminals are read
 PROBE_STEP_UM = 0.005
 
-MOS_PRIMITIVES = ("DiffPair", "CurrentMirror", "Transistors", "TransmissionGate")
-CENTROID_PRIMITIVES = ("DiffPair", "CurrentMirror")
-MATCHED_PRIMITIVES = ("DiffPair", "CurrentMirror", "ResistorArray")
+MOS_PRIMITIVES = ("DiffPair", "DiffQuad", "CurrentMirror", "Transistors", "TransmissionGate")
+CENTROID_PRIMITIVES = ("DiffPair", "DiffQuad", "CurrentMirror")
+MATCHED_PRIMITIVES = ("DiffPair", "DiffQuad", "CurrentMirror", "ResistorArray")
 
 # sky130 GDS layers: drawing and label purposes
 LAYERS = {

@@ -89,7 +89,8 @@ RES_MODELS = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69, "res_high_po_1
 MIN_LENGTH_UM = {"nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}
 MIN_WIDTH_UM = {"nfet_01v8_lvt": 0.42, "pfet_01v8_lvt": 0.42}
 MAX_WIDTH_UM = 20.0
-MIN_RES_LENGTH_UM = 0.5
+# Magic's res_high_po_5p73 at L = 0.5 um fails P+ poly.1a in sign-off DRC, and 0.55 um passes
+MIN_RES_LENGTH_UM = 0.55
 MAX_RES_LENGTH_UM = 50.0
 MAX_FINGERS = 16
 

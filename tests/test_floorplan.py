@@ -101,6 +101,33 @@ def test_a_net_beside_the_cell_gets_a_spine_on_each_side():
         sum(rect.width for rect in result.trunks if rect.cx > 0)
 
 
+def test_halves_beside_the_cell_that_share_no_bus_are_joined_across():
+    router = fp._Router(Script("t"), (units(-10), units(10)), 0, units(20))
+    pins = [(Rect(units(-6), units(4), units(-4), units(4.26)), (units(-6), units(-4))),
+            (Rect(units(4), units(4), units(6), units(4.26)), (units(4), units(6)))]
+    result = router.route_beside("VDD", pins)
+    across = [rect for rect in result.trunks if rect.x1 < units(-10) and rect.x2 > units(10)]
+    assert len(across) == 1
+
+
+def test_halves_joined_by_a_bus_get_no_trunk_across():
+    router = fp._Router(Script("t"), (units(-10), units(10)), 0, units(20))
+    pins = [(Rect(units(-6), units(4), units(-4), units(4.26)), (units(-6), units(-4))),
+            (Rect(units(4), units(4), units(6), units(4.26)), (units(4), units(6))),
+            (Rect(units(-2), units(8), units(2), units(8.26)), (units(-2), units(2)))]
+    result = router.route_beside("VDD", pins)
+    assert not [rect for rect in result.trunks if rect.x1 < units(-10) and rect.x2 > units(10)]
+
+
+def test_halves_with_no_free_height_are_refused():
+    router = fp._Router(Script("t"), (units(-10), units(10)), units(4), units(4))
+    pins = [(Rect(units(-6), units(4), units(-4), units(4.26)), (units(-6), units(-4))),
+            (Rect(units(4), units(4), units(6), units(4.26)), (units(4), units(6)))]
+    router.tracks.trunks.append(("OTHER", Rect(units(-12), units(3), units(12), units(5))))
+    with pytest.raises(LayoutError, match=r"net VDD: no free metal4 height joins its spines"):
+        router.route_beside("VDD", pins)
+
+
 # placement
 
 def pair_floorplan(**extra):

@@ -3,7 +3,7 @@ import itertools
 import pytest
 
 from citadel_flash.magic import Device, LayoutError, Rect, units
-from citadel_flash.primitives import (CurrentMirror, DiffPair, GuardRing, Member, ResistorArray, Transistors,
+from citadel_flash.primitives import (CurrentMirror, DiffPair, DiffQuad, GuardRing, Member, ResistorArray, Transistors,
                                       symmetric_sequence)
 
 
@@ -69,9 +69,10 @@ def test_unknown_model_is_refused():
 
 
 def test_resistor_length_limits():
-    Device("res_high_po_0p35", 0.5)
-    with pytest.raises(LayoutError, match=r"L = 0.495 um of res_high_po_0p35 is outside 0.5 to 50"):
-        Device("res_high_po_0p35", 0.495)
+    Device("res_high_po_0p35", 0.55)
+    with pytest.raises(LayoutError, match=r"L = 0.545 um of res_high_po_0p35 is outside 0.55 to 50"):
+        Device("res_high_po_0p35", 0.545)
+    assert Device("res_high_po_5p73", 0.55).model == "res_high_po_5p73"
     with pytest.raises(LayoutError, match=r"outside"):
         Device("res_high_po_0p35", 50.005)
 
@@ -316,3 +317,39 @@ def test_claimed_offsets_come_from_the_pattern_not_the_drawn_row(monkeypatch):
     pair = DiffPair("pair", nfet("MA", g="INP"), nfet("MB", g="INN"))
     monkeypatch.setattr(DiffPair, "row", lambda self: pytest.fail("the claim read the drawn row"))
     assert pair.intent()["centroid_offset"] == {"MA": [0, 0], "MB": [0, 0]}
+
+
+def test_degenerated_pair_takes_a_source_each_side():
+    pair = DiffPair("pair", nfet("MA", s="SA"), nfet("MB", s="SB"), degenerated=True)
+    assert pair.intent()["degenerated"] is True
+    with pytest.raises(LayoutError, match=r"sources SA and SB differ; a pair shares its source unless"):
+        DiffPair("pair", nfet("MA", s="SA"), nfet("MB", s="SB"))
+    with pytest.raises(LayoutError, match=r"a degenerated pair has a source on each side, but both are S"):
+        DiffPair("pair", nfet("MA"), nfet("MB"), degenerated=True)
+
+
+def quad(count=4, **changes):
+    nets = {"MA1": ("OUTN", "INP", "SA1"), "MA2": ("OUTP", "REFP", "SA2"),
+            "MA3": ("OUTP", "INN", "SA3"), "MA4": ("OUTN", "REFN", "SA4")}
+    nets.update(changes)
+    members = [nfet(name, d=d, g=g, s=s, count=count) for name, (d, g, s) in nets.items()]
+    return DiffQuad("quad", members[:2], members[2:])
+
+
+def test_quad_puts_all_four_groups_on_one_centroid():
+    intent = quad().intent()
+    assert len(intent["pattern"]) == 16
+    assert all(offset == [0, 0] for offset in intent["centroid_offset"].values())
+
+
+def test_quad_refuses_unequal_or_odd_counts_and_shared_drains():
+    members = [nfet("MA1", d="OUTN", count=4), nfet("MA2", d="OUTP", count=4), nfet("MA3", d="OUTP", count=2),
+               nfet("MA4", d="OUTN", count=4)]
+    with pytest.raises(LayoutError, match=r"quad: the four devices need equal unit counts, got .*MA3 m=2"):
+        DiffQuad("quad", members[:2], members[2:])
+    with pytest.raises(LayoutError, match=r"quad: 3 units a device cannot be common-centroid"):
+        quad(count=3)
+    with pytest.raises(LayoutError, match=r"MA1 and MA2 both drain into OUTN"):
+        quad(MA2=("OUTN", "REFP", "SA2"))
+    with pytest.raises(LayoutError, match=r"quad: a quad takes two pairs of two devices"):
+        DiffQuad("quad", [nfet("MA1")], [nfet("MA3"), nfet("MA4")])

@@ -1,7 +1,7 @@
 """Which primitives draw each cell, with the sizes and nets taken from its schematic netlist."""
 
 from ..magic import LayoutError
-from ..primitives import CurrentMirror, DiffPair, ResistorArray, Transistors, TransmissionGate
+from ..primitives import CurrentMirror, DiffPair, DiffQuad, ResistorArray, Transistors, TransmissionGate
 from .floorplan import Floorplan, Group, Stack
 
 
@@ -128,7 +128,37 @@ def comparator(subcircuit):
     return _all_drawn(subcircuit, floorplan)
 
 
+def interp_amp(subcircuit):
+    """Tails at the bottom, the positive quad between its loads, the degeneration resistors and the
+    negative quad on top.
+
+    Each quad holds both pairs of its stage on one centroid, and every one of its buses spans the
+    row, so the INP and INN sides route as mirror images of each other.
+    """
+    def pick(*names):
+        return _pick(subcircuit, *names)
+
+    tails = CurrentMirror("tails", *pick("MT1A"), pick("MT1B", "MT2A", "MT2B"))
+    bias = Transistors("bias", pick("MTR", "MTB"))
+    positive = DiffQuad("positive", pick("MA1", "MA2"), pick("MA3", "MA4"))
+    negative = DiffQuad("negative", pick("MB1", "MB2"), pick("MB3", "MB4"))
+    degeneration = ResistorArray("degeneration", pick("RS1", "RS2"), rail="VSS")
+    load_p = ResistorArray("load_p", pick("RLP"), rail="VSS")
+    load_n = ResistorArray("load_n", pick("RLN"), rail="VSS", mirrored=True)
+    floorplan = Floorplan(
+        tiers=[
+            [Group([tails, bias])],
+            [Group([load_p]), Group([positive]), Group([load_n])],
+            [Stack([Group([degeneration]), Group([negative])])],
+        ],
+        twins=(("INP", "INN"), ("REFP", "REFN"), ("OUTP", "OUTN")),
+        critical=("OUTP", "OUTN"),
+        beside=("VDD", "VSS", "VBA"))
+    return _all_drawn(subcircuit, floorplan)
+
+
 RECIPES = {
+    "interp_amp": interp_amp,
     "comparator": comparator,
     "ladder": ladder,
     "prim_diffpair": prim_diffpair,

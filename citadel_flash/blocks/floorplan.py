@@ -181,26 +181,31 @@ def _candidates(low, high, target):
 
 
 class _Router:
-    def __init__(self, script, edges):
+    def __init__(self, script, edges, bottom=0, top=0):
         self.script = script
         self.edges = edges
+        self.bottom = bottom
+        self.top = top
         self.tracks = _Tracks()
         self.routes = {}
 
-    def route(self, net, pins, mirror_of=None):
+    def route(self, net, pins, mirror_of=None, leave_mirror=False):
         """Route a net clear of the critical nets where it can, and beside them where it must."""
         if self.tracks.critical:
             self.tracks.keep_out = True
             try:
-                return self._route(net, pins, mirror_of)
+                return self._route(net, pins, mirror_of, leave_mirror)
             except LayoutError:
                 pass
             finally:
                 self.tracks.keep_out = False
-        return self._route(net, pins, mirror_of)
+        return self._route(net, pins, mirror_of, leave_mirror)
 
-    def _route(self, net, pins, mirror_of=None):
+    def _route(self, net, pins, mirror_of=None, leave_mirror=False):
         """Join the buses of one net; mirror_of is the Route of its twin, tried first in mirror image.
+
+        The first net of a twin pair leaves the axis to its twin: it takes a column near the axis
+        only when nothing else is free, because its twin must take the mirror of every column.
 
         pins are (rect, reach) pairs: a metal2 bus and how far along its track it may grow. A third
         item lists other (rect, reach) pairs already joined to the first, tried where it cannot be reached.
@@ -216,7 +221,10 @@ class _Router:
         preferred = [-rect.cx for rect in mirror_of.risers] if mirror_of else []
 
         def positions(low, high):
-            return [x for x in preferred if low <= x <= high] + _candidates(low, high, centre)
+            candidates = _candidates(low, high, centre)
+            if leave_mirror:
+                candidates.sort(key=lambda x: abs(x) < RISER_PITCH)
+            return [x for x in preferred if low <= x <= high] + candidates
 
         # one riser through every bus, where their spans overlap
         for limits in (spans, reaches):
@@ -277,6 +285,7 @@ class _Router:
         """
         route = Route(net)
         self.routes[net] = route
+        spines = []
         for side, edge in ((-1, self.edges[0]), (1, self.edges[1])):
             chosen = [pin for pin in pins if (pin[0].x1 < 0 if side < 0 else pin[0].x2 > 0)]
             if not chosen:
@@ -295,10 +304,38 @@ class _Router:
                     continue
                 jogs = self._jogs(net, x, rects, spans, reaches, alternatives, positions)
                 if jogs is not None and self._spine(route, net, x, rects, jogs, low_y, high_y):
+                    spines.append(route.risers[-1 - sum(1 for jog in jogs if jog)])
                     break
             else:
                 raise LayoutError(f"net {net}: no free spine beside the cell on the {'left' if side < 0 else 'right'}")
+        if len(spines) == 2 and not any(pin[0].x1 < 0 < pin[0].x2 for pin in pins):
+            self._join_spines(route, net, *spines)
         return route
+
+    def _join_spines(self, route, net, left, right):
+        """A metal4 trunk across the cell where no bus of the net joins its two halves.
+
+        The trunk takes the free height nearest the spines, and both spines grow to reach it.
+        """
+        middle = (max(left.cy, right.cy) + min(left.cy, right.cy)) // 2
+        step = units(0.05)
+        heights = sorted(range(self.bottom, self.top + 1, step), key=lambda y: (abs(y - middle), y))
+        for y in heights:
+            trunk = Rect(left.cx - TRUNK_WIDTH // 2, y - TRUNK_WIDTH // 2, right.cx + TRUNK_WIDTH // 2,
+                         y - TRUNK_WIDTH // 2 + TRUNK_WIDTH)
+            reach = [(spine.cx, min(y, spine.cy), max(y, spine.cy)) for spine in (left, right)]
+            if not self.tracks.trunk_free(y, trunk.x1, trunk.x2, net):
+                continue
+            if not all(self.tracks.riser_free(x, low, high, net) for x, low, high in reach):
+                continue
+            for x, low, high in reach:
+                self._riser(route, x, low, high)
+                self._via3(x, y)
+            self.script.paint("metal4", trunk)
+            self.tracks.trunks.append((net, trunk))
+            route.trunks.append(trunk)
+            return
+        raise LayoutError(f"net {net}: no free metal4 height joins its spines beside the cell")
 
     def _jogs(self, net, spine, rects, spans, reaches, alternatives, positions):
         """For each bus, None where the spine lies along its track, else a riser x, a metal4 height and the bus."""
@@ -421,9 +458,10 @@ def compose(name, floorplan, ports, probe_dir):
         if first not in pins or second not in pins:
             raise LayoutError(f"{name}: twin nets {first} and {second} are not both in the cell")
 
-    router = _Router(script, (-(outline.width // 2), outline.width - outline.width // 2))
+    router = _Router(script, (-(outline.width // 2), outline.width - outline.width // 2), outline.y1, outline.y2)
     router.tracks.critical = set(floorplan.critical)
     twin_of = {second: first for first, second in floorplan.twins}
+    first_twins = {first for first, _ in floorplan.twins}
     order = [net for net in floorplan.critical if net in pins]
     order += [net for pair in floorplan.twins for net in pair if net not in order]
     order += sorted(net for net in pins if net not in order)
@@ -432,7 +470,7 @@ def compose(name, floorplan, ports, probe_dir):
             router.route_beside(net, pins[net])
             continue
         mirror = router.routes.get(twin_of[net]) if net in twin_of else None
-        router.route(net, pins[net], mirror)
+        router.route(net, pins[net], mirror, leave_mirror=net in first_twins)
 
     port_shapes = []
     for index, port in enumerate(ports, 1):

@@ -9,7 +9,7 @@ from .row import Unit, UnitRow, symmetric_sequence
 # Longer rows fold into stacked sub-rows inside one ring
 MAX_UNITS_PER_ROW = 16
 
-__all__ = ["Cell", "CurrentMirror", "DiffPair", "GuardRing", "ResistorArray", "Transistors",
+__all__ = ["Cell", "CurrentMirror", "DiffPair", "DiffQuad", "GuardRing", "ResistorArray", "Transistors",
            "TransmissionGate", "TransmissionGateHalf", "Member", "symmetric_sequence"]
 
 
@@ -194,19 +194,58 @@ class _TransistorRow:
 
 
 class DiffPair(_TransistorRow):
-    """Two matched devices on a common source, common-centroid (ABBA...) with end dummies."""
+    """Two matched devices on a common source, common-centroid (ABBA...) with end dummies.
+
+    A degenerated pair has a source of its own on each side, joined by its degeneration resistor.
+    """
 
     primitive = "DiffPair"
 
-    def __init__(self, name, a, b, dummies=1):
+    def __init__(self, name, a, b, dummies=1, degenerated=False):
         if a.units != b.units:
             raise LayoutError(f"{name}: sides have {a.units} and {b.units} units; a pair needs equal counts")
         if a.units % 2:
             raise LayoutError(f"{name}: {a.units} units a side cannot be common-centroid in one row; "
                               "use an even count")
-        if a.net("s") != b.net("s"):
-            raise LayoutError(f"{name}: sources {a.net('s')} and {b.net('s')} differ; a pair shares its source")
+        if degenerated and a.net("s") == b.net("s"):
+            raise LayoutError(f"{name}: a degenerated pair has a source on each side, but both are {a.net('s')}")
+        if not degenerated and a.net("s") != b.net("s"):
+            raise LayoutError(f"{name}: sources {a.net('s')} and {b.net('s')} differ; a pair shares its source "
+                              "unless it is degenerated")
+        self.degenerated = degenerated
         super().__init__(name, [a, b], dummies)
+
+    def intent(self):
+        intent = super().intent()
+        intent["degenerated"] = self.degenerated
+        return intent
+
+
+class DiffQuad(_TransistorRow):
+    """Two pairs in one common-centroid row, so that all four devices share one centroid.
+
+    This is the input stage of a differential-difference amplifier: one pair compares INP with
+    REFP, the other INN with REFN, and their drains cross. Each pair has a source of its own,
+    or both share one tail.
+    """
+
+    primitive = "DiffQuad"
+
+    def __init__(self, name, first, second, dummies=1):
+        members = [*first, *second]
+        if len(first) != 2 or len(second) != 2:
+            raise LayoutError(f"{name}: a quad takes two pairs of two devices")
+        counts = {member.units for member in members}
+        if len(counts) != 1:
+            listed = ", ".join(f"{member.name} m={member.units}" for member in members)
+            raise LayoutError(f"{name}: the four devices need equal unit counts, got {listed}")
+        if members[0].units % 2:
+            raise LayoutError(f"{name}: {members[0].units} units a device cannot be common-centroid in one row; "
+                              "use an even count")
+        for a, b in (first, second):
+            if a.net("d") == b.net("d"):
+                raise LayoutError(f"{name}: {a.name} and {b.name} both drain into {a.net('d')}; a pair's drains differ")
+        super().__init__(name, members, dummies)
 
 
 class CurrentMirror(_TransistorRow):
