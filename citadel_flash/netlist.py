@@ -1,7 +1,7 @@
 """Reads the device sizes and nets of a cell from the SPICE netlist that xschem writes."""
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .magic import MOS_MODELS, RES_MODELS
@@ -138,7 +138,42 @@ def _instance(subcircuit, words, where):
 
 
 def cell(path, name):
+    """A cell with the devices of every subcell that the same file defines, flattened into it."""
     subcircuits = read(path)
     if name not in subcircuits:
         raise NetlistError(f"{path}: no .subckt {name} (found {', '.join(sorted(subcircuits))})")
-    return subcircuits[name]
+    return flatten(subcircuits, name)
+
+
+def flatten(subcircuits, name, parents=()):
+    """The named subcircuit with each instance of another subcircuit of the file expanded.
+
+    A device of instance XA3 becomes A3_MA1, and a net inside it A3_SA1. Instances of cells that
+    the file does not define stay instances, so that the layout generator can refuse them by name.
+    """
+    if name in parents:
+        raise NetlistError(f"subcircuit {name} instantiates itself through {' > '.join(parents)}")
+    top = subcircuits[name]
+    flat = Subcircuit(top.name, list(top.ports), dict(top.members), {})
+    for instance, (model, nets) in top.instances.items():
+        if model not in subcircuits:
+            flat.instances[instance] = (model, nets)
+            continue
+        child = flatten(subcircuits, model, parents + (name,))
+        if len(nets) != len(child.ports):
+            raise NetlistError(f"instance {instance} of {model} in {name} has {len(nets)} connections, "
+                               f"{model} has {len(child.ports)} ports")
+        outside = dict(zip(child.ports, nets))
+
+        def mapped(net, outside=outside, instance=instance):
+            return outside.get(net, f"{instance}_{net}")
+
+        for member in child.members.values():
+            renamed = f"{instance}_{member.name}"
+            if renamed in flat.members:
+                raise NetlistError(f"device {renamed} of {name} is defined twice after flattening")
+            flat.members[renamed] = replace(member, name=renamed,
+                                            nets=tuple((terminal, mapped(net)) for terminal, net in member.nets))
+        for grandchild, (grand_model, grand_nets) in child.instances.items():
+            flat.instances[f"{instance}_{grandchild}"] = (grand_model, [mapped(net) for net in grand_nets])
+    return flat

@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from citadel_flash import netlist
+from citadel_flash.netlist import NetlistError
 
 CASES = Path(__file__).parent / "cases" / "netlist"
 
@@ -47,3 +48,22 @@ def test_multi_finger_device_gives_the_width_of_one_finger():
     member = netlist.cell(CASES / "multi_finger.spice", "tail").members["MT"]
     assert (member.width, member.fingers, member.units) == (16.0, 3, 1)
     assert member.device().parameters()["nf"] == 3
+
+
+def test_subcells_are_flattened_with_prefixed_names():
+    outer = netlist.cell(CASES / "hierarchy.spice", "outer")
+    assert sorted(outer.members) == ["R0", "U1_M1", "U1_R1", "U2_M1", "U2_R1"]
+    assert outer.members["U1_M1"].nets == (("d", "MID"), ("g", "A"), ("s", "U1_DRAIN"), ("b", "VSS"))
+    assert outer.members["U2_M1"].nets == (("d", "B"), ("g", "MID"), ("s", "U2_DRAIN"), ("b", "VSS"))
+    assert outer.members["U2_M1"].units == 2
+    assert not outer.instances
+
+
+def test_instance_with_the_wrong_connection_count_fails():
+    with pytest.raises(NetlistError, match=r"instance U1 of inner in outer has 2 connections, inner has 3 ports"):
+        netlist.cell(CASES / "bad_hierarchy.spice", "outer")
+
+
+def test_a_cell_that_instantiates_itself_fails():
+    with pytest.raises(NetlistError, match=r"subcircuit outer instantiates itself"):
+        netlist.cell(CASES / "loop_hierarchy.spice", "outer")

@@ -128,6 +128,21 @@ def comparator(subcircuit):
     return _all_drawn(subcircuit, floorplan)
 
 
+def _amplifier(subcircuit, prefix=""):
+    """The ring groups of one interpolating amplifier, bottom to top; prefix names its instance."""
+    def pick(*names):
+        return _pick(subcircuit, *(prefix + name for name in names))
+
+    tails = CurrentMirror(f"{prefix}tails", *pick("MT1A"), pick("MT1B", "MT2A", "MT2B"))
+    bias = Transistors(f"{prefix}bias", pick("MTR", "MTB"))
+    positive = DiffQuad(f"{prefix}positive", pick("MA1", "MA2"), pick("MA3", "MA4"))
+    negative = DiffQuad(f"{prefix}negative", pick("MB1", "MB2"), pick("MB3", "MB4"))
+    degeneration = ResistorArray(f"{prefix}degeneration", pick("RS1", "RS2"), rail="VSS")
+    load_p = ResistorArray(f"{prefix}load_p", pick("RLP"), rail="VSS")
+    load_n = ResistorArray(f"{prefix}load_n", pick("RLN"), rail="VSS", mirrored=True)
+    return [Group([tails, bias]), Group([load_p, positive, load_n]), Group([degeneration]), Group([negative])]
+
+
 def interp_amp(subcircuit):
     """Tails at the bottom, the positive quad between its loads, the degeneration resistors and the
     negative quad on top.
@@ -135,30 +150,33 @@ def interp_amp(subcircuit):
     Each quad holds both pairs of its stage on one centroid, and every one of its buses spans the
     row, so the INP and INN sides route as mirror images of each other.
     """
-    def pick(*names):
-        return _pick(subcircuit, *names)
-
-    tails = CurrentMirror("tails", *pick("MT1A"), pick("MT1B", "MT2A", "MT2B"))
-    bias = Transistors("bias", pick("MTR", "MTB"))
-    positive = DiffQuad("positive", pick("MA1", "MA2"), pick("MA3", "MA4"))
-    negative = DiffQuad("negative", pick("MB1", "MB2"), pick("MB3", "MB4"))
-    degeneration = ResistorArray("degeneration", pick("RS1", "RS2"), rail="VSS")
-    load_p = ResistorArray("load_p", pick("RLP"), rail="VSS")
-    load_n = ResistorArray("load_n", pick("RLN"), rail="VSS", mirrored=True)
     floorplan = Floorplan(
-        tiers=[
-            [Group([tails, bias])],
-            [Group([load_p]), Group([positive]), Group([load_n])],
-            [Stack([Group([degeneration]), Group([negative])])],
-        ],
+        tiers=[[group] for group in _amplifier(subcircuit)],
         twins=(("INP", "INN"), ("REFP", "REFN"), ("OUTP", "OUTN")),
         critical=("OUTP", "OUTN"),
         beside=("VDD", "VSS", "VBA"))
     return _all_drawn(subcircuit, floorplan)
 
 
+def interp_array(subcircuit):
+    """The ten amplifiers side by side, k = -9 on the left, each with the network resistors to its right
+    neighbour above it.
+    """
+    columns = []
+    for index in range(10):
+        groups = _amplifier(subcircuit, f"A{index}_")
+        if index < 9:
+            network = [ResistorArray(f"network_{side}{index}", _pick(subcircuit, f"R{side}A{index}", f"R{side}B{index}"),
+                                     rail="VSS") for side in "PN"]
+            groups.append(Group(network))
+        columns.append(Stack(groups))
+    floorplan = Floorplan(tiers=[columns], beside=("VDD", "VSS", "VBA"))
+    return _all_drawn(subcircuit, floorplan)
+
+
 RECIPES = {
     "interp_amp": interp_amp,
+    "interp_array": interp_array,
     "comparator": comparator,
     "ladder": ladder,
     "prim_diffpair": prim_diffpair,
