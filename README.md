@@ -41,6 +41,6 @@ SIGNOFF OPEN.
 | signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
 | tests/ | unit tests; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted patches |
 | doc/ | design notes, the design review table and the testbench descriptions |
-| studies/ | cost decks, the time-step and clock-load studies and the random-size sweep of the primitives, all run outside CI |
+| studies/ | cost decks, the time-step and clock-load studies, the linearity study of the interpolating amplifier and the random-size sweep of the primitives, all run outside CI |
 
 Nothing drawn is committed. GDS, extracted netlists and simulation output stay in build/.
