@@ -6,8 +6,8 @@ XSCHEM_CELL := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt
 XSCHEM_BENCH := xschem -n -s -q -x --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :xschem' --rcfile $(XSCHEMRC)
 
 CELLS := prim_diffpair prim_mirror prim_resarray prim_guardring prim_tgate prim_pair_sizes prim_mirror_sizes \
-         comparator ladder
-BENCHES := tb_latch_offset tb_comparator_levels tb_comparator_supply tb_ladder
+         comparator ladder interp_amp
+BENCHES := tb_latch_offset tb_comparator_levels tb_comparator_supply tb_ladder tb_interp_amp
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
 
 .PHONY: all netlists layouts intent signoff signoff-only test cost clean

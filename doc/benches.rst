@@ -40,6 +40,13 @@ and a code is missing when its width is zero or less.
        against VCM + k x 25 mV over T1 to T8 and the current from VREFP.
      - built, rows ``ladder_tap_error``, ``ladder_current`` and ``ladder_tap_mismatch`` (40 samples
        at ss_1v35_hot)
+   * - interp_amp
+     - interp_amp
+     - Amplifier k = 1 on VCM = 0.8 V with two comparators in track on its outputs. A DC sweep of
+       the differential input finds the crossing (offset, gain), an AC run at the crossing gives
+       the -3 dB frequency, and the amplifier's own supply gives its current with the bias diode.
+     - built on the schematic only, rows ``interp_gain``, ``interp_gain_tt``, ``interp_bandwidth``,
+       ``interp_settling``, ``interp_offset`` (40 samples at ss_1v35_hot) and ``interp_current``
    * - static
      - flash_core
      - DC sweep of the differential input in LSB/8 steps with the latches held in track. Each
