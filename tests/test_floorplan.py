@@ -123,7 +123,7 @@ def test_halves_with_no_free_height_are_refused():
     router = fp._Router(Script("t"), (units(-10), units(10)), units(4), units(4))
     pins = [(Rect(units(-6), units(4), units(-4), units(4.26)), (units(-6), units(-4))),
             (Rect(units(4), units(4), units(6), units(4.26)), (units(4), units(6)))]
-    router.tracks.trunks.append(("OTHER", Rect(units(-12), units(3), units(12), units(5))))
+    router.tracks.add_trunk("OTHER", Rect(units(-12), units(3), units(12), units(5)))
     with pytest.raises(LayoutError, match=r"net VDD: no free metal4 height joins its spines"):
         router.route_beside("VDD", pins)
 

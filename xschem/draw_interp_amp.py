@@ -157,8 +157,8 @@ def draw():
     sheet.port("iopin", "VSS", LEFT, VSS_Y, flip=True)
 
     # loads
-    rln = sheet.resistor("RLN", "res_high_po_2p85", -830, -480, 14.45)
-    rlp = sheet.resistor("RLP", "res_high_po_2p85", 830, -480, 14.45, flip=True)
+    rln = sheet.resistor("RLN", "res_high_po_2p85", -830, -480, 12.0)
+    rlp = sheet.resistor("RLP", "res_high_po_2p85", 830, -480, 12.0, flip=True)
     sheet.wire("VDD", (LEFT, VDD_Y), (rln["p"][0], VDD_Y), (rlp["p"][0], VDD_Y))
     sheet.wire("VDD", rln["p"], (rln["p"][0], VDD_Y))
     sheet.wire("VDD", rlp["p"], (rlp["p"][0], VDD_Y))
@@ -167,14 +167,14 @@ def draw():
 
     # positive pairs and negative gm stage, left to right
     columns = [
-        ("MA1", -1000, False, 12, 0.15, 4, "OUTN", "INP", "SA1"),
-        ("MA2", -700, False, 12, 0.15, 4, "OUTP", "REFP", "SA2"),
+        ("MA1", -1000, False, 12, 0.2, 4, "OUTN", "INP", "SA1"),
+        ("MA2", -700, False, 12, 0.2, 4, "OUTP", "REFP", "SA2"),
         ("MB1", -400, False, 1, 0.5, 2, "OUTP", "INP", "TB"),
         ("MB2", -200, False, 1, 0.5, 2, "OUTN", "REFP", "TB"),
         ("MB4", 200, True, 1, 0.5, 2, "OUTP", "REFN", "TB"),
         ("MB3", 400, True, 1, 0.5, 2, "OUTN", "INN", "TB"),
-        ("MA4", 700, True, 12, 0.15, 4, "OUTN", "REFN", "SA4"),
-        ("MA3", 1000, True, 12, 0.15, 4, "OUTP", "INN", "SA3"),
+        ("MA4", 700, True, 12, 0.2, 4, "OUTN", "REFN", "SA4"),
+        ("MA3", 1000, True, 12, 0.2, 4, "OUTP", "INN", "SA3"),
     ]
     output_y = {"OUTN": OUTN_Y, "OUTP": OUTP_Y}
     drains, gates, sources = {}, {}, {}
@@ -192,8 +192,8 @@ def draw():
         sheet.wire(net, (LEFT, y), (max(gates[net]), y))
 
     # degeneration between the sources of each pair
-    rs1 = sheet.resistor("RS1", "res_high_po_5p73", -830, DEGEN_Y, 0.5, rotation=3)
-    rs2 = sheet.resistor("RS2", "res_high_po_5p73", 830, DEGEN_Y, 0.5, rotation=1, flip=True)
+    rs1 = sheet.resistor("RS1", "res_high_po_5p73", -830, DEGEN_Y, 0.55, rotation=3)
+    rs2 = sheet.resistor("RS2", "res_high_po_5p73", 830, DEGEN_Y, 0.55, rotation=1, flip=True)
     for net, resistor_pin in (("SA1", rs1["p"]), ("SA2", rs1["m"]), ("SA3", rs2["p"]), ("SA4", rs2["m"])):
         x = sources[net][0][0]
         sheet.wire(net, resistor_pin, (x, DEGEN_Y))

@@ -30,6 +30,8 @@ METAL_SPACING = units(0.3)
 # other nets keep this far from a critical net where they can
 KEEP_OUT = units(2.5)
 PORT_SIZE = units(0.38)
+# columns tried for each jog, nearest first, so that a wide row does not make the search quadratic
+JOG_CANDIDATES = 400
 # twin nets may differ by one bus pitch and a little on a layer, not by a detour
 TWIN_TOLERANCE_UM = 2.0
 
@@ -109,13 +111,42 @@ def twin_mismatch(routes, twins):
 
 
 class _Tracks:
-    """Occupied metal3 columns and metal4 rows, so that two nets never share one."""
+    """Occupied metal3 columns and metal4 rows, so that two nets never share one.
+
+    Each layer is kept in bins across its tracks (x for risers, y for trunks), so that a search
+    over a wide cell looks only at its neighbours.
+    """
+
+    BIN = units(10)
 
     def __init__(self):
         self.risers = []
         self.trunks = []
+        self._riser_bins = {}
+        self._trunk_bins = {}
         self.critical = set()
         self.keep_out = False
+
+    def add_riser(self, net, rect):
+        self.risers.append((net, rect))
+        self._file(self._riser_bins, rect.x1, rect.x2, (net, rect))
+
+    def add_trunk(self, net, rect):
+        self.trunks.append((net, rect))
+        self._file(self._trunk_bins, rect.y1, rect.y2, (net, rect))
+
+    def _file(self, bins, low, high, item):
+        for index in range(low // self.BIN, high // self.BIN + 1):
+            bins.setdefault(index, []).append(item)
+
+    def _near(self, bins, low, high):
+        margin = max(KEEP_OUT, METAL_SPACING)
+        seen = set()
+        for index in range((low - margin) // self.BIN, (high + margin) // self.BIN + 1):
+            for item in bins.get(index, ()):
+                if id(item) not in seen:
+                    seen.add(id(item))
+                    yield item
 
     def _spacing(self, net, other_net):
         if self.keep_out and net != other_net and (net in self.critical or other_net in self.critical):
@@ -124,11 +155,13 @@ class _Tracks:
 
     def riser_free(self, x, low, high, net):
         rect = riser_rect(x, low, high)
-        return self._free(rect, self.risers, net, lambda other: other.x1 == rect.x1)
+        return self._free(rect, self._near(self._riser_bins, rect.x1, rect.x2), net,
+                          lambda other: other.x1 == rect.x1)
 
     def trunk_free(self, y, low, high, net):
         rect = Rect(low, y - TRUNK_WIDTH // 2, high, y - TRUNK_WIDTH // 2 + TRUNK_WIDTH)
-        return self._free(rect, self.trunks, net, lambda other: other.y1 == rect.y1)
+        return self._free(rect, self._near(self._trunk_bins, rect.y1, rect.y2), net,
+                          lambda other: other.y1 == rect.y1)
 
     def _free(self, rect, drawn, net, in_line):
         """No other net within its spacing; a piece of the same net in line with rect merges with it."""
@@ -272,7 +305,7 @@ class _Router:
             trunk = Rect(min(x, x_pin) - TRUNK_WIDTH // 2, y_jog - TRUNK_WIDTH // 2,
                          max(x, x_pin) + TRUNK_WIDTH // 2, y_jog - TRUNK_WIDTH // 2 + TRUNK_WIDTH)
             self.script.paint("metal4", trunk)
-            self.tracks.trunks.append((net, trunk))
+            self.tracks.add_trunk(net, trunk)
             route.trunks.append(trunk)
         return True
 
@@ -332,7 +365,7 @@ class _Router:
                 self._riser(route, x, low, high)
                 self._via3(x, y)
             self.script.paint("metal4", trunk)
-            self.tracks.trunks.append((net, trunk))
+            self.tracks.add_trunk(net, trunk)
             route.trunks.append(trunk)
             return
         raise LayoutError(f"net {net}: no free metal4 height joins its spines beside the cell")
@@ -363,7 +396,7 @@ class _Router:
         for step in range(12):
             for y in ([rect.cy] if step == 0 else [rect.cy + step * TRUNK_PITCH, rect.cy - step * TRUNK_PITCH]):
                 bottom, top = min(y, rect.cy), max(y, rect.cy)
-                for x in positions(*span) + positions(*reach):
+                for x in (positions(*span) + positions(*reach))[:JOG_CANDIDATES]:
                     left, right = min(spine, x) - TRUNK_WIDTH // 2, max(spine, x) + TRUNK_WIDTH // 2
                     if any(abs(y - other_y) < TRUNK_PITCH and not (right < other_left or other_right < left)
                            for other_left, other_right, other_y in planned):
@@ -375,7 +408,7 @@ class _Router:
     def _riser(self, route, x, low, high):
         rect = riser_rect(x, low, high)
         self.script.paint("metal3", rect)
-        self.tracks.risers.append((route.net, rect))
+        self.tracks.add_riser(route.net, rect)
         route.risers.append(rect)
 
     def _via2(self, x, pin):
