@@ -159,18 +159,24 @@ def interp_amp(subcircuit):
 
 
 def interp_array(subcircuit):
-    """The ten amplifiers side by side, k = -9 on the left, each with the network resistors to its right
-    neighbour above it.
+    """The ten amplifiers folded in two rows: k = -9 to -1 left to right below, k = 9 to 1 above.
+
+    Amplifiers k and -k then sit above each other and share their two taps, and the network runs
+    along the bottom row, up at the right end and back along the top row. Each amplifier carries
+    the network resistors to its next neighbour in the chain on top of it.
     """
-    columns = []
+    columns = {}
     for index in range(10):
         groups = _amplifier(subcircuit, f"A{index}_")
         if index < 9:
-            network = [ResistorArray(f"network_{side}{index}", _pick(subcircuit, f"R{side}A{index}", f"R{side}B{index}"),
-                                     rail="VSS") for side in "PN"]
+            network = [ResistorArray(f"network_{side}{index}",
+                                     _pick(subcircuit, f"R{side}A{index}", f"R{side}B{index}"), rail="VSS")
+                       for side in "PN"]
             groups.append(Group(network))
-        columns.append(Stack(groups))
-    floorplan = Floorplan(tiers=[columns], beside=("VDD", "VSS", "VBA"))
+        columns[index] = Stack(groups)
+    floorplan = Floorplan(tiers=[[columns[index] for index in range(5)],
+                                 [columns[index] for index in range(9, 4, -1)]],
+                          beside=("VDD", "VSS", "VBA"))
     return _all_drawn(subcircuit, floorplan)
 
 
