@@ -43,14 +43,14 @@ A device of m units is m separate devices of width W. Every transistor is nfet_0
 ========================== ================ ===== ===== === ===================================
 Device                     Model            W um  L um  m   Function
 ========================== ================ ===== ===== === ===================================
-MA1, MA2                   nfet_01v8_lvt    12    0.15  4   INP against REFP (drains OUTN, OUTP)
-MA3, MA4                   nfet_01v8_lvt    12    0.15  4   INN against REFN (drains OUTP, OUTN)
-RS1, RS2                   res_high_po_5p73 5.73  0.5   1   degeneration between the sources
+MA1, MA2                   nfet_01v8_lvt    12    0.2   4   INP against REFP (drains OUTN, OUTP)
+MA3, MA4                   nfet_01v8_lvt    12    0.2   4   INN against REFN (drains OUTP, OUTN)
+RS1, RS2                   res_high_po_5p73 5.73  0.55  1   degeneration between the sources
 MT1A, MT1B, MT2A, MT2B     nfet_01v8_lvt    18    0.5   4   pair tails, one on each source
 MB1 to MB4                 nfet_01v8_lvt    1     0.5   2   negative-gm stage
 MTB                        nfet_01v8_lvt    18    0.5   1   negative-gm tail (TB)
 MTR                        nfet_01v8_lvt    18    0.5   1   bias diode on VBA
-RLP, RLN                   res_high_po_2p85 2.85  14.45 1   loads
+RLP, RLN                   res_high_po_2p85 2.85  12.0  1   loads
 ========================== ================ ===== ===== === ===================================
 
 MB1 and MB4 drain to OUTP, MB2 and MB3 to OUTN, which is opposite to the positive pair on the same
@@ -99,32 +99,34 @@ interp_current    current_ua       at most 420 uA                     tt
 The offset limit is the 3 mV share of the offset budget divided by the averaging factor of the worst
 comparator, 0.642 for 2 Ri = 2 R_L (``python3 -m citadel_flash.network``).
 
-Results on the schematic
-------------------------
+Results
+-------
 
-These come from ``signoff sim signoff/frontend.toml interp_amp --schematic --corner CORNER`` at each
-corner. The offset spread is from ``--samples 40 --corner ss_1v35_hot``, and the same 40 seeds at tt
-and ff_1v65_cold gave 4.94 and 4.95 mV.
+The schematic figures come from ``signoff sim signoff/frontend.toml interp_amp --schematic -j 2``
+(three corners, and 40 mismatch samples at ss_1v35_hot), the extracted ones from
+``signoff run signoff/frontend.toml``, both with the sizes above.
 
-=================== ===== ======== ============ ============ ===================================
-Figure              Unit  tt       ss_1v35_hot  ff_1v65_cold Limit
-=================== ===== ======== ============ ============ ===================================
-gain                      2.06     2.18         1.84         at least 1.7, and 2.0 at tt, met
-bw_ghz              GHz   1.10     0.817        1.66         at least 1.6 at tt, missed by 0.50
-bw_ghz              GHz   1.10     0.817        1.66         at least 0.8, met
-offset sigma, 40    mV             4.91                      at most 4.6, missed by 0.31
-current_ua          uA    404.6    403.2        405.7        at most 420 at tt, met
-=================== ===== ======== ============ ============ ===================================
+=================== ===== ====================== ====================== ====================== =====================================
+Figure              Unit  tt                     ss_1v35_hot            ff_1v65_cold           Limit
+                          (schematic / layout)   (schematic / layout)   (schematic / layout)
+=================== ===== ====================== ====================== ====================== =====================================
+gain                      2.080 / 2.084          2.129 / 2.133          2.043 / 2.048          at least 1.7, and 2.0 at tt, met
+bw_ghz                GHz 1.040 / 0.784                                                        at least 1.6 at tt, missed
+bw_ghz                GHz 1.040 / 0.784          0.836 / 0.639          1.326 / 0.989          at least 0.8, missed at tt and ss
+offset sigma, 40    mV                           4.31 / 4.02                                   at most 4.6, met
+current_ua          uA    400.3 / 400.3                                                        at most 420 at tt, met
+=================== ===== ====================== ====================== ====================== =====================================
 
 Without mismatch the crossing is exactly 50 mV, because the circuit is symmetric there. The gain is
-highest at ss_1v35_hot, where the load resistors are at their high corner, and lowest at
-ff_1v65_cold, where they are low. With mismatch the current at tt spreads from 385 to 443 uA
-(sigma 14 uA). Every tail mirrors one MTR unit, which probably carries most of that spread, but we
-have not separated it. The row itself is judged without mismatch.
+highest at ss_1v35_hot, where the load resistors are at their high corner. The outputs sit about
+0.28 V under VDD at tt (187 uA a side in 1.51 kohm), 60 mV higher than the comparator's benches put
+its input. The comparator has not been run at this common mode yet.
 
-The layout of interp_amp is not drawn yet, so DRC, LVS, extraction and the bench on the extracted
-netlist have not been run. ``signoff run`` fails every interp row until the layout exists, and
-interp_bandwidth and interp_offset stand in the pending list with their schematic figures.
+Extraction costs a quarter of the bandwidth. Magic finds 33 fF of wiring on OUTP and 36 fF on OUTN:
+the 12 um drain stripes of the eight MA units on each output, the output buses that span both
+quads, and the riser to the loads. The two comparator inputs of the load bring their own extracted
+wiring too. With 0.64 GHz at ss_1v35_hot, five time constants take 1.25 ns, longer than the 1 ns of
+a half period, so interp_bandwidth and interp_settling stand in the pending list.
 
 Bandwidth and offset
 --------------------
@@ -150,25 +152,45 @@ resistance.
 ================================= ======= ========= ======= ========= ============ ========
 MA unit, loads                    gain tt bw tt GHz gain ss bw ss GHz sigma ss mV  I tt uA
 ================================= ======= ========= ======= ========= ============ ========
-12/0.15, nf 1, 14.45 um (drawn)   2.06    1.10      2.18    0.817     4.91         404.6
+12/0.15, nf 1, 14.45 um (first)   2.06    1.10      2.18    0.817     4.91         404.6
 12/0.15, nf 2, 14.45 um           2.10    1.24      2.19    0.965     4.91         404.0
 12/0.2, nf 1, 14.45 um            2.41    0.881     2.47    0.708     4.29         400.0
 12/0.2, nf 2, 14.45 um            2.41    1.01      2.47    0.831     4.31         399.6
 12/0.2, nf 2, 12 um               2.08    1.20      2.13    0.986     4.33         399.8
 ================================= ======= ========= ======= ========= ============ ========
 
-The last line (MA at 12/0.2 um in two fingers, loads shortened to 12 um) meets every row except
-interp_bandwidth, and it gave a gain of 2.04 and 1.50 GHz at ff_1v65_cold. The bandwidth row stays
-about 25 % short with it. Closing that takes a smaller comparator input or a change to the row. The
-comparator's input grew from 13.4 to 20.2 fF with its wider input pair (Comparator, section Bias
-and power).
+The device probe refuses nfet_01v8_lvt of two fingers below L = 0.3 um, because the generator then
+places the gate pads beside the contact stripes (Primitive library). The two-finger lines can
+therefore not be drawn, and we took MA at 12/0.2 um in one finger with the loads shortened to 12 um,
+which keeps the gain at 2.08 and meets the offset row. The bandwidth row stays short on every line of
+the table. Closing it takes a smaller comparator input, less wiring on the outputs, or a change to
+the row.
+
+Layout
+------
+
+The layout is drawn from four ring groups stacked bottom to top (``citadel_flash/blocks/cells.py``):
+
+- the tails, one common-centroid CurrentMirror row of MT1A, MT1B, MT2A and MT2B (four units each,
+  a dummy at each end), with MTR and MTB beside it in the same ring;
+- the positive stage, a DiffQuad row that holds MA1 to MA4 on one centroid (16 units and two
+  dummies), between the two loads, each a single res_high_po unit between dummies and mirrored;
+- the degeneration resistors RS1 and RS2 in one row with their dummies;
+- the negative stage, a DiffQuad row of MB1 to MB4.
+
+Every bus of a DiffQuad row spans the row, so INP and INN, REFP and REFN, and OUTP and OUTN route
+as mirror images (the composer refuses a cell whose twins differ by more than 2 um on a layer, and
+these differ by 1.5 um). VDD, VSS and VBA run beside the cell, and the loads' VDD ends, which share
+no bus across the axis, are joined by a metal4 trunk. The cell is 47.4 um by 62.4 um (3001 um2 in the
+sign-off's area figure) and extracts to 58 devices. DRC, LVS, extraction and the matching-intent check
+pass (``signoff run signoff/frontend.toml``, ``make intent``).
 
 Headroom at the low taps
 ------------------------
 
 The stack budget asks for 0.15 V across the amplifier tail with the input at the lowest tap. At
 k = 1 the INN pair's sources sit at 0.175 V at ss_1v35_hot. We moved the bench to k = -7 (REFP at
-0.625 V, REFN at 0.975 V) in a scratch run, and there SA1 and SA2 fell to 63 mV at ss_1v35_hot
+0.625 V, REFN at 0.975 V) in a scratch run with the first sizes (MA at 12/0.15 um), and there SA1 and SA2 fell to 63 mV at ss_1v35_hot
 (82 mV at tt). The gain held at 2.04, but the supply current dropped to 368 uA and the bandwidth to
 0.80 GHz, right at the settling row. The end dummies at k = plus and minus 9 sit lower still. No
 row covers this yet, and the linearity study should look at it.

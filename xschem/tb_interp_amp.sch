@@ -183,11 +183,13 @@ value=".control
 set num_threads=1
 
 * crossing near 50 mV, coarse then fine
-dc vd 0 0.1 0.5m
+* Under the sign-off's ngspice behaviour every DC point of this deck takes gmin stepping,
+* so the sweeps are kept short.
+dc vd 0 0.1 2m
 let out_diff = v(outp) - v(outn)
 meas dc coarse when out_diff=0 cross=1
-let low = coarse - 1m
-let high = coarse + 1m
+let low = coarse - 0.2m
+let high = coarse + 0.2m
 dc vd $&low $&high 10u
 let out_diff = v(outp) - v(outn)
 meas dc crossing when out_diff=0 cross=1
@@ -204,7 +206,7 @@ let current_ua = -i(vdda) * 1e6
 print current_ua
 
 * bandwidth at the crossing
-ac dec 40 1meg 100g
+ac dec 20 10meg 20g
 let response = mag(v(outp) - v(outn))
 let corner = response[0] / sqrt(2)
 meas ac f3db when response=$&corner fall=1
