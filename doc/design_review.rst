@@ -79,8 +79,10 @@ Findings
        separate switched track and latch tails. The plan keeps a stack budget for each corner, and the
        crossing study runs it at the crossings.
      - Stack table filled by simulation at ss_1v35_hot and at ss 1.35 V -40 C. Its comparator rows come
-       with the comparator (filled on the schematic, see the comparator note) and its amplifier tail row with
-       interp_amp (pending row ``release:cell:interp_amp``). Codes row at ss_1v35_hot (ramp bench,
+       with the comparator (filled on the schematic, see the comparator note). Its amplifier tail row is
+       not met: a scratch run of interp_amp at k = -7 put the INP pair's sources at 63 mV at
+       ss_1v35_hot against 0.15 V (interpolating amplifier note, Headroom at the low taps), and no row
+       holds it yet, which is a listed miss. Codes row at ss_1v35_hot (ramp bench,
        pending row ``frontend:spec:codes*``). Crossing study (pending row ``release:study:crossings``).
    * - L2
      - Even with one dummy on each side, the network pulls the end thresholds inward by 24, 10 or
@@ -88,7 +90,10 @@ Findings
        corner.
      - major
      - The ``codes_ok`` change of O2, with 2 Ri near 2 R_L so that the pull stays near 10 mV.
-     - Ramp bench at the three corners (pending row ``frontend:spec:codes*``).
+     - Ramp bench at the three corners (pending row ``frontend:spec:codes*``). The resistor model of
+       the network (``citadel_flash.network``) reproduces 23.6, 9.8 and 5.5 mV in its unit tests, and
+       the interp_array bench holds the simulated end pull to 15 mV at every corner (row
+       interp_end_pull).
    * - L3
      - Removing an end dummy moves the end threshold by 37 mV at 2 Ri = 2 R_L, yet the worst inner DNL
        is only -0.27 LSB. A dnl_nominal row over the inner codes would not fail.
@@ -142,7 +147,9 @@ Findings
        (the front-end plan, section Budgets).
      - Static bench Monte Carlo at ss_1v35_hot on the offset rows (pending rows
        ``release:bench:static`` and ``frontend:spec:offset_c*``). The 500-sample yield run (pending row
-       ``release:study:yield_500``).
+       ``release:study:yield_500``). The amplifier's share is held by the interp_offset row (40 samples
+       at ss_1v35_hot, at most 4.6 mV before averaging, 3 mV after it at the worst comparator), met
+       after extraction at 4.02 mV with the negative-gm stage in place.
    * - B4
      - The latch was sized for speed (20 fF, 6/0.15 um cross pair, about 10 mV of offset of its own)
        while the budget claimed under 1 mV. Its track constant of 7.5 kohm by 60 fF (0.45 ns) leaves

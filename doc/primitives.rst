@@ -2,9 +2,9 @@ Primitive library
 =================
 
 Every transistor and resistor in our layouts is a unit device drawn by Magic's own generator
-(``magic::gencell`` on the sky130 PCells). The primitives (DiffPair, CurrentMirror, ResistorArray,
-Transistors, TransmissionGate and GuardRing) decide where each unit goes and which bus each terminal
-joins. A unit of a matched row is one finger. A unit of a Transistors row (tails, switches, inverters)
+(``magic::gencell`` on the sky130 PCells). The primitives (DiffPair, DiffQuad, CurrentMirror,
+ResistorArray, Transistors, TransmissionGate and GuardRing) decide where each unit goes and which bus
+each terminal joins. A unit of a matched row is one finger. A unit of a Transistors row (tails, switches, inverters)
 may have several fingers on shared diffusion, which a schematic asks for with nf, and such a row
 needs no dummies.
 The primitives do not know the generator's geometry in advance, so the device probe asks Magic for
@@ -50,6 +50,18 @@ ring ties to its rail from its bottom or its top side. A recipe can name:
        halves see the same wiring
 
 The comparator note shows the comparator's floorplan and what it gives.
+
+Degenerated pairs and quads
+---------------------------
+
+A DiffPair built with ``degenerated=True`` has a source of its own on each side, joined by its
+degeneration resistor and fed by a tail each, and it refuses two sides on one source. A DiffQuad
+holds two pairs in one common-centroid row, so that all four devices share one centroid (ABCD...
+DCBA). It is the input stage of the interpolating amplifier, where one pair compares INP with REFP
+and the other INN with REFN with their drains crossed. The four devices need one even unit count,
+and the two drains of each pair must differ. Every bus of the row spans it, like a pair's, so the
+mirror-image nets of the two halves route as twins. The matching-intent check holds a DiffQuad to
+its centroids and end dummies as it does a DiffPair.
 
 Transmission gate
 -----------------

@@ -5,7 +5,7 @@ library that draws it. The design follows the interpolating flash of Wang and Li
 5GSample/Sec Analog-to-digital Converter in 0.13um CMOS", sized again for sky130 at 1.35 to 1.65 V.
 
 Every layout is drawn by Python that writes Magic Tcl and places sky130_fd_pr devices through
-Magic's own generators. The primitives (common-centroid differential pairs, current mirrors,
+Magic's own generators. The primitives (common-centroid differential pairs and quads, current mirrors, transmission gates,
 res_high_po arrays and guard rings) each write their matching intent as JSON next to the layout, and
 a layout check of our own, in KLayout's Python module, holds the GDS to it.
 Device sizes live in the xschem schematics, and the layout generators read them from the netlists
