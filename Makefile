@@ -2,12 +2,12 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-XSCHEM_CELL := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC)
+XSCHEM_CELL := xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :xschem' --rcfile $(XSCHEMRC)
 XSCHEM_BENCH := xschem -n -s -q -x --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :xschem' --rcfile $(XSCHEMRC)
 
 CELLS := prim_diffpair prim_mirror prim_resarray prim_guardring prim_tgate prim_pair_sizes prim_mirror_sizes \
-         comparator ladder interp_amp
-BENCHES := tb_latch_offset tb_comparator_levels tb_comparator_supply tb_ladder tb_interp_amp
+         comparator ladder interp_amp interp_array
+BENCHES := tb_latch_offset tb_comparator_levels tb_comparator_supply tb_ladder tb_interp_amp tb_interp_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
 
 .PHONY: all netlists layouts intent signoff signoff-only test cost clean

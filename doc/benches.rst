@@ -47,6 +47,12 @@ and a code is missing when its width is zero or less.
        the -3 dB frequency, and the amplifier's own supply gives its current with the bias diode.
      - built on the schematic only, rows ``interp_gain``, ``interp_gain_tt``, ``interp_bandwidth``,
        ``interp_settling``, ``interp_offset`` (40 samples at ss_1v35_hot) and ``interp_current``
+   * - interp_array
+     - interp_array
+     - The array on a ladder cell (VREFP at 1.025 V, VREFN at 0.575 V) and VCM = 0.8 V, with 250 uA
+       into VBA. A DC sweep of vd from -450 to 450 mV in 1 mV steps finds the crossing of every
+       OPj - ONj and its error against (j - 8) x 50 mV.
+     - built on the schematic only, rows ``interp_end_pull`` and ``interp_inner_error``
    * - static
      - flash_core
      - DC sweep of the differential input in LSB/8 steps with the latches held in track. Each
