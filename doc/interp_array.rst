@@ -59,9 +59,11 @@ The interp_array bench drives the array from a ladder cell with VREFP at 1.025 V
 one source vd. VBA takes 250 uA from VDD, which is 25 uA for each of the ten bias diodes in
 parallel. The comparators are left off, because their gates draw no current at DC.
 
-A DC sweep of vd from -450 to 450 mV in 1 mV steps gives the zero crossing of every OPj - ONj,
-interpolated between the two nearest points. A 0.5 mV step gave the same crossings at tt to
-0.01 mV. The bench prints:
+A DC sweep of vd from -450 to 450 mV in 5 mV steps gives the zero crossing of every OPj - ONj,
+interpolated between the two nearest points. Under signoff's ngspice settings (ngbehavior=hsa) the
+solver falls back to gmin stepping at nearly every point of the sweep, so the step is kept coarse.
+The crossings sit on nearly straight stretches, and on the schematic at tt a 1 mV step gave the same
+figures to 2 uV (15 s of one core against about 70 s). The bench prints:
 
 ================ ===========================================================================
 Figure           Meaning
@@ -88,9 +90,7 @@ Results on the schematic
 ------------------------
 
 These come from ``signoff sim signoff/frontend.toml interp_array --schematic -j 2``, which ran all
-three corners. Each run took about 70 s of one core, most of it in gmin stepping. Under signoff's
-ngspice settings (ngbehavior=hsa) the solver falls back to it at nearly every point of the sweep,
-and the interp_amp bench does the same. The table gives each crossing minus its ideal, in mV.
+three corners with the 1 mV sweep. The table gives each crossing minus its ideal, in mV.
 
 ========== ======== ========== ============ ==============
 Comparator Ideal    tt         ss_1v35_hot  ff_1v65_cold
@@ -158,9 +158,50 @@ and minus 3 outward have less than the 0.15 V across the tail that the stack bud
 thresholds are still within the end-pull row, but the settling of the end amplifiers has not been
 simulated.
 
+Layout
+------
+
+The array is laid out whole from the same primitives as interp_amp (``interp_array`` in
+``citadel_flash/blocks/cells.py``). The netlist reader flattens the ten amplifier instances, so
+device MA1 of XA3 becomes A3_MA1 and its net SA1 becomes A3_SA1. Each amplifier is one column of
+ring groups, as in interp_amp, with the network resistors to its next neighbour in the chain (RPAi,
+RPBi and RNAi, RNBi, each pair in one row between dummies) on top of it. The ten columns are folded
+in two rows: XA0 to XA4 (k = -9 to -1) from left to right below, and XA9 to XA5 (k = 9 to 1) from
+left to right above. Amplifiers k and -k then sit above each other and read the same two taps, and
+the network runs along the bottom row, up at the right end and back along the top row, so that
+every network resistor joins two neighbouring columns.
+
+The cell is 229.6 um by 167.4 um (39259 um2 in the sign-off's area figure) and extracts to 652
+devices and 3.3 pF of wiring. DRC, LVS, extraction and the matching-intent check (88 primitives)
+pass in ``signoff run signoff/frontend.toml`` and ``make intent``. Building it takes about 30 s, most
+of it in the router.
+
+Results after extraction
+------------------------
+
+From ``signoff run signoff/frontend.toml``, crossing minus ideal in mV (comparators 9 to 15 mirror
+7 to 1 with the sign turned):
+
+========== ======== ========== ============ ==============
+Comparator Ideal    tt         ss_1v35_hot  ff_1v65_cold
+========== ======== ========== ============ ==============
+1          -350     7.871      8.610        7.031
+2          -300     4.969      5.774        4.181
+3          -250     1.734      2.232        1.310
+4          -200     1.005      1.408        0.736
+5          -150     0.248      0.432        0.151
+6          -100     0.051      0.183        -0.004
+7          -50      -0.029     0.020        -0.052
+========== ======== ========== ============ ==============
+
+The end pull is 7.87, 8.61 and 7.03 mV (row interp_end_pull, at most 15 mV, met). The inner error
+is 4.97 mV at tt and 4.18 mV at ff_1v65_cold, but 5.77 mV at ss_1v35_hot, at comparators 2 and 14,
+against the 5 mV of interp_inner_error. The resistor model of the network leaves 6.2 mV at
+comparator 2 for 2 Ri / R_L = 2 (Interpolation network model), so with one dummy a side the row
+needs a ratio near 3 or a second dummy on each side. It stands in the pending list.
+
 Not run
 -------
 
-The layout of interp_array has not been built on this branch, so DRC, LVS, extraction and the bench
-on the extracted netlist have not been run. ``signoff run`` fails both rows until the layout exists.
-No mismatch run was made on the array.
+No mismatch run was made on the array, and the settling of the end amplifiers has not been
+simulated.

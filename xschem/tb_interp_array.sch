@@ -176,7 +176,10 @@ value=".control
 set num_threads=1
 
 * comparator j reads OPj - ONj, ideal crossing at (j - 8) x 50 mV
-dc vd -0.45 0.45 1m
+* Every DC point takes gmin stepping under the sign-off's ngspice behaviour, so the sweep steps
+* by 5 mV. The crossings are interpolated on a nearly straight stretch, and 1 mV steps gave the
+* same figures to 2 uV on the schematic at tt.
+dc vd -0.45 0.45 5m
 let ideal_mv = -350
 foreach j 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let out_diff = v(op$j) - v(on$j)
