@@ -68,7 +68,7 @@ def test_dummy_nodes_feed_no_comparator():
     assert len(positions) == 19
 
 
-# Two amplifiers and one midpoint, by hand
+# Two amplifiers and one midpoint, in closed form
 # Amplifiers at k = -1 and 1 cross at -50 and 50 mV. With r = 2 Ri / R_L, node A (k = -1)
 # divides between its own source through R_L and the other one through 2 Ri + R_L:
 # w_A = (r + 1) / (r + 2), w_B = 1 / (r + 2). The midpoint takes half of each.
