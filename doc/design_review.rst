@@ -283,7 +283,7 @@ comparator and cost notes, and the plan was fixed. Nothing in the specification 
      - Clocking from summed gate loads (1.8 mW), NANDs 0.25 mW, amplifiers at 0.42 mA, total
        14.45 mW. The measured gate loads are 0.65 pF, and with the assumed wiring and buffer load
        the line is 1.62 pF (1.83 mW).
-     - Power note, line by line, closing at 14.42 mW. Power row of the fft bench (pending row
+     - Power note, line by line, closing at 14.12 mW with the amplifiers measured after extraction. Power row of the fft bench (pending row
        ``frontend:spec:power*``).
    * - C5
      - A common-centroid row mirrored about the cell's axis maps A onto A, so its two nets cannot

@@ -11,7 +11,7 @@ phase. The specification's power row allows 15 mW at tt (1.5 V, 27 C), and the f
 
 The table below is the budget at tt, line by line. The comparators are measured, the ladder follows
 from its resistance, and the clock and NAND lines are summed from gate loads that we measured in
-ngspice. The amplifiers, which are not built yet, get what is left.
+ngspice. The amplifiers were sized for what was left and are now measured.
 
 .. list-table::
    :header-rows: 1
@@ -41,21 +41,21 @@ ngspice. The amplifiers, which are not built yet, get what is left.
      - 0.45 mW
      - ladder resistance, bias as budgeted in the front-end plan
      - computed and budgeted
-   * - 10 interpolating amplifiers, 0.42 mA each
-     - 4.20 mA
-     - 6.30 mW
-     - allocation
-     - not built
+   * - 10 interpolating amplifiers, 0.400 mA each with the 25 uA that each feeds its bias diode
+     - 4.00 mA
+     - 6.00 mW
+     - interp_current row of the interp_amp bench after extraction, 400.3 uA at tt
+     - measured
    * - total
-     - 9.61 mA
-     - 14.42 mW
+     - 9.41 mA
+     - 14.12 mW
      -
      -
 
 The amplifiers must be sized for 0.42 mA each, the current of the front-end plan. The table closes
 at 14.5 mW with at most 0.425 mA an amplifier. The 0.48 mA of finding O5 in the design review of the
 front-end plan does not fit, because it would bring the total to 15.32 mW, above the specification.
-At 14.42 mW the front end is 0.58 mW (about 4 %) under the 15 mW power row. The fft bench reads that
+At 14.12 mW the front end is 0.88 mW (about 6 %) under the 15 mW power row. The fft bench reads that
 row with a sine that toggles about half of the bubble logic, so it should read a little less than
 this table.
 
@@ -268,7 +268,10 @@ Interpolating amplifiers
 
 The other lines add up to 8.12 mW. That leaves 6.38 mW under 14.5 mW, or 4.25 mA for the ten
 amplifiers, 0.425 mA each. The plan's 0.42 mA fits with 0.08 mW to spare (0.07 pF of clock load),
-so the amplifiers are sized for 0.42 mA at tt.
+so the amplifiers are sized for 0.42 mA at tt. The drawn amplifier draws 400.3 uA at tt after
+extraction, its VBA feed included (``signoff run signoff/frontend.toml``, row interp_current), because
+its pair tails sit near 0.2 V against the 0.55 V of the bias diode and carry about 90 uA each rather
+than 100 uA.
 
 Rerunning the study
 -------------------
