@@ -103,7 +103,9 @@ Projection for the planned CI
 -----------------------------
 
 flash_core holds 15 comparators (1245 devices), ten amplifiers of about 40 devices, the bubble logic
-of about 270 devices and the ladder, about 1925 devices. The front end adds the T/H and the clock
+of about 270 devices and the ladder, about 1925 devices. (The built interp_array extracts to 652
+devices, not 400, which brings flash_core to about 2180 devices. The table below still uses the
+older count.) The front end adds the T/H and the clock
 generation, about 2000. A run costs the setup (52 s for flash_core, 57 s for the front end, scaled
 from the 1909-device deck) and 8.0 or 8.4 ms an iteration. A static sample is 128 DC points at about
 3 iterations. A 72-sample transient is 144 ns, or about 28,000 iterations at the 20 ps step. Each
@@ -168,6 +170,15 @@ plan's estimate, until the front end is drawn), and install, tests, netlists and
 the projection. It does not close. The pending list takes only the keys of the locked list, which
 has no row for the CI projection, so the shortfall is recorded here until the projection closes.
 
+The DC sweeps of the amplifier benches showed a second cost that this projection leaves out. Under
+signoff's ngspice settings (ngbehavior=hsa) nearly every point of a DC sweep of interp_amp or
+interp_array falls back to gmin stepping. The same interp_amp deck ran in 2.2 s without that
+setting and in 44 s with it, and the extracted interp_array took about 70 s for 181 points at each
+corner, about 0.39 s a point, where the projection counts 3 iterations. Raising the iteration
+limits, lowering gmin or loosening the tolerances did not remove it (scratch runs of the interp_amp
+deck). A static sample of flash_core at that rate would take minutes instead of 55 s, so the static
+bench must find out why before it is built.
+
 The levers of the plan are already in the table. The 20 ps step cut each transient to a third,
 and no fault re-runs a corner or a sample that its row does not read. The shortest ramp that reads
 every code centre (16 codes at LSB/3 and 8 settling samples, 56 samples or 112 ns) would save
@@ -191,15 +202,19 @@ with an empty HOME, held to two cores as the CI machine has them (``taskset -c 0
      - probe fix (s)
      - compact comparator (s)
      - intent check and ladder (s)
+     - amplifier and array (s)
    * - install
      - 6
      - 8
      - 8
+     - 10
    * - unit tests
      - 3
      - 5
      - 5
+     - 9
    * - netlists
+     - 1
      - 1
      - 1
      - 1
@@ -207,21 +222,31 @@ with an empty HOME, held to two cores as the CI machine has them (``taskset -c 0
      - 10
      - 14
      - 15
+     - 52
    * - intent check
      -
      -
      - 1
+     - 20
    * - signoff run
      - 190
      - 87
      - 104
+     - 523
    * - total
      - 210
      - 115
      - 134
+     - 615
 
 The sign-off of the compact comparator takes half the time of the first one, because its 43
 latch_offset runs simulate 83 devices instead of 177.
 
 The intent-check change added prim_tgate and the ladder to every check, the ladder bench at three
 corners and 40 mismatch samples, and three planted faults, which together cost 17 s of sign-off.
+
+The interpolating amplifier and its array added interp_amp and interp_array to every check, the
+interp_amp bench (three corners and 40 samples, each with two comparators as its load) and the
+interp_array bench (three corners of a 652-device DC sweep). Together they cost about 7 minutes of
+sign-off on two cores. The layouts step grew by the 30 s that the router takes on the array, and the
+intent check by the 15 s that KLayout takes to extract it.
