@@ -10,7 +10,7 @@ CELLS := prim_diffpair prim_mirror prim_resarray prim_guardring prim_tgate prim_
 BENCHES := tb_latch_offset tb_comparator_levels tb_comparator_supply tb_ladder tb_interp_amp tb_interp_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layouts intent signoff signoff-only test cost clean
+.PHONY: all netlists layouts intent signoff signoff-only test cost static-method clean
 
 all: signoff
 
@@ -44,24 +44,27 @@ signoff-only:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Cost of the extracted comparator, alone and 23 times over (flash_core scale), outside CI; needs a
-# signoff run first for the netlist
+# Setup and iteration cost of the extracted cells under signoff's .spiceinit, outside CI: 1 to 23
+# comparators (23 is flash_core scale) and the amplifier array's sweep, old and quasi-static. It needs
+# the netlists of a signoff run. Each run is one ngspice thread pinned to a core of COST_CORES, with
+# one run at a time on each, as other simulations may share the machine.
 EXTRACTED := build/signoff/frontend/netlists
-# flash_core estimate: 15 comparators of 83 extracted devices, 10 amplifiers of about 40, ladder and
-# bubble about 280; a static sample of about 400 iterations, a ramp corner of about 81600
-COST_PROJECTIONS := --project 1925 400 --project 1925 81600
+COST_NETLISTS := comparator interp_array ladder
+COST_CORES ?= 4 5
+comma := ,
+space := $(subst ,, )
 cost:
-	@test -s $(EXTRACTED)/comparator.spice || { echo "no extracted comparator; run make first" >&2; exit 1; }
-	@mkdir -p build/work/cost
-	sed -e 's|@PDK_ROOT@|$(PDK_ROOT)|' -e 's|@NETLIST@|$(abspath $(EXTRACTED)/comparator.spice)|' \
-	    studies/cost_comparator.spice > build/work/cost/deck.spice
-	$(PYTHON) -m citadel_flash.cost build/work/cost/deck.spice $(EXTRACTED)/comparator.spice \
-	    --workdir build/work/cost $(COST_PROJECTIONS)
-	@mkdir -p build/work/cost_scale
-	sed -e 's|@PDK_ROOT@|$(PDK_ROOT)|' -e 's|@NETLIST@|$(abspath $(EXTRACTED)/comparator.spice)|' \
-	    studies/cost_flash_scale.spice > build/work/cost_scale/deck.spice
-	$(PYTHON) -m citadel_flash.cost build/work/cost_scale/deck.spice $(EXTRACTED)/comparator.spice \
-	    --workdir build/work/cost_scale --instances 23 $(COST_PROJECTIONS)
+	@for cell in $(COST_NETLISTS); do \
+	    test -s $(EXTRACTED)/$$cell.spice || { echo "no extracted $$cell in $(EXTRACTED); run make first" >&2; exit 1; }; \
+	done
+	$(PYTHON) -m citadel_flash.cost --pdk-root $(PDK_ROOT) --workdir build/work/cost --cores $(COST_CORES) \
+	    --comparator $(EXTRACTED)/comparator.spice --array $(EXTRACTED)/interp_array.spice \
+	    --ladder $(EXTRACTED)/ladder.spice --comparator-deck studies/cost_comparator.spice --counts 1 5 10 15 23 \
+	    --dc-deck studies/cost_array_dc.spice --ramp-deck studies/cost_array_ramp.spice
+
+# Threshold sweeps of the static bench at flash_core scale against converged DC windows, outside CI
+static-method:
+	$(PYTHON) studies/static_method.py --cores $(subst $(space),$(comma),$(COST_CORES))
 
 clean:
 	rm -rf build

@@ -42,22 +42,23 @@ and a code is missing when its width is zero or less.
        at ss_1v35_hot)
    * - interp_amp
      - interp_amp
-     - Amplifier k = 1 on VCM = 0.8 V with two comparators in track on its outputs. A DC sweep of
-       the differential input finds the crossing (offset, gain), an AC run at the crossing gives
-       the -3 dB frequency, and the amplifier's own supply gives its current with the bias diode.
-     - built on the schematic only, rows ``interp_gain``, ``interp_gain_tt``, ``interp_bandwidth``,
+     - Amplifier k = 1 on VCM = 0.8 V with two comparators in track on its outputs. A quasi-static
+       ramp of the differential input from 0 to 100 mV (see below) finds the crossing (offset), the
+       gain and the current from the amplifier's own supply there, with the bias diode. An AC run at
+       the crossing gives the -3 dB frequency.
+     - built, run after extraction, rows ``interp_gain``, ``interp_gain_tt``, ``interp_bandwidth``,
        ``interp_settling``, ``interp_offset`` (40 samples at ss_1v35_hot) and ``interp_current``
    * - interp_array
      - interp_array
      - The array on a ladder cell (VREFP at 1.025 V, VREFN at 0.575 V) and VCM = 0.8 V, with 250 uA
-       into VBA. A DC sweep of vd from -450 to 450 mV in 1 mV steps finds the crossing of every
-       OPj - ONj and its error against (j - 8) x 50 mV.
-     - built on the schematic only, rows ``interp_end_pull`` and ``interp_inner_error``
+       into VBA. A quasi-static ramp of vd from -450 to 450 mV in 5 mV steps finds the crossing of
+       every OPj - ONj and its error against (j - 8) x 50 mV.
+     - built, run after extraction, rows ``interp_end_pull`` and ``interp_inner_error``
    * - static
      - flash_core
-     - DC sweep of the differential input in LSB/8 steps with the latches held in track. Each
-       threshold is interpolated at the zero crossing of its latch output and then referred to the
-       front-end input (see below).
+     - Quasi-static ramp of the differential input in LSB/8 steps with the latches held in track
+       (see below). Each threshold is interpolated at the zero crossing of its latch output and then
+       referred to the front-end input.
      - not built, ``release:bench:static``
    * - ramp
      - frontend
@@ -85,6 +86,28 @@ and a code is missing when its width is zero or less.
      - bubble
      - Every 3-bit neighbourhood, single bubbles included, against the 2-of-3 majority.
      - not built, ``release:bench:bubble_patterns``
+
+Quasi-static sweeps
+-------------------
+
+signoff runs every deck with ``ngbehavior=hsa``, and under that setting ngspice starts every point
+of a ``dc`` sweep from a cold operating point instead of the point before. Our benches bias their
+cells from ideal current sources into diode-connected devices, and the direct Newton step of a cold
+start fails there, so nearly every point fell back to gmin stepping. The sweeps are therefore run as
+transients instead. The swept source moves in 20 to 50 us from its balanced value, where the first
+operating point converges directly, to the start of the sweep, and then ramps across it in 1 ms.
+The circuit's time constants are a few nanoseconds, so each time point is a DC point that starts
+from the one before, and only the slow part of the ramp is saved. The maximum time step is set so
+that each step moves the input by the old sweep step. A continued point takes two or three Newton
+steps, which at the default ``reltol`` leaves several microvolts in a crossing, so the amplifier
+benches tighten it to 1e-6. doc/cost.rst compares the figures with those of the old sweeps and
+gives the cost of both.
+
+``citadel_flash.thresholds`` turns the saved waveforms of such a ramp into thresholds. It reads the
+``wrdata`` file of the input and the latch differentials, splits the sweep into its rising and
+falling parts, and interpolates the one zero crossing of each comparator on each part. A ramp that
+runs up and then down gives the mean of the two crossings, and their half-difference is the lag of
+the ramp. A comparator with no crossing, more than one, or one of the wrong sense fails the run.
 
 Thresholds at the front-end input
 ---------------------------------

@@ -296,3 +296,87 @@ comparator and cost notes, and the plan was fixed. Nothing in the specification 
        row. The matching-intent check, run by CI on every built cell, holds the comparator's
        common-centroid rows to their centroids. It does not read how each group is tapped, so the
        both-ends tapping has no check of its own.
+
+Review of the crossing repairs and the flash_core step
+------------------------------------------------------
+
+The plan was then changed to give every block a crossing study, to add rows that hold the
+comparator's memory and the settling of the amplifier chain, to build the static bench around the
+measured simulation cost, and to build the bubble logic, bias and clock before flash_core. The change
+was read by a reviewer who had no part in it, with the requirements, the whole plan, the measured
+crossing and cost figures and the drafted work, and the plan was fixed. Nothing in the specification
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - With 20 s of one core for each static sample, the CI of steps four and five projects to about
+       51 minutes on two cores, over the 45 minutes the plan allows for the next step. The 126 static
+       samples take 42 core-minutes, the five front-end transients 21, the rebuilds 12 and the rest
+       16. Setup alone is about 11 s of every sample.
+     - critical
+     - The projection counts the setup of every run and the measured iteration cost of every
+       transient. Where it does not close, it names the lever that will close it (the static method,
+       the device count of flash_core, the transient step or the scope of the rebuilds).
+     - doc/cost.rst, section Projection for the planned CI, and the two-core CI step times in the
+       same note, recorded for each change.
+   * - D2
+     - The plan held that the DNL yield row is met once the offset rows are. A threshold Monte Carlo
+       with every comparator at the 8 mV offset limit and today's end pull and inner error gives a
+       yield of 26 to 63 %. With 5.6 mV of offset and the 15 mV end-pull row it gives 52 to 77 %, and
+       both are well under the 90 % row.
+     - major
+     - The DNL yield row has a budget of its own (the front-end plan, section Budgets). The offset
+       sigma at the flash input is at most 4 mV with the averaging included, the end pull at most
+       10 mV and the inner error at most 5 mV, at every corner and crossing. The end-pull row is
+       tightened from 15 to 10 mV.
+     - interp_end_pull and interp_inner_error rows of the interp_array bench, which run in CI.
+       interp_end_pull still has a limit of 15 mV, and the 10 mV limit comes with the repair of the
+       interpolating amplifier, which is not built yet. interp_inner_error measures 5.77 mV at
+       ss_1v35_hot after extraction against its 5 mV limit (pending row
+       ``frontend:spec:interp_inner_error*``). The dnl_yield row of the static bench is not built yet
+       (pending rows ``frontend:spec:dnl_yield*`` and ``release:bench:static``).
+   * - D3
+     - The EQ pulse had no room. Five amplifier time constants at 0.8 GHz take 995 ps of the 1 ns
+       track phase, and the latch's 0.45 ns track pole in series leaves several per cent of a held
+       step at the strobe, not 0.7 %. The plan also sought the least EQ width at ss_1v35_hot, although
+       the latch clears slowest at ss 1.35 V -40 C.
+     - major
+     - Settling is budgeted on the whole chain (the front-end plan, section Budgets). After a
+       full-scale held step the threshold must lie within LSB/4 of the static threshold, with EQ and
+       the latch pole included. The memory row at ss 1.35 V -40 C sets the least EQ width, and the
+       chain settling row sets the largest.
+     - Not built yet. The chain settling row comes with the repair of the interpolating amplifier,
+       the memory row with the repair of the comparator, and the EQ width rows with the clock cell.
+   * - D4
+     - The fault predictions were made before the cells. From today's cells the comparator gives
+       about 2.6 mV at the flash input and a quarter-width preamplifier pair about 5.3 mV, and that
+       comparator's 40-sample sigma nearly always passes the 8 mV row. At 2 Ri / R_L = 3 the
+       missing-dummy pull is 26.4 mV in the network model and 0.72 to 0.88 of that in simulation,
+       which moves the end code by 0.38 to 0.46 LSB, under the 0.5 LSB row. The fifteen comparators
+       are one cell, so a patch to its schematic changes all of them.
+     - major
+     - Each prediction is made again from the measured cells before its fault entry is written, and a
+       fault that is not caught stays a listed miss with its figure. The preamplifier fault places a
+       variant comparator in one slot of flash_core. The repair of the interpolating amplifier records
+       the missing-dummy pull at the ratio it chooses.
+     - Not built yet. It comes with flash_core and its fault entries, preamp_w_div4 (two entries)
+       and end_dummy_removed, each with its prediction (pending rows ``release:cell:flash_core``,
+       ``release:fault:preamp_w_div4`` and ``release:fault:end_dummy_removed``).
+   * - D5
+     - To reach 0.8 GHz the repair of the interpolating amplifier may cut the comparator's input
+       capacitance, which is a third of the amplifier's load. Halving it lowers the preamplifier's gm
+       by about 30 % and raises the input-referred memory about 1.45 times. The comparator already
+       stops toggling at ss with res and cap low, and no CI row reaches that crossing.
+     - major
+     - A change to the comparator made within the amplifier repair runs the comparator's rows and its
+       crossing study again.
+     - Not built yet. It comes with the repair of the interpolating amplifier. The crossing study is
+       not run yet (pending row ``release:study:crossings``).

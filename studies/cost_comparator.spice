@@ -1,4 +1,4 @@
-* cost of the extracted comparator: ten 500 MHz cycles with accounting on
+* cost of the extracted comparator times @COUNT@, clocked at 500 MHz, accounting on
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
 .include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
 .include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
@@ -8,7 +8,7 @@
 .include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/models_capacitors.spice
 .include @PDK_ROOT@/sky130A/libs.tech/combined/continuous/models_resistors.spice
 .include @PDK_ROOT@/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice
-.include @NETLIST@
+.include @COMPARATOR@
 .options acct
 
 * supplies and bias
@@ -27,7 +27,10 @@ VEQ EQ 0 PULSE(0 1.5 0 20p 20p 150p 2n)
 VINP INP 0 PULSE(1.185 1.135 0 20p 20p 1.98n 4n)
 VINN INN 0 PULSE(1.135 1.185 0 20p 20p 1.98n 4n)
 
-XDUT INP INN CLK CLKB EQ VBN VBP OUTP OUTN VDD 0 comparator
-.tran 5p 20n
-.print tran v(OUTP) v(OUTN)
+* comparators, all on the same inputs
+XDUT@INDEX@ INP INN CLK CLKB EQ VBN VBP OUTP@INDEX@ OUTN@INDEX@ VDD 0 comparator
+
+* two cycles at the 20 ps maximum step of the flash_core transients
+.tran 20p 4n 0 20p
+.print tran v(OUTP1) v(OUTN1)
 .end

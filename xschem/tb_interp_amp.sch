@@ -98,7 +98,7 @@ N -140 -330 -140 -350 {lab=refn}
 C {lab_pin.sym} -140 -350 0 0 {name=l_-140_-350 sig_type=std_logic lab=refn}
 N -140 -270 -140 -250 {lab=0}
 C {lab_pin.sym} -140 -250 0 0 {name=l_-140_-250 sig_type=std_logic lab=0}
-C {vsource.sym} -700 -100 0 0 {name=Vd value="dc 0.05 ac 1"}
+C {vsource.sym} -700 -100 0 0 {name=Vd value="dc 0.05 ac 1 pwl(0 0.05 20u 0 1.02m 0.1)"}
 N -700 -130 -700 -150 {lab=vd}
 C {lab_pin.sym} -700 -150 0 0 {name=l_-700_-150 sig_type=std_logic lab=vd}
 N -700 -70 -700 -50 {lab=0}
@@ -179,33 +179,32 @@ N -80 320 -60 320 {lab=vdd}
 C {lab_pin.sym} -60 320 0 1 {name=l_-60_320 sig_type=std_logic lab=vdd}
 C {code_shown.sym} -760 520 0 0 {name=sweep
 only_toplevel=true
-value=".control
+value="* Under the sign-off's ngspice behaviour (hs) every point of a dc sweep starts from a cold
+* operating point and falls back to gmin stepping. The input is swept instead by a transient ramp
+* so slow (0.1 V in 1 ms) that each time point is a DC point that starts from the one before, and
+* only the slow part from 0 V is saved. Each point takes two or three Newton steps, so the
+* tolerances are tightened to keep the crossing converged. The nodesets help the cold operating
+* points of the ramp and of the AC run.
+.nodeset v(vba)=0.55 v(vbn)=0.55 v(vbp)=\{vdd-0.62\} v(outp)=\{vdd-0.32\} v(outn)=\{vdd-0.32\}
+.options reltol=1e-6 vntol=1e-9
+.control
 set num_threads=1
 
-* crossing near 50 mV, coarse then fine
-* Under the sign-off's ngspice behaviour every DC point of this deck takes gmin stepping,
-* so the sweeps are kept short.
-dc vd 0 0.1 2m
+* crossing near 50 mV on 1 mV steps, gain and supply current there
+tran 1u 1.02m 20u 10u
 let out_diff = v(outp) - v(outn)
-meas dc coarse when out_diff=0 cross=1
-let low = coarse - 0.2m
-let high = coarse + 0.2m
-dc vd $&low $&high 10u
-let out_diff = v(outp) - v(outn)
-meas dc crossing when out_diff=0 cross=1
-let slope = deriv(out_diff)
-meas dc gain find slope at=$&crossing
+meas tran crossing find v(vd) when out_diff=0 cross=1
+let slope = deriv(out_diff) / deriv(v(vd))
+meas tran gain find slope when out_diff=0 cross=1
 print gain
 let offset_mv = (crossing - 0.05) * 1e3
 print offset_mv
-
-* supply at the crossing
-alter vd dc = $&crossing
-op
-let current_ua = -i(vdda) * 1e6
+let supply = -i(vdda) * 1e6
+meas tran current_ua find supply when out_diff=0 cross=1
 print current_ua
 
 * bandwidth at the crossing
+alter vd dc = $&crossing
 ac dec 20 10meg 20g
 let response = mag(v(outp) - v(outn))
 let corner = response[0] / sqrt(2)

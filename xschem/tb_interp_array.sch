@@ -141,7 +141,7 @@ N -280 -330 -280 -350 {lab=vrefn}
 C {lab_pin.sym} -280 -350 0 0 {name=l_-280_-350 sig_type=std_logic lab=vrefn}
 N -280 -270 -280 -250 {lab=0}
 C {lab_pin.sym} -280 -250 0 0 {name=l_-280_-250 sig_type=std_logic lab=0}
-C {vsource.sym} -700 -100 0 0 {name=Vd value=0}
+C {vsource.sym} -700 -100 0 0 {name=Vd value="pwl(0 0 50u -0.45 1.05m 0.45)"}
 N -700 -130 -700 -150 {lab=vd}
 C {lab_pin.sym} -700 -150 0 0 {name=l_-700_-150 sig_type=std_logic lab=vd}
 N -700 -70 -700 -50 {lab=0}
@@ -172,18 +172,23 @@ N -700 350 -700 370 {lab=vba}
 C {lab_pin.sym} -700 370 0 0 {name=l_-700_370 sig_type=std_logic lab=vba}
 C {code_shown.sym} -760 520 0 0 {name=sweep
 only_toplevel=true
-value=".control
+value="* Under the sign-off's ngspice behaviour (hs) every point of a dc sweep starts from a cold
+* operating point and falls back to gmin stepping. The input is swept instead by a transient ramp
+* so slow (0.9 V in 1 ms) that each time point is a DC point that starts from the one before.
+* The ramp starts at the balanced input, where the first operating point converges directly, and
+* only the slow part from -450 mV is saved. Each point takes two or three Newton steps, so the
+* tolerances are tightened to keep the crossings converged to 1 uV.
+.nodeset v(vba)=0.55
+.options reltol=1e-6 vntol=1e-9
+.control
 set num_threads=1
 
-* comparator j reads OPj - ONj, ideal crossing at (j - 8) x 50 mV
-* Every DC point takes gmin stepping under the sign-off's ngspice behaviour, so the sweep steps
-* by 5 mV. The crossings are interpolated on a nearly straight stretch, and 1 mV steps gave the
-* same figures to 2 uV on the schematic at tt.
-dc vd -0.45 0.45 5m
+* comparator j reads OPj - ONj, ideal crossing at (j - 8) x 50 mV, found on 5 mV steps
+tran 0.5u 1.05m 50u 5.556u
 let ideal_mv = -350
 foreach j 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let out_diff = v(op$j) - v(on$j)
-  meas dc vd_$j when out_diff=0 cross=1
+  meas tran vd_$j find v(vd) when out_diff=0 cross=1
   let cross_j\{$j\}_mv = vd_$j * 1e3 - ideal_mv
   print cross_j\{$j\}_mv
   let ideal_mv = ideal_mv + 50

@@ -18,7 +18,8 @@ that xschem writes.
 | `make` | netlists every schematic, builds every layout into build/, runs the matching-intent check and then `signoff run signoff/frontend.toml` |
 | `make test` | runs the unit tests |
 | `make intent` | runs the matching-intent check on every built cell (after the layouts are built) |
-| `make cost` | measures ngspice setup and iteration time on the extracted comparator, alone and 23 times over (after `make`, outside CI) |
+| `make cost` | measures ngspice setup and iteration time under signoff's own ngspice settings, on 1 to 23 extracted comparators and on the amplifier array's sweep (after `make`, outside CI) |
+| `make static-method` | compares the threshold sweeps of the static bench at flash_core scale for accuracy and time (after `make`, outside CI) |
 
 `.ci/run` runs the unit tests, the build, the intent check and sign-off on a fresh machine, and prints the time of each step and the pending list.
 
@@ -41,6 +42,6 @@ SIGNOFF OPEN.
 | signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
 | tests/ | unit tests; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted patches |
 | doc/ | design notes, the design review table and the testbench descriptions |
-| studies/ | cost decks, the time-step and clock-load studies, the linearity study of the interpolating amplifier and the random-size sweep of the primitives, all run outside CI |
+| studies/ | cost decks, the time-step, static-method and clock-load studies, the linearity study of the interpolating amplifier and the random-size sweep of the primitives, all run outside CI |
 
 Nothing drawn is committed. GDS, extracted netlists and simulation output stay in build/.
