@@ -326,7 +326,9 @@ was eased.
        transient. Where it does not close, it names the lever that will close it (the static method,
        the device count of flash_core, the transient step or the scope of the rebuilds).
      - doc/cost.rst, section Projection for the planned CI, and the two-core CI step times in the
-       same note, recorded for each change.
+       same note, recorded for each change. Measured under signoff's own ngspice settings, a static
+       sample on the quasi-static ramp takes 8.4 to 14.8 s at 1909 devices with its setup, and the
+       projection comes to about 39 minutes on two cores.
    * - D2
      - The plan held that the DNL yield row is met once the offset rows are. A threshold Monte Carlo
        with every comparator at the 8 mV offset limit and today's end pull and inner error gives a

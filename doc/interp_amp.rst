@@ -71,8 +71,9 @@ into INP and INN by two controlled sources. The amplifier and its 25 uA bias cur
 supply of their own (Vdda), so ``current_ua`` counts the amplifier with its bias diode and nothing
 else.
 
-A DC sweep of vd from 0 to 100 mV in 0.5 mV steps finds the crossing of OUTP and OUTN, and a second
-sweep of plus and minus 1 mV around it in 10 uV steps refines it. The bench prints:
+A quasi-static ramp of vd from 0 to 100 mV in 1 ms, 1 mV a time step, finds the crossing of OUTP
+and OUTN with the gain and the supply current there (doc/benches.rst, section Quasi-static sweeps).
+The bench prints:
 
 ============== ===================================================================
 Figure         Meaning

@@ -59,11 +59,10 @@ The interp_array bench drives the array from a ladder cell with VREFP at 1.025 V
 one source vd. VBA takes 250 uA from VDD, which is 25 uA for each of the ten bias diodes in
 parallel. The comparators are left off, because their gates draw no current at DC.
 
-A DC sweep of vd from -450 to 450 mV in 5 mV steps gives the zero crossing of every OPj - ONj,
-interpolated between the two nearest points. Under signoff's ngspice settings (ngbehavior=hsa) the
-solver falls back to gmin stepping at nearly every point of the sweep, so the step is kept coarse.
-The crossings sit on nearly straight stretches, and on the schematic at tt a 1 mV step gave the same
-figures to 2 uV (15 s of one core against about 70 s). The bench prints:
+A quasi-static ramp of vd from -450 to 450 mV in 1 ms, 5 mV a time step, gives the zero crossing
+of every OPj - ONj, interpolated between the two nearest points (doc/benches.rst, section
+Quasi-static sweeps). The crossings sit on nearly straight stretches, and on the schematic at tt a
+1 mV step of the earlier DC sweep gave the same figures to 2 uV. The bench prints:
 
 ================ ===========================================================================
 Figure           Meaning
