@@ -124,7 +124,8 @@ the start of the sweep, and then ramps across it in 1 ms. That is hundreds of th
 slower than the circuits' time constants, so each time point is a DC point, and only the slow part
 is saved.
 The maximum time step makes each step move the input by the old sweep step. The array's ramp takes
-3.0 iterations and 4.3 ms a point, against 335 ms for the cold-started points.
+3.0 iterations and 4.3 ms a point, against 335 ms for the cold-started points. At flash_core scale
+a point of the ramp takes 36 ms with KLU (52 ms without), against 2.45 s cold.
 
 A continued point converges in two or three Newton steps, and at the default ``reltol`` of 1e-3 that
 left up to 9 uV in the array's crossings. The amplifier benches therefore set ``reltol=1e-6`` and
