@@ -51,8 +51,6 @@ test:
 EXTRACTED := build/signoff/frontend/netlists
 COST_NETLISTS := comparator interp_array ladder
 COST_CORES ?= 4 5
-comma := ,
-space := $(subst ,, )
 cost:
 	@for cell in $(COST_NETLISTS); do \
 	    test -s $(EXTRACTED)/$$cell.spice || { echo "no extracted $$cell in $(EXTRACTED); run make first" >&2; exit 1; }; \
@@ -64,7 +62,7 @@ cost:
 
 # Threshold sweeps of the static bench at flash_core scale against converged DC windows, outside CI
 static-method:
-	$(PYTHON) studies/static_method.py --cores $(subst $(space),$(comma),$(COST_CORES))
+	$(PYTHON) studies/static_method.py --cores $(COST_CORES)
 
 clean:
 	rm -rf build

@@ -215,8 +215,9 @@ def measure(job, core):
     return summary
 
 
-def run_all(jobs, cores):
-    """The jobs in the order given, at most one on each core at a time."""
+def run_all(jobs, cores, task=None):
+    """task(job, core) for each job, results in the order given, at most one on each core at a time."""
+    task = measure if task is None else task
     free = queue.Queue()
     for core in cores:
         free.put(core)
@@ -224,7 +225,7 @@ def run_all(jobs, cores):
     def pinned(job):
         core = free.get()
         try:
-            return measure(job, core)
+            return task(job, core)
         finally:
             free.put(core)
 

@@ -253,7 +253,7 @@ core 0, the worst error over the 15 thresholds against the windows of the same c
      - tt
      - 302
      - 3.5 s
-     - 17.5 s (two runs at a time)
+     - 17.5 s (two runs at a time, one a core)
      - 6.0 uV
    * - quasi-static ramp, LSB/8 a step
      - tt, ss_1v35_hot, ff_1v65_cold, ss_1v35_hot sample 1
@@ -271,7 +271,7 @@ core 0, the worst error over the 15 thresholds against the windows of the same c
      - ss_1v35_hot
      - 693
      - 
-     - 165 s (four runs at a time)
+     - 165 s (with other runs sharing its core, so only a rough figure)
      - 6.2 uV
 
 The up-and-down ramp of 1 us lags by 1.37 to 1.43 mV each way (the latch follows the input through

@@ -1,6 +1,6 @@
 """Method study for the flash_core static bench: accuracy and cost of threshold sweeps at flash_core scale.
 
-python3 studies/static_method.py [--netlists DIR] [--runs DIR] [--workdir DIR] [--cores 0,1]
+python3 studies/static_method.py [--netlists DIR] [--runs DIR] [--workdir DIR] [--cores 0 1]
 
 The deck holds the 15 extracted comparators in track on the extracted interp_array and ladder
 (about 1900 devices), with the bias of the amplifier benches. Each method finds the 15 latch
@@ -97,11 +97,12 @@ def window_control(centres):
     return "\n".join(lines) + "\n"
 
 
+# Setup is loading plus expansion, as in the cost tool: ngspice-45's expansion time holds the parsing.
 ACCOUNTING = {
-    "setup_s": (r"Netlist loading time = (\S+)", r"Subckt and Param expansion time = (\S+)"),
-    "analysis_s": (r"Total analysis time \(seconds\) = (\S+)",),
-    "iterations": (r"Total iterations = (\S+)",),
-    "points": (r"Transient timepoints = (\S+)",),
+    "setup_s": (cost.FIELDS["loading_s"], cost.FIELDS["expansion_s"]),
+    "analysis_s": (cost.FIELDS["analysis_s"],),
+    "iterations": (cost.FIELDS["total_iterations"],),
+    "points": (cost.FIELDS["transient_points"],),
 }
 
 
@@ -196,13 +197,9 @@ def prepare(args, case, method, head, tail, cells, control=None):
 
 
 def run_all(jobs, cores, reuse):
-    results = {}
-    with ThreadPoolExecutor(len(cores)) as pool:
-        futures = {key: pool.submit(run, folder, cores[index % len(cores)], reuse)
-                   for index, (key, folder) in enumerate(jobs)}
-        for key, future in futures.items():
-            results[key] = future.result()
-    return results
+    keys = [key for key, _ in jobs]
+    found = cost.run_all([folder for _, folder in jobs], cores, lambda folder, core: run(folder, core, reuse))
+    return dict(zip(keys, found))
 
 
 def worst_uv(found, reference):
@@ -214,12 +211,12 @@ def main(argv=None):
     parser.add_argument("--netlists", type=Path, default=Path("build/signoff/frontend/netlists"))
     parser.add_argument("--runs", type=Path, default=Path("build/signoff/frontend/spec"))
     parser.add_argument("--workdir", type=Path, default=Path("build/work/static_method"))
-    parser.add_argument("--cores", default="0,1", help="cores to pin the runs to, one run a core")
+    parser.add_argument("--cores", type=int, nargs="+", default=[0, 1], help="one ngspice run at a time on each")
     parser.add_argument("--cases", default=",".join(CASES))
     parser.add_argument("--methods", default=",".join(METHODS))
     parser.add_argument("--reuse", action="store_true", help="read the logs of earlier runs of unchanged decks")
     args = parser.parse_args(argv)
-    cores = [int(core) for core in args.cores.split(",")]
+    cores = args.cores
     cases = args.cases.split(",")
     methods = args.methods.split(",")
     if "windows" in methods and "ramp_lsb8" not in methods:

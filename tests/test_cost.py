@@ -342,6 +342,30 @@ def test_jobs_run_on_the_given_cores_in_order(tools, monkeypatch):
     assert set(cores) <= {"4", "5"}
 
 
+def test_a_core_never_holds_two_runs_at_once():
+    import threading
+    import time
+
+    busy = set()
+    lock = threading.Lock()
+    clashes = []
+
+    def task(job, core):
+        with lock:
+            if core in busy:
+                clashes.append((job, core))
+            busy.add(core)
+        # the first job is slow, so the later ones queue behind the free core
+        time.sleep(0.05 if job == 0 else 0.005)
+        with lock:
+            busy.discard(core)
+        return job, core
+
+    results = cost.run_all(list(range(8)), [4, 5], task)
+    assert [job for job, _ in results] == list(range(8))
+    assert clashes == []
+
+
 def test_table_has_one_line_a_run():
     summary = dict(label="ramp", devices=663, setup_s=1.05, analysis_s=0.96, iterations=628, points=210,
                    iteration_ms=1.1785, iterations_per_point=2.9905, point_ms=3.5244, gmin=1)
