@@ -7,10 +7,10 @@ XSCHEM_BENCH := xschem -n -s -q -x --tcl 'set undo_type memory; append XSCHEM_LI
 
 CELLS := prim_diffpair prim_mirror prim_resarray prim_guardring prim_tgate prim_pair_sizes prim_mirror_sizes \
          comparator ladder interp_amp interp_array
-BENCHES := tb_latch_offset tb_comparator_levels tb_comparator_supply tb_ladder tb_interp_amp tb_interp_array
+BENCHES := tb_latch_offset tb_comparator_memory tb_comparator_levels tb_comparator_supply tb_ladder tb_interp_amp tb_interp_array
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layouts intent signoff signoff-only test cost static-method clean
+.PHONY: all netlists layouts intent signoff signoff-only test cost static-method crossings clean
 
 all: signoff
 
@@ -63,6 +63,12 @@ cost:
 # Threshold sweeps of the static bench at flash_core scale against converged DC windows, outside CI
 static-method:
 	$(PYTHON) studies/static_method.py --cores $(COST_CORES)
+
+# Comparator benches at the crossings of supply, temperature, process and passives that CI does not
+# run, on the extracted netlist, outside CI; it needs the layouts and netlists of make
+CROSSING_CORES ?= $(COST_CORES)
+crossings:
+	$(PYTHON) studies/crossings.py --cores $(CROSSING_CORES)
 
 clean:
 	rm -rf build

@@ -3,8 +3,10 @@ Testbenches
 
 Every bench is an xschem testbench that netlists to a plain ngspice deck. ``signoff run`` simulates
 the short form on the extracted netlists at the three corners of the specification (tt, ss_1v35_hot
-and ff_1v65_cold), with fixed seeds where a row asks for mismatch. A figure is printed as
-``name = number`` and judged against the row of the same name.
+and ff_1v65_cold), with fixed seeds where a row asks for mismatch. Rows whose name ends in _1v35
+run each corner's process and passives again at 1.35 V, at -40 and at 85 C. A figure is printed as
+``name = number`` and judged against the row of the same name. ``make crossings`` runs the
+comparator's benches outside CI at the crossings of the comparator note.
 
 Code widths are counted for all 16 codes. Code 0 runs from the -400 mV full-scale edge to the first
 threshold and code 15 from the last threshold to +400 mV. DNL is each width over 50 mV, minus one,
@@ -22,13 +24,22 @@ and a code is missing when its width is zero or less.
      - comparator
      - Transient trip-point search at 500 MS/s, 40 seeds at ss_1v35_hot for the offset, plus the
        decision time and the latch low level against the driver trip point at every corner.
-     - built, rows ``comparator_offset``, ``comparator_decision`` and ``comparator_low_margin``
+     - built, rows ``comparator_offset``, ``comparator_decision``, ``comparator_decision_1v35`` and
+       ``comparator_low_margin``
+   * - comparator_memory
+     - comparator
+     - The same trip-point search after a low and after a high decision, without mismatch. Half the
+       difference of the two trip points is the memory of the previous decision.
+     - built, rows ``comparator_memory`` and ``comparator_memory_1v35``
    * - comparator_supply
      - comparator
-     - 20 ns at 500 MS/s at tt with a held input of plus and minus 50 mV that changes sign at the
-       start of every track phase. The average current from the comparator's own VDD over the last
-       eight periods is printed only if the decision alternated in every latch phase.
-     - built, row ``comparator_supply``
+     - 20 ns at 500 MS/s with a held input of 400 mV and then 50 mV that changes sign at the start of
+       every track phase. Checks that the decision alternates in every latch phase, reads both outputs
+       at the end of each track phase against a bubble NAND replica, and prints the average current
+       from the comparator's own VDD over the last eight periods of the 50 mV run only if the decision
+       alternated.
+     - built, rows ``comparator_toggle``, ``comparator_toggle_1v35``, ``comparator_track_high``,
+       ``comparator_track_high_1v35`` and ``comparator_supply`` (tt)
    * - comparator_levels
      - comparator
      - Operating point in track, latch low level and a replica of the first inverter, for the stack

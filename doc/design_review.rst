@@ -49,8 +49,8 @@ Findings
      - Thresholds are read at the latch outputs in track. The latch_offset bench bounds the
        cross-coupled pair at ss_1v35_hot, and one whole-core transient on a fixed seed is compared with
        the static thresholds of the same seed.
-     - latch_offset bench of the comparator, rows comparator_offset (met after extraction, 5.3 mV
-       at ss_1v35_hot) and comparator_decision (met after extraction, 446 ps at ss_1v35_hot).
+     - latch_offset bench of the comparator, rows comparator_offset (met after extraction, 5.4 mV
+       at ss_1v35_hot) and comparator_decision (met after extraction, 485 ps at ss_1v35_hot).
        Static-against-transient comparison test, which needs flash_core and the static bench
        (pending rows ``release:cell:flash_core`` and ``release:bench:static``).
    * - O4
@@ -156,10 +156,12 @@ Findings
        part of the previous decision at the strobe.
      - major
      - The cross pair is 16/0.38 um with about 60 fF a node, for a 60 ps regeneration constant. An
-       equalising switch clears the latch at the start of track. The compact comparator draws the
-       cross pair at 10/0.3 um, and its offset stays inside the comparator_offset row.
-     - latch_offset bench, rows comparator_offset (met after extraction, 5.3 mV) and
-       comparator_decision (met after extraction, 446 ps at ss_1v35_hot).
+       equalising switch clears the latch at the start of track. The compact comparator drew the
+       cross pair at 10/0.3 um, and the crossing repair at 10/0.15 um with pfet equaliser and
+       precharge devices on EQB. Its offset stays inside the comparator_offset row.
+     - latch_offset bench, rows comparator_offset (met after extraction, 5.4 mV) and
+       comparator_decision (met after extraction, 485 ps at ss_1v35_hot). comparator_memory bench,
+       rows comparator_memory and comparator_memory_1v35 (met after extraction, at most 3.1 mV).
    * - B5
      - The channel charge of the T/H switches changes by about 115 fF per volt. Half-size dummies
        cancel it only when the charge splits evenly, and a 40/60 split gives 8 mV at the end
@@ -247,11 +249,11 @@ comparator and cost notes, and the plan was fixed. Nothing in the specification 
      - critical
      - The row is 250 uA, and the 48 uA of the four inverters comes first. The amplifiers give up
        0.06 mA each so that the power table still closes. The inverters turned out to need their
-       current for speed (comparator note, section From the first comparator to this one), so the
+       current for speed (comparator note, section From the first comparator to the compact one), so the
        preamplifier gave up 60 uA with a wider input pair and the latch tail 40 uA with larger
        loads.
-     - comparator_supply row (met after extraction, 245.3 uA) and comparator_offset row (met
-       after extraction, 5.3 mV at ss_1v35_hot).
+     - comparator_supply row (met after extraction, 242.0 uA with the crossing repair) and
+       comparator_offset row (met after extraction, 5.4 mV at ss_1v35_hot).
    * - C2
      - 10 fF of wiring on each latch node still misses 500 ps at ss_1v35_hot. The schematic and
        both extracted layouts lie on one line of about 5 ps a fF at tt and 7 ps a fF at ss, so 10 fF
@@ -261,8 +263,9 @@ comparator and cost notes, and the plan was fixed. Nothing in the specification 
        reached 19.5 and 20.1 fF, a third of it from the devices' own stripes and buses, so the row
        is met through the devices: a cross pair of 10/0.3 um, a latch input pair of 8 um a side,
        and a first inverter that drives D faster.
-     - comparator_decision row after extraction at every corner (met, 446 ps at ss_1v35_hot, 302 ps
-       at tt, 224 ps at ff_1v65_cold).
+     - comparator_decision row after extraction at every corner (met, 485 ps at ss_1v35_hot, 341 ps
+       at tt, 253 ps at ff_1v65_cold, after the crossing repair, whose latch nodes carry 25 fF of
+       wiring), and comparator_decision_1v35 at 1.35 V, -40 and 85 C.
    * - C3
      - At 90 devices a comparator flash_core comes to about 2000 devices, not 1100, and the fft is a
        full 72-sample transient. The benches alone take about 78 CPU minutes and the whole CI about
@@ -283,8 +286,9 @@ comparator and cost notes, and the plan was fixed. Nothing in the specification 
      - Clocking from summed gate loads (1.8 mW), NANDs 0.25 mW, amplifiers at 0.42 mA, total
        14.45 mW. The measured gate loads are 0.65 pF, and with the assumed wiring and buffer load
        the line is 1.62 pF (1.83 mW).
-     - Power note, line by line, closing at 14.12 mW with the amplifiers measured after extraction. Power row of the fft bench (pending row
-       ``frontend:spec:power*``).
+     - Power note, line by line, at 14.56 mW with the amplifiers measured after extraction, 0.06 mW
+       over the plan's 14.5 mW since the pfet equaliser of the crossing repair raised the EQB load.
+       Power row of the fft bench (pending row ``frontend:spec:power*``).
    * - C5
      - A common-centroid row mirrored about the cell's axis maps A onto A, so its two nets cannot
        also be mirror twins.
@@ -292,7 +296,7 @@ comparator and cost notes, and the plan was fixed. Nothing in the specification 
      - Twin routes between the mirrored halves, and inside a common-centroid row each group tapped
        from both ends.
      - The block composer's twin check, which refuses a cell whose twin nets differ by more than
-       2 um on a layer (the comparator's differ by 1.5 um), with its unit tests. comparator_offset
+       2 um on a layer (the comparator's differ by 1.7 um), with its unit tests. comparator_offset
        row. The matching-intent check, run by CI on every built cell, holds the comparator's
        common-centroid rows to their centroids. It does not read how each group is tapped, so the
        both-ends tapping has no check of its own.
@@ -355,8 +359,10 @@ was eased.
        full-scale held step the threshold must lie within LSB/4 of the static threshold, with EQ and
        the latch pole included. The memory row at ss 1.35 V -40 C sets the least EQ width, and the
        chain settling row sets the largest.
-     - Not built yet. The chain settling row comes with the repair of the interpolating amplifier,
-       the memory row with the repair of the comparator, and the EQ width rows with the clock cell.
+     - Memory rows comparator_memory and comparator_memory_1v35 (met after extraction, at most
+       3.1 mV, at ss 1.35 V -40 C, with a 300 ps EQB pulse). The chain settling row is not built yet
+       and comes with the repair of the interpolating amplifier, and the EQB width rows with the
+       clock cell.
    * - D4
      - The fault predictions were made before the cells. From today's cells the comparator gives
        about 2.6 mV at the flash input and a quarter-width preamplifier pair about 5.3 mV, and that
@@ -380,5 +386,8 @@ was eased.
      - major
      - A change to the comparator made within the amplifier repair runs the comparator's rows and its
        crossing study again.
-     - Not built yet. It comes with the repair of the interpolating amplifier. The crossing study is
-       not run yet (pending row ``release:study:crossings``).
+     - The comparator's crossing study (``make crossings``, comparator note, section Memory and the
+       crossings) runs the comparator's benches at the six crossings, all met, and its toggle rows
+       run in CI at every corner and at 1.35 V, -40 and 85 C. The rerun after a change within the
+       amplifier repair is not done yet, and the amplifier part of the crossing study is not built
+       (pending row ``release:study:crossings``).

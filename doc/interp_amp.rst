@@ -105,15 +105,18 @@ Results
 
 The schematic figures come from ``signoff sim signoff/frontend.toml interp_amp --schematic -j 2``
 (three corners, and 40 mismatch samples at ss_1v35_hot), the extracted ones from
-``signoff run signoff/frontend.toml``, both with the sizes above.
+``signoff run signoff/frontend.toml``, both with the sizes above. The bandwidth figures are from the
+runs with the comparator of the crossing repair on the outputs (``signoff sim
+build/crossings/crossings.toml interp_amp --schematic --samples 0`` at each corner, and the sign-off
+run), and the others from the runs before it.
 
 =================== ===== ====================== ====================== ====================== =====================================
 Figure              Unit  tt                     ss_1v35_hot            ff_1v65_cold           Limit
                           (schematic / layout)   (schematic / layout)   (schematic / layout)
 =================== ===== ====================== ====================== ====================== =====================================
 gain                      2.080 / 2.084          2.129 / 2.133          2.043 / 2.048          at least 1.7, and 2.0 at tt, met
-bw_ghz                GHz 1.040 / 0.784                                                        at least 1.6 at tt, missed
-bw_ghz                GHz 1.040 / 0.784          0.836 / 0.639          1.326 / 0.989          at least 0.8, missed at tt and ss
+bw_ghz                GHz 1.053 / 0.790                                                        at least 1.6 at tt, missed
+bw_ghz                GHz 1.053 / 0.790          0.843 / 0.643          1.348 / 0.998          at least 0.8, missed at tt and ss
 offset sigma, 40    mV                           4.31 / 4.02                                   at most 4.6, met
 current_ua          uA    400.3 / 400.3                                                        at most 420 at tt, met
 =================== ===== ====================== ====================== ====================== =====================================
@@ -126,7 +129,7 @@ its input. The comparator has not been run at this common mode yet.
 Extraction costs a quarter of the bandwidth. Magic finds 33 fF of wiring on OUTP and 36 fF on OUTN:
 the 12 um drain stripes of the eight MA units on each output, the output buses that span both
 quads, and the riser to the loads. The two comparator inputs of the load bring their own extracted
-wiring too. With 0.64 GHz at ss_1v35_hot, five time constants take 1.25 ns, longer than the 1 ns of
+wiring too. With 0.643 GHz at ss_1v35_hot, five time constants take 1.25 ns, longer than the 1 ns of
 a half period, so interp_bandwidth and interp_settling stand in the pending list.
 
 Bandwidth and offset

@@ -4,7 +4,7 @@ Power
 The front end draws most of its power as steady current. The ten interpolating amplifiers and the
 preamplifier and latch tails of the 15 comparators run from VDD all the time, and the bias block and
 the ladder add a little more. The rest is switching power. Every period the clock buffers swing the
-gates of the comparator switches (MTS, MLS and MEQ) and of the track-and-hold switches and their
+gates of the comparator switches (MTS, MLS, and the MEQ and MPR pfets on EQB) and of the track-and-hold switches and their
 dummies, and the bubble NANDs switch because the comparator outputs return high in every track
 phase. The specification's power row allows 15 mW at tt (1.5 V, 27 C), and the front-end plan
 (section Budgets) closes its table at 14.5 mW or less to keep some margin.
@@ -21,14 +21,14 @@ ngspice. The amplifiers were sized for what was left and are now measured.
      - power
      - from
      - kind
-   * - 15 comparators, 245.3 uA each
-     - 3.68 mA
-     - 5.52 mW
+   * - 15 comparators, 242.0 uA each
+     - 3.63 mA
+     - 5.45 mW
      - comparator_supply row of ``signoff run signoff/frontend.toml``
      - measured
-   * - clock buffers, EQ pulse generator and switch gates, 1.62 pF at 500 MHz
-     - 1.22 mA
-     - 1.83 mW
+   * - clock buffers, EQB pulse generator and switch gates, 2.08 pF at 500 MHz
+     - 1.56 mA
+     - 2.34 mW
      - studies/clock_load.spice, ngspice at tt, plus wiring and buffer load
      - gates measured, wiring and buffer load estimated
    * - bubble NANDs, 15 bits switching every period
@@ -47,31 +47,34 @@ ngspice. The amplifiers were sized for what was left and are now measured.
      - interp_current row of the interp_amp bench after extraction, 400.3 uA at tt
      - measured
    * - total
-     - 9.41 mA
-     - 14.12 mW
+     - 9.70 mA
+     - 14.56 mW
      -
      -
 
-The amplifiers must be sized for 0.42 mA each, the current of the front-end plan. The table closes
-at 14.5 mW with at most 0.425 mA an amplifier. The 0.48 mA of finding O5 in the design review of the
-front-end plan does not fit, because it would bring the total to 15.32 mW, above the specification.
-At 14.12 mW the front end is 0.88 mW (about 6 %) under the 15 mW power row. The fft bench reads that
+The amplifiers were sized for 0.42 mA each, the current of the front-end plan. The 0.48 mA of
+finding O5 in the design review of the front-end plan does not fit, because it would bring the
+total above the specification. At 14.56 mW the front end is 0.44 mW (about 3 %) under the 15 mW
+power row, but 0.06 mW over the plan's 14.5 mW. The clock line breaks it: the pfet equaliser and
+precharge that the comparator's crossing repair brought put 27.7 fF of gate on EQB in each
+comparator instead of 8.6 fF, and their EQB wiring is 9.9 fF instead of 5.5 fF, which together add
+0.51 mW. The fft bench reads that
 row with a sine that toggles about half of the bubble logic, so it should read a little less than
 this table.
 
 Comparators
 -----------
 
-Each comparator draws 245.3 uA at tt, the comparator_supply row of ``signoff run
+Each comparator draws 242.0 uA at tt, the comparator_supply row of ``signoff run
 signoff/frontend.toml`` on the extracted comparator. That figure is the average supply current over
 eight 500 MHz periods with the decision toggling every cycle and 15 fF on each output. It leaves out
-the bias diodes and the clock and EQ drive, which come from ideal sources in that bench and are
-counted in the lines below. Fifteen comparators draw 3.68 mA, or 5.52 mW.
+the bias diodes and the clock and EQB drive, which come from ideal sources in that bench and are
+counted in the lines below. Fifteen comparators draw 3.63 mA, or 5.45 mW.
 
 Clocking
 --------
 
-CLK, CLKB and EQ each make one full swing a period, so each net costs C V^2 f. The T/H
+CLK, CLKB and EQB each make one full swing a period, so each net costs C V^2 f. The T/H
 tracks while CLK is low, so its nfets are driven from CLKB and its pfets from CLK, and each dummy
 from the opposite phase of its switch. We measured the effective gate capacitance of every switch
 type with studies/clock_load.spice in ngspice at tt. Each gate is driven 0 to 1.5 V at 500 MHz with
@@ -104,13 +107,13 @@ within 0.3 %. The bodies are at ground for the nfets and at VDD for the pfets.
      - 17.43
      - 11.62
      - 13.1
-   * - MEQ, nfet_01v8_lvt
-     - 2.5/0.15, 4
-     - EQ
-     - 0.7 V
-     - 12.87
-     - 8.58
-     - 9.7
+   * - MEQ and MPR, pfet_01v8_lvt
+     - 5/0.35, 2 and 3/0.35, 2
+     - EQB
+     - 1.2 V (MPR source at VDD)
+     - 41.54
+     - 27.69
+     - 31.2
    * - T/H switch, nfet_01v8_lvt
      - 20/0.15, 1
      - CLKB
@@ -154,16 +157,16 @@ The gate loads add up by net as follows. Both T/H inputs (INP and INN) are count
    * - CLKB
      - 15 MLS, 2 T/H nfets, 4 T/H pfet dummies
      - 261.8
-   * - EQ
-     - 15 MEQ
-     - 128.7
+   * - EQB
+     - 15 MEQ and MPR pairs
+     - 415.4
    * - total
      -
-     - 652.3 (0.73 mW)
+     - 939.0 (1.06 mW)
 
 The design review of the front-end plan (section "Review of the compact-comparator change", finding
-C4) counted 0.66 pF for the comparator switches and 0.37 pF for the T/H. We measure 0.48 and
-0.17 pF. The difference is that the review took the full oxide capacitance. A switch whose source
+C4) counted 0.66 pF for the comparator switches and 0.37 pF for the T/H. With the nfet equaliser
+of that time we measured 0.48 and 0.17 pF, and the comparator switches are now 0.77 pF. The difference is that the review took the full oxide capacitance. A switch whose source
 and drain sit at a fixed level is inverted only over the part of the swing beyond that level and a
 threshold, so its effective capacitance over a 0 to 1.5 V swing is well below Cox W L. This shows
 most in the T/H switches at 0.8 V. For comparison, MTS has 10 um by 0.15 um of gate, and the
@@ -172,11 +175,11 @@ draws 7 % more with both its drain and source at ground.
 
 The wiring and the buffers' own load are estimates, not measurements, until the clock tree is drawn.
 Only the wiring inside the comparator is taken from a layout, the extracted netlist that
-``signoff run signoff/frontend.toml`` writes for the comparator (every capacitor on CLK, CLKB and EQ
+``signoff run signoff/frontend.toml`` writes for the comparator (every capacitor on CLK, CLKB and EQB
 summed). We assume the
-comparators sit side by side at the drawn width of 29.9 um, with CLK, CLKB and EQ running along the
-row on met4 at 0.25 fF per um. The buffer chains and the EQ pulse generator add their own input and
-output capacitance, which we take as 30 % of the load they drive.
+comparators sit side by side at a pitch of 30 um (the cell is 29.0 um wide), with CLK, CLKB and EQB
+running along the row on met4 at 0.25 fF per um. The buffer chains and the EQB pulse generator add
+their own input and output capacitance, which we take as 30 % of the load they drive.
 
 .. list-table::
    :header-rows: 1
@@ -185,10 +188,10 @@ output capacitance, which we take as 30 % of the load they drive.
      - capacitance (fF)
      - basis
    * - switch gates
-     - 652
+     - 939
      - measured, table above
-   * - clock wiring inside 15 comparators (CLK 2.50, CLKB 2.57, EQ 5.53 fF each)
-     - 159
+   * - clock wiring inside 15 comparators (CLK 2.35, CLKB 2.42, EQB 9.86 fF each)
+     - 219
      - extracted comparator of the sign-off run
    * - three nets along the row, 30 um a comparator at 0.25 fF/um
      - 338
@@ -196,17 +199,15 @@ output capacitance, which we take as 30 % of the load they drive.
    * - runs from the buffers to the T/H and to the row, 400 um at 0.25 fF/um
      - 100
      - assumed
-   * - buffers and EQ pulse generator, 30 % of the 1249 fF they drive
-     - 375
+   * - buffers and EQB pulse generator, 30 % of the 1596 fF they drive
+     - 479
      - assumed
    * - total
-     - 1623 (1.83 mW)
+     - 2075 (2.34 mW)
      -
 
-This comes to 1.62 pF, near the 1.6 pF and 1.8 mW of the front-end plan. The measured gates are
-0.38 pF below the review's count, and the wiring and buffer load we assume (0.97 pF) are 0.40 pF
-above the 0.57 pF that the review left for them. Every 0.1 pF on the clock nets costs 0.11 mW, or
-7.5 uA an amplifier.
+This comes to 2.08 pF and 2.34 mW, above the 1.6 pF and 1.8 mW of the front-end plan, because of
+the EQB line. Every 0.1 pF on the clock nets costs 0.11 mW, or 7.5 uA an amplifier.
 
 Bubble NANDs
 ------------
@@ -266,9 +267,10 @@ into the front end and the mirrors that make VBN and VBP) is not drawn, so it ke
 Interpolating amplifiers
 ------------------------
 
-The other lines add up to 8.12 mW. That leaves 6.38 mW under 14.5 mW, or 4.25 mA for the ten
-amplifiers, 0.425 mA each. The plan's 0.42 mA fits with 0.08 mW to spare (0.07 pF of clock load),
-so the amplifiers are sized for 0.42 mA at tt. The drawn amplifier draws 400.3 uA at tt after
+When the amplifiers were sized, the other lines added up to 8.12 mW, which left 6.38 mW under
+14.5 mW, or 0.425 mA an amplifier, so the amplifiers were sized for 0.42 mA at tt. With the
+repaired comparator the other lines add up to 8.55 mW, which leaves 0.397 mA an amplifier under
+14.5 mW, against the 0.400 mA they draw. The drawn amplifier draws 400.3 uA at tt after
 extraction, its VBA feed included (``signoff run signoff/frontend.toml``, row interp_current), because
 its pair tails sit near 0.2 V against the 0.55 V of the bias diode and carry about 90 uA each rather
 than 100 uA.
@@ -285,4 +287,4 @@ runs it on one thread in about a second:
    sed "s|@PDK_ROOT@|${PDK_ROOT:-/opt/pdk}|" studies/clock_load.spice | ngspice -b
 
 It prints the rising and falling charge, capacitance and driver power of each device, the gate load
-of CLK, CLKB and EQ, and the charge of one bubble bit a period with its power for 15 bits.
+of CLK, CLKB and EQB, and the charge of one bubble bit a period with its power for 15 bits.

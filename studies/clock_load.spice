@@ -23,7 +23,7 @@ XM d g s b sky130_fd_pr__pfet_01v8_lvt L={length} W={width} nf=1 ad={width*0.29}
 * rails and held source and drain levels
 VDD VDD 0 {vdd}
 VTAIL TAIL 0 0.3
-VLATCH LATCH 0 0.7
+VLATCH LATCH 0 1.2
 VCM CM 0 0.8
 
 * gate drives, 500 MHz with 30 ps edges
@@ -41,7 +41,9 @@ VGATEP GGATEP 0 PULSE(0 {vdd} 100p 30p 30p 970p 2n)
 * comparator switches, as drawn in one comparator
 XMTS TAIL GMTS 0 0 nfet width=5 length=0.15 units=2
 XMLS TAIL GMLS 0 0 nfet width=5 length=0.15 units=2
-XMEQ LATCH GMEQ LATCH 0 nfet width=2.5 length=0.15 units=4
+* equaliser and precharge pfets on EQB, latch nodes near their track level
+XMEQ LATCH GMEQ LATCH VDD pfet width=5 length=0.35 units=2
+XMPR LATCH GMEQ VDD VDD pfet width=3 length=0.35 units=2
 
 * track-and-hold switches of one input, at the input common mode
 XSWITCHN CM GSWITCHN CM 0 nfet width=20 length=0.15
@@ -121,7 +123,7 @@ let eq_ff = -15 * q_vmeq * 1e15 / swing
 let gates_ff = clk_ff + clkb_ff + eq_ff
 let gates_mw = gates_ff * 1e-15 * swing * swing * frequency * 1e3
 echo
-echo "CLK $&clk_ff fF, CLKB $&clkb_ff fF, EQ $&eq_ff fF"
+echo "CLK $&clk_ff fF, CLKB $&clkb_ff fF, EQB $&eq_ff fF"
 echo "clock gate load $&gates_ff fF, $&gates_mw mW"
 
 * one bubble bit over a whole period

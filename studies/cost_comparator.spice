@@ -21,14 +21,14 @@ XBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 m=1
 * clocks: track while CLK is high, equalise at the start of track
 VCLK CLK 0 PULSE(0 1.5 0 20p 20p 980p 2n)
 VCLKB CLKB 0 PULSE(1.5 0 0 20p 20p 980p 2n)
-VEQ EQ 0 PULSE(0 1.5 0 20p 20p 150p 2n)
+VEQB EQB 0 PULSE(1.5 0 0 20p 20p 300p 2n)
 
 * input alternating by 50 mV around VDD - 0.34 V, so that the decision toggles every cycle
 VINP INP 0 PULSE(1.185 1.135 0 20p 20p 1.98n 4n)
 VINN INN 0 PULSE(1.135 1.185 0 20p 20p 1.98n 4n)
 
 * comparators, all on the same inputs
-XDUT@INDEX@ INP INN CLK CLKB EQ VBN VBP OUTP@INDEX@ OUTN@INDEX@ VDD 0 comparator
+XDUT@INDEX@ INP INN CLK CLKB EQB VBN VBP OUTP@INDEX@ OUTN@INDEX@ VDD 0 comparator
 
 * two cycles at the 20 ps maximum step of the flash_core transients
 .tran 20p 4n 0 20p

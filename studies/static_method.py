@@ -54,7 +54,7 @@ XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1 m=1
 """
 
 # latches held in track: CLK high, CLKB and EQ low
-COMPARATOR = "xc{j:02d} op{j:02d} on{j:02d} vdd 0 0 vbn vbp q{j:02d}p q{j:02d}n vdd 0 comparator"
+COMPARATOR = "xc{j:02d} op{j:02d} on{j:02d} vdd 0 vdd vbn vbp q{j:02d}p q{j:02d}n vdd 0 comparator"
 
 NODESETS = ".nodeset v(vba)=0.55 v(vbn)=0.55 v(vbp)={vdd-0.62}\n"
 TIGHT = ".options reltol=1e-6 vntol=1e-9\n"

@@ -215,3 +215,76 @@ def test_balanced_pair_buses_span_the_row(probe_dir):
     placed = row.draw(Script("t"), (0, 0), shapes)
     spans = {bus.net: (bus.rect.x1, bus.rect.x2) for bus in placed.buses if bus.net in ("OUTA", "OUTB")}
     assert spans["OUTA"] == spans["OUTB"]
+
+
+# jogs and wells
+
+def risers_too_close(route):
+    """Pairs of a route's risers that overlap in height, are not in line and lie closer than the spacing."""
+    close = []
+    for index, first in enumerate(route.risers):
+        for second in route.risers[index + 1:]:
+            if first.x1 == second.x1 or first.y2 <= second.y1 or second.y2 <= first.y1:
+                continue
+            gap = max(second.x1 - first.x2, first.x1 - second.x2)
+            if gap < fp.METAL_SPACING:
+                close.append((micrometres(first.cx), micrometres(second.cx)))
+    return close
+
+
+@pytest.mark.parametrize("offset", [0.05, 0.19, 0.3])
+def test_a_jog_keeps_clear_of_its_own_spine(offset):
+    # two buses whose spans end near each other share no column, so one reaches the spine by a jog
+    router = fp._Router(Script("t"), (units(-20), units(20)), 0, units(20))
+    lower = Rect(units(-3), 0, units(0), units(0.26))
+    upper = Rect(units(offset), units(6), units(3), units(6.26))
+    result = router.route("OUT", [(lower, (lower.x1, lower.x2)), (upper, (upper.x1, upper.x2))])
+    assert len(result.risers) >= 2
+    assert risers_too_close(result) == []
+    assert all(rect.width * rect.height >= units(0.38) * units(0.64) for rect in result.trunks)
+
+
+class Painted:
+    def __init__(self):
+        self.shapes = []
+
+    def paint(self, layer, rect):
+        self.shapes.append((layer, rect))
+
+
+def well(x1, y1, x2, y2):
+    return Rect(units(x1), units(y1), units(x2), units(y2))
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_wells_corner_to_corner_just_inside_the_spacing_are_bridged(swap):
+    # corner distance sqrt(0.8^2 + 0.98^2) = 1.265 um, under the 1.27 um rule
+    wells = [well(0, 0, 5, 5), well(5.8, 5.98, 10, 10)]
+    script = Painted()
+    fp._join_wells(script, wells[::-1] if swap else wells)
+    assert len(script.shapes) == 1
+    layer, bridge = script.shapes[0]
+    assert layer == "nwell"
+    assert bridge.x1 < units(5) and bridge.x2 > units(5.8) and bridge.y1 < units(5) and bridge.y2 > units(5.98)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_wells_corner_to_corner_just_past_the_spacing_are_left_apart(swap):
+    # sqrt(0.8^2 + 0.99^2) = 1.273 um
+    wells = [well(0, 0, 5, 5), well(5.8, 5.99, 10, 10)]
+    script = Painted()
+    fp._join_wells(script, wells[::-1] if swap else wells)
+    assert script.shapes == []
+
+
+def test_a_corner_bridge_over_a_tap_ring_is_refused():
+    wells = [well(0, 0, 5, 5), well(5.8, 5.9, 10, 10)]
+    tap = well(5.2, 1, 9, 5.5)
+    with pytest.raises(LayoutError, match=r"two n-wells meet corner to corner beside a p-tap ring at \(5.40, 5.45\) um"):
+        fp._join_wells(Painted(), wells, [tap])
+
+
+def test_facing_wells_are_joined_over_their_common_span():
+    script = Painted()
+    fp._join_wells(script, [well(0, 0, 5, 5), well(6, 2, 10, 8)])
+    assert script.shapes == [("nwell", well(5, 2, 6, 5))]

@@ -7,11 +7,13 @@ E {}
 T {Preamplifier} -120 -400 0 0 0.5 0.5 {}
 T {Latch} 1040 -400 0 0 0.5 0.5 {}
 T {Driver} 2240 -400 0 0 0.5 0.5 {}
+T {Precharge} 1060 -270 0 0 0.3 0.3 {}
+T {Kickback cancel} 1620 60 0 0 0.3 0.3 {}
 C {ipin.sym} -300 200 0 0 {name=p1 lab=INP}
 C {ipin.sym} 300 200 0 1 {name=p2 lab=INN}
 C {ipin.sym} 1040 290 0 0 {name=p3 lab=CLK}
 C {ipin.sym} 1040 90 0 0 {name=p4 lab=CLKB}
-C {ipin.sym} 1780 -130 0 1 {name=p5 lab=EQ}
+C {ipin.sym} 1780 -130 0 1 {name=p5 lab=EQB}
 C {ipin.sym} -120 290 0 0 {name=p6 lab=VBN}
 C {ipin.sym} -520 -240 0 0 {name=p7 lab=VBP}
 C {opin.sym} 2200 -180 0 0 {name=p8 lab=OUTP}
@@ -67,7 +69,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -480 -240 0 0 {name=MPB1
-W=3
+W=2
 L=0.5
 nf=1
 mult=2
@@ -79,7 +81,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 -240 0 1 {name=MPB2
-W=3
+W=2
 L=0.5
 nf=1
 mult=2
@@ -91,7 +93,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=MLI1
-W=4
+W=6
 L=0.3
 nf=1
 mult=2
@@ -103,7 +105,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 1 {name=MLI2
-W=4
+W=6
 L=0.3
 nf=1
 mult=2
@@ -127,9 +129,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 370 0 0 {name=MTC
-W=48
+W=32
 L=0.5
-nf=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -140,7 +142,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 1 {name=MLX1
 W=5
-L=0.3
+L=0.15
 nf=1
 mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -152,7 +154,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MLX2
 W=5
-L=0.3
+L=0.15
 nf=1
 mult=2
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
@@ -175,9 +177,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 170 0 0 {name=MLC
-W=128
+W=160
 L=0.5
-nf=8
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -293,22 +295,22 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 -230 0 0 {name=RL1A
-L=3.45
+L=2.95
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 840 -130 0 0 {name=RL1B
-L=3.45
+L=2.95
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1360 -230 0 1 {name=RL2A
-L=3.45
+L=2.95
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1360 -130 0 1 {name=RL2B
-L=3.45
+L=2.95
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -336,11 +338,59 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 -130 0 1 {name=MEQ1
-W=2.5
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 -130 0 1 {name=MEQ1
+W=5
+L=0.35
 nf=1
-mult=2
+mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1740 10 0 1 {name=MEQ2
+W=5
+L=0.35
+nf=1
+mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -190 0 1 {name=MPR1
+W=3
+L=0.35
+nf=1
+mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 -190 0 0 {name=MPR2
+W=3
+L=0.35
+nf=1
+mult=1
+ad="'W * 0.29'" pd="'2*(W + 0.29)'"
+as="'W * 0.29'" ps="'2*(W + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 160 0 0 {name=MN1
+W=5
+L=0.3
+nf=1
+mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -348,11 +398,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 10 0 1 {name=MEQ2
-W=2.5
-L=0.15
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 160 0 1 {name=MN2
+W=5
+L=0.3
 nf=1
-mult=2
+mult=1
 ad="'W * 0.29'" pd="'2*(W + 0.29)'"
 as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -462,13 +512,14 @@ N 980 -100 980 -280 {lab=L1}
 N 980 -280 1720 -280 {lab=L1}
 N 1720 -280 1720 -160 {lab=L1}
 N 1720 40 1580 40 {lab=L1}
-N 1720 10 1580 10 {lab=VSS}
-N 1760 10 1780 10 {lab=EQ}
+N 1720 10 1680 10 {lab=VDD}
+N 1760 10 1780 10 {lab=EQB}
 N 1380 -230 1400 -230 {lab=VSS}
 N 1400 -230 1400 -130 {lab=VSS}
 N 1400 -130 1380 -130 {lab=VSS}
-N 1400 -130 1720 -130 {lab=VSS}
-N 1760 -130 1780 -130 {lab=EQ}
+N 1680 -130 1720 -130 {lab=VDD}
+N 1400 -130 1500 -130 {lab=VSS}
+N 1760 -130 1780 -130 {lab=EQB}
 N 1720 -40 1720 -20 {lab=L2}
 N 1480 -100 1600 -100 {lab=L2}
 N 1600 -100 1600 -40 {lab=L2}
@@ -527,8 +578,8 @@ C {lab_pin.sym} 1040 170 0 0 {name=l6 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1040 370 0 0 {name=l7 sig_type=std_logic lab=VBN}
 C {lab_wire.sym} 800 -170 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 40 0 0 {name=l9 sig_type=std_logic lab=L1}
-C {lab_pin.sym} 1580 10 0 0 {name=l10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1780 10 0 1 {name=l11 sig_type=std_logic lab=EQ}
+C {lab_pin.sym} 1680 10 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 10 0 1 {name=l11 sig_type=std_logic lab=EQB}
 C {lab_wire.sym} 1500 -130 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -130 0 0 0 {name=l13 sig_type=std_logic lab=P1}
 C {lab_wire.sym} 400 30 0 0 {name=l14 sig_type=std_logic lab=P2}
@@ -545,3 +596,35 @@ C {lab_wire.sym} 1100 130 0 0 {name=l24 sig_type=std_logic lab=LC}
 C {lab_wire.sym} 1100 330 0 0 {name=l25 sig_type=std_logic lab=TC}
 C {lab_wire.sym} 2050 -180 0 0 {name=l26 sig_type=std_logic lab=D1}
 C {lab_wire.sym} 2550 -180 0 1 {name=l27 sig_type=std_logic lab=D2}
+N 1100 -220 1100 -240 {lab=VDD}
+N 1100 -240 1140 -240 {lab=VDD}
+N 1140 -240 1180 -240 {lab=VDD}
+N 1180 -240 1180 -220 {lab=VDD}
+N 1100 -190 1080 -190 {lab=VDD}
+N 1180 -190 1200 -190 {lab=VDD}
+N 1140 -190 1140 -150 {lab=EQB}
+N 1100 -160 1100 -140 {lab=L1}
+N 1180 -160 1180 -140 {lab=L2}
+N 1640 160 1620 160 {lab=P2}
+N 1680 130 1680 110 {lab=L1}
+N 1680 190 1680 210 {lab=L1}
+N 1680 160 1720 160 {lab=VSS}
+N 1840 160 1860 160 {lab=P1}
+N 1800 130 1800 110 {lab=L2}
+N 1800 190 1800 210 {lab=L2}
+N 1800 160 1760 160 {lab=VSS}
+C {lab_pin.sym} 1140 -240 3 0 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1080 -190 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 -190 0 1 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1140 -150 1 0 {name=l31 sig_type=std_logic lab=EQB}
+C {lab_pin.sym} 1100 -140 1 0 {name=l32 sig_type=std_logic lab=L1}
+C {lab_pin.sym} 1180 -140 1 0 {name=l33 sig_type=std_logic lab=L2}
+C {lab_pin.sym} 1620 160 0 0 {name=l34 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 1680 110 3 0 {name=l35 sig_type=std_logic lab=L1}
+C {lab_pin.sym} 1680 210 1 0 {name=l36 sig_type=std_logic lab=L1}
+C {lab_pin.sym} 1720 160 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 160 0 1 {name=l38 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1800 110 3 0 {name=l39 sig_type=std_logic lab=L2}
+C {lab_pin.sym} 1800 210 1 0 {name=l40 sig_type=std_logic lab=L2}
+C {lab_pin.sym} 1760 160 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1680 -130 0 0 {name=l42 sig_type=std_logic lab=VDD}

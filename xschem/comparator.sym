@@ -23,7 +23,7 @@ B 5 -122.5 -2.5 -117.5 2.5 {name=INP dir=in}
 B 5 -122.5 17.5 -117.5 22.5 {name=INN dir=in}
 B 5 -122.5 37.5 -117.5 42.5 {name=CLK dir=in}
 B 5 -122.5 57.5 -117.5 62.5 {name=CLKB dir=in}
-B 5 -122.5 77.5 -117.5 82.5 {name=EQ dir=in}
+B 5 -122.5 77.5 -117.5 82.5 {name=EQB dir=in}
 B 5 -122.5 97.5 -117.5 102.5 {name=VBN dir=in}
 B 5 -122.5 117.5 -117.5 122.5 {name=VBP dir=in}
 B 5 117.5 -2.5 122.5 2.5 {name=OUTP dir=out}
@@ -34,7 +34,7 @@ T {INP} -95 -6 0 0 0.2 0.2 {}
 T {INN} -95 14 0 0 0.2 0.2 {}
 T {CLK} -95 34 0 0 0.2 0.2 {}
 T {CLKB} -95 54 0 0 0.2 0.2 {}
-T {EQ} -95 74 0 0 0.2 0.2 {}
+T {EQB} -95 74 0 0 0.2 0.2 {}
 T {VBN} -95 94 0 0 0.2 0.2 {}
 T {VBP} -95 114 0 0 0.2 0.2 {}
 T {OUTP} 95 -6 0 1 0.2 0.2 {}

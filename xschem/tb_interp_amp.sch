@@ -34,8 +34,8 @@ N 1040 40 1000 40 {lab=vdd}
 C {lab_pin.sym} 1000 40 0 0 {name=l_1000_40 sig_type=std_logic lab=vdd}
 N 1040 60 1000 60 {lab=0}
 C {lab_pin.sym} 1000 60 0 0 {name=l_1000_60 sig_type=std_logic lab=0}
-N 1040 80 1000 80 {lab=0}
-C {lab_pin.sym} 1000 80 0 0 {name=l_1000_80 sig_type=std_logic lab=0}
+N 1040 80 1000 80 {lab=vdd}
+C {lab_pin.sym} 1000 80 0 0 {name=l_1000_80 sig_type=std_logic lab=vdd}
 N 1040 100 1000 100 {lab=vbn}
 C {lab_pin.sym} 1000 100 0 0 {name=l_1000_100 sig_type=std_logic lab=vbn}
 N 1040 120 1000 120 {lab=vbp}
@@ -57,8 +57,8 @@ N 1040 280 1000 280 {lab=vdd}
 C {lab_pin.sym} 1000 280 0 0 {name=l_1000_280 sig_type=std_logic lab=vdd}
 N 1040 300 1000 300 {lab=0}
 C {lab_pin.sym} 1000 300 0 0 {name=l_1000_300 sig_type=std_logic lab=0}
-N 1040 320 1000 320 {lab=0}
-C {lab_pin.sym} 1000 320 0 0 {name=l_1000_320 sig_type=std_logic lab=0}
+N 1040 320 1000 320 {lab=vdd}
+C {lab_pin.sym} 1000 320 0 0 {name=l_1000_320 sig_type=std_logic lab=vdd}
 N 1040 340 1000 340 {lab=vbn}
 C {lab_pin.sym} 1000 340 0 0 {name=l_1000_340 sig_type=std_logic lab=vbn}
 N 1040 360 1000 360 {lab=vbp}

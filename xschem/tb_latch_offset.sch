@@ -14,8 +14,8 @@ N 480 40 440 40 {lab=clk}
 C {lab_pin.sym} 440 40 0 0 {name=l_440_40 sig_type=std_logic lab=clk}
 N 480 60 440 60 {lab=clkb}
 C {lab_pin.sym} 440 60 0 0 {name=l_440_60 sig_type=std_logic lab=clkb}
-N 480 80 440 80 {lab=eqpulse}
-C {lab_pin.sym} 440 80 0 0 {name=l_440_80 sig_type=std_logic lab=eqpulse}
+N 480 80 440 80 {lab=eqb}
+C {lab_pin.sym} 440 80 0 0 {name=l_440_80 sig_type=std_logic lab=eqb}
 N 480 100 440 100 {lab=vbn}
 C {lab_pin.sym} 440 100 0 0 {name=l_440_100 sig_type=std_logic lab=vbn}
 N 480 120 440 120 {lab=vbp}
@@ -70,9 +70,9 @@ N -560 30 -560 10 {lab=clkb}
 C {lab_pin.sym} -560 10 0 0 {name=l_-560_10 sig_type=std_logic lab=clkb}
 N -560 90 -560 110 {lab=0}
 C {lab_pin.sym} -560 110 0 0 {name=l_-560_110 sig_type=std_logic lab=0}
-C {vsource.sym} -420 60 0 0 {name=Veq value="pulse(0 \{vdd\} 0 30p 30p 170p 2n)"}
-N -420 30 -420 10 {lab=eqpulse}
-C {lab_pin.sym} -420 10 0 0 {name=l_-420_10 sig_type=std_logic lab=eqpulse}
+C {vsource.sym} -420 60 0 0 {name=Veqb value="pulse(\{vdd\} 0 0 30p 30p 300p 2n)"}
+N -420 30 -420 10 {lab=eqb}
+C {lab_pin.sym} -420 10 0 0 {name=l_-420_10 sig_type=std_logic lab=eqb}
 N -420 90 -420 110 {lab=0}
 C {lab_pin.sym} -420 110 0 0 {name=l_-420_110 sig_type=std_logic lab=0}
 T {Bias from 20 uA} -760 200 0 0 0.4 0.4 {}

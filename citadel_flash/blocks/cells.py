@@ -97,6 +97,10 @@ def comparator(subcircuit):
     # drain at a row end next to a dummy
     latch_input = DiffPair("latch_input", *pick("MLI2", "MLI1"))
     equaliser = Transistors("equaliser", pick("MEQ1", "MEQ2"))
+    precharge1 = Transistors("precharge1", pick("MPR1"))
+    precharge2 = Transistors("precharge2", pick("MPR2"), mirrored=True)
+    cancel1 = Transistors("kickback_cancel1", pick("MN1"))
+    cancel2 = Transistors("kickback_cancel2", pick("MN2"), mirrored=True)
     driver_n1 = Transistors("driver_n1", pick("MD2N1", "MD1N1"))
     driver_n2 = Transistors("driver_n2", pick("MD2N2", "MD1N2"), mirrored=True)
     driver_p1 = Transistors("driver_p1", pick("MD2P1", "MD1P1"))
@@ -113,10 +117,10 @@ def comparator(subcircuit):
     floorplan = Floorplan(
         tiers=[
             [Group([tails, switches])],
-            [Group([latch_input])],
-            [Stack([Group([driver_n1]), Group([driver_p1])]), Group([latch_cross]),
-             Stack([Group([driver_n2]), Group([driver_p2])])],
-            [Group([latch_res1, equaliser, latch_res2])],
+            [Group([cancel1, latch_input, cancel2])],
+            [Stack([Group([driver_p1]), Group([driver_n1])]), Group([latch_cross]),
+             Stack([Group([driver_p2]), Group([driver_n2])])],
+            [Group([latch_res1]), Group([precharge1, equaliser, precharge2]), Group([latch_res2])],
             [Group([preamp_tail1]), Group([preamp]), Group([preamp_tail2])],
             [Group([gate_res1]), Group([loads]), Group([gate_res2])],
             [Group([bleeds])],
@@ -124,7 +128,7 @@ def comparator(subcircuit):
         twins=(("L1", "L2"), ("D1", "D2"), ("P1", "P2"), ("G1", "G2"), ("Q1", "Q2"), ("INP", "INN"),
                ("OUTP", "OUTN")),
         critical=("L1", "L2", "D1", "D2", "OUTP", "OUTN"),
-        beside=("VDD", "VSS", "VBN", "VBP", "CLK", "CLKB", "EQ"))
+        beside=("VDD", "VSS", "VBN", "VBP", "CLK", "CLKB", "EQB"))
     return _all_drawn(subcircuit, floorplan)
 
 

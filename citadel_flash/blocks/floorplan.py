@@ -17,6 +17,10 @@ GROUP_GAP = units(1.0)
 WELL_GAP = units(0.9)
 TIER_GAP = units(1.0)
 NWELL_SPACING = units(1.27)
+# a corner bridge reaches this far into each well it joins
+NWELL_BRIDGE = units(0.84)
+# n-well keeps this far from a p-tap ring group
+TAP_CLEAR = units(0.3)
 VIA1 = units(0.26)
 VIA2 = units(0.28)
 VIA3 = units(0.32)
@@ -397,6 +401,9 @@ class _Router:
             for y in ([rect.cy] if step == 0 else [rect.cy + step * TRUNK_PITCH, rect.cy - step * TRUNK_PITCH]):
                 bottom, top = min(y, rect.cy), max(y, rect.cy)
                 for x in (positions(*span) + positions(*reach))[:JOG_CANDIDATES]:
+                    # the spine is drawn after its jogs, so a jog riser keeps clear of it here
+                    if abs(x - spine) < RISER_WIDTH + METAL_SPACING:
+                        continue
                     left, right = min(spine, x) - TRUNK_WIDTH // 2, max(spine, x) + TRUNK_WIDTH // 2
                     if any(abs(y - other_y) < TRUNK_PITCH and not (right < other_left or other_right < left)
                            for other_left, other_right, other_y in planned):
@@ -461,6 +468,7 @@ def compose(name, floorplan, ports, probe_dir):
     pins = {}
     boxes = {}
     wells = []
+    tap_outlines = []
     y = 0
     width = 0
     for tier in floorplan.tiers:
@@ -477,11 +485,13 @@ def compose(name, floorplan, ports, probe_dir):
                 well = _draw_group(script, group, rows, sizes, shapes, outer, pins, boxes)
                 if well:
                     wells.append(well)
+                else:
+                    tap_outlines.append(outer)
                 stacked_y += group_height + gap
             x += element_width + (gaps[index] if index < len(gaps) else 0)
         y += max(size[1] for size in element_sizes) + TIER_GAP
         width = max(width, tier_width)
-    _join_wells(script, wells)
+    _join_wells(script, wells, tap_outlines)
     outline = Rect(0, 0, width, y - TIER_GAP)
 
     missing = [port for port in ports if port not in pins]
@@ -630,15 +640,32 @@ def _to_ring(script, bus, inner, ring_width, side):
     script.paint("via1", via)
 
 
-def _join_wells(script, wells):
-    """Fill the gap between n-wells closer than the well spacing rule allows."""
+def _join_wells(script, wells, tap_outlines=()):
+    """Fill the gap between n-wells closer than the well spacing rule allows.
+
+    Wells that face each other across a gap are joined over their common span. Wells that only
+    come near corner to corner are joined by a bridge over the corner gap, which must stay clear
+    of every p-tap ring group.
+    """
     for index, first in enumerate(wells):
         for second in wells[index + 1:]:
             overlap_x = (max(first.x1, second.x1), min(first.x2, second.x2))
             overlap_y = (max(first.y1, second.y1), min(first.y2, second.y2))
-            if overlap_y[0] < overlap_y[1] and 0 < max(second.x1 - first.x2, first.x1 - second.x2) < NWELL_SPACING:
+            gap_x = max(second.x1 - first.x2, first.x1 - second.x2)
+            gap_y = max(second.y1 - first.y2, first.y1 - second.y2)
+            if overlap_y[0] < overlap_y[1] and 0 < gap_x < NWELL_SPACING:
                 script.paint("nwell", Rect(min(first.x2, second.x2), overlap_y[0],
                                            max(first.x1, second.x1), overlap_y[1]))
-            if overlap_x[0] < overlap_x[1] and 0 < max(second.y1 - first.y2, first.y1 - second.y2) < NWELL_SPACING:
+            elif overlap_x[0] < overlap_x[1] and 0 < gap_y < NWELL_SPACING:
                 script.paint("nwell", Rect(overlap_x[0], min(first.y2, second.y2),
                                            overlap_x[1], max(first.y1, second.y1)))
+            elif gap_x > 0 and gap_y > 0 and gap_x * gap_x + gap_y * gap_y < NWELL_SPACING * NWELL_SPACING:
+                bridge = Rect(min(first.x2, second.x2) - NWELL_BRIDGE, min(first.y2, second.y2) - NWELL_BRIDGE,
+                              max(first.x1, second.x1) + NWELL_BRIDGE, max(first.y1, second.y1) + NWELL_BRIDGE)
+                for outline in tap_outlines:
+                    if (bridge.x1 < outline.x2 + TAP_CLEAR and outline.x1 - TAP_CLEAR < bridge.x2
+                            and bridge.y1 < outline.y2 + TAP_CLEAR and outline.y1 - TAP_CLEAR < bridge.y2):
+                        raise LayoutError("two n-wells meet corner to corner beside a p-tap ring at "
+                                          f"({micrometres(bridge.cx):.2f}, {micrometres(bridge.cy):.2f}) um; "
+                                          "move one group or widen the gap")
+                script.paint("nwell", bridge)

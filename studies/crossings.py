@@ -1,0 +1,173 @@
+"""Crossing study of the comparator: its benches at the corners that the specification's ranges allow
+and that CI does not run, on the extracted netlist.
+
+python3 studies/crossings.py [--cores 0 1] [--table FILE]
+
+Each run is one signoff sim of one bench at one crossing, pinned to a core. Outside CI.
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from citadel_flash import cost  # noqa: E402
+
+# name, process, supply, temperature, resistors and capacitors (None for nominal)
+CROSSINGS = [
+    ("ss_1v35_cold_rc_high", "ss", 1.35, -40, "high"),
+    ("ff_1v35_hot_rc_high", "ff", 1.35, 85, "high"),
+    ("ss_1v5_rc_low", "ss", 1.5, 27, "low"),
+    ("ff_1v5_rc_high", "ff", 1.5, 27, "high"),
+    ("fs_1v35_hot", "fs", 1.35, 85, None),
+    ("sf_1v35_hot", "sf", 1.35, 85, None),
+]
+
+# figure, bench, label, unit, lowest and highest allowed (None: reported only)
+FIGURES = [
+    ("toggles", "comparator_supply", "decision alternates every cycle (400 and 50 mV)", "", 1, None),
+    ("least_toggle_mv", "least_toggle", "least held input that toggles", "mV", None, None),
+    ("decision_ps", "latch_offset", "decision", "ps", None, 500),
+    ("low_margin_v", "latch_offset", "low margin", "V", 0.1, None),
+    ("memory_mv", "comparator_memory", "memory", "mV", -5, 5),
+    ("track_margin_v", "comparator_supply", "outputs in track above the bubble gate's trip point", "V", 0.1, None),
+    ("supply_ua", "comparator_supply", "supply current", "uA", None, None),
+    ("latch_lag_ps", "latch_lag", "latch behind the preamplifier after a step, 63 %", "ps", None, None),
+]
+
+# study decks beside the project's benches
+STUDY_BENCHES = [("least_toggle", "studies/comparator_least_toggle.spice"),
+                 ("latch_lag", "studies/comparator_latch_lag.spice")]
+
+# figures that a run may leave out: no decision, no current without toggling, no toggle at 50 mV
+MAY_BE_ABSENT = {"decision_ps", "supply_ua", "least_toggle_mv"}
+
+LINE = re.compile(r"^(\w+) = (\S+)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class StudyError(Exception):
+    pass
+
+
+def config_text():
+    """The study's signoff configuration: the project's, its crossings and the least-toggle deck."""
+    lines = ['include = "signoff/frontend.toml"', 'name = "crossings-$tag"', "", "[vars]", 'tag = "study"', ""]
+    for name, process, vdd, temp, passives in CROSSINGS:
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
+        if passives:
+            lines += [f'res = "{passives}"', f'cap = "{passives}"']
+        lines.append("")
+    for name, deck in STUDY_BENCHES:
+        lines += ["[[bench]]", f'name = "{name}"', f'deck = "{deck}"', 'cell = "comparator"', ""]
+    return "\n".join(lines)
+
+
+def read_figures(path, names):
+    """The named 'name = number' lines of one run's log; a doubled or garbled one is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: no run log")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = LINE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if not NUMBER.match(text):
+            raise StudyError(f"{path}: {name} = {text} is not a number")
+        if name in found:
+            raise StudyError(f"{path}: {name} is printed twice")
+        found[name] = float(text)
+    missing = sorted(set(names) - set(found) - MAY_BE_ABSENT)
+    if missing:
+        raise StudyError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def judge(value, low, high):
+    """'miss' for a value outside its bounds or an absent one that has a bound, else ''."""
+    if value is None:
+        return "miss" if low is not None or high is not None else ""
+    if low is not None and value < low:
+        return "miss"
+    if high is not None and value > high:
+        return "miss"
+    return ""
+
+
+def run_one(job, core):
+    bench, corner = job
+    tag = f"{corner}-{bench}"
+    command = ["taskset", "-c", str(core), "signoff", "sim", str(CONFIG_PATH), bench, "--corner", corner,
+               "--samples", "0", "-D", f"tag={tag}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log = ROOT / "build" / "signoff" / f"crossings-{tag}.sim.{bench}" / "spec" / bench / corner / "run.log"
+    if not log.is_file():
+        raise StudyError(f"signoff sim {bench} at {corner} left no run log (exit {result.returncode}): "
+                         f"{(result.stdout + result.stderr)[-400:]}")
+    return read_figures(log, [name for name, bench_name, *_ in FIGURES if bench_name == bench])
+
+
+def table(results):
+    """RST grid of every figure at every crossing, misses marked."""
+    header = ["figure", "limit"] + [name for name, *_ in CROSSINGS]
+    rows = []
+    misses = []
+    for name, _, label, unit, low, high in FIGURES:
+        limit = " to ".join(str(bound) for bound in (low, high) if bound is not None) if low is not None and high is not None \
+            else (f"at least {low}" if low is not None else (f"at most {high}" if high is not None else ""))
+        cells = [f"{label}{', ' + unit if unit else ''}", limit]
+        for corner, *_ in CROSSINGS:
+            value = results[corner].get(name)
+            mark = judge(value, low, high)
+            text = "none" if value is None else f"{value:.4g}"
+            if mark:
+                misses.append(f"{label} at {corner}: {text}")
+                text += " (miss)"
+            cells.append(text)
+        rows.append(cells)
+    widths = [max(len(row[index]) for row in rows + [header]) for index in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    lines.append(rule)
+    return "\n".join(lines), misses
+
+
+CONFIG_PATH = ROOT / "build" / "crossings" / "crossings.toml"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--cores", nargs="+", type=int, default=[0, 1])
+    parser.add_argument("--table", type=Path, default=ROOT / "build" / "crossings" / "table.rst")
+    args = parser.parse_args(argv)
+    CONFIG_PATH.parent.mkdir(parents=True, exist_ok=True)
+    CONFIG_PATH.write_text(config_text())
+    benches = sorted({bench for _, bench, *_ in FIGURES})
+    jobs = [(bench, corner) for corner, *_ in CROSSINGS for bench in benches]
+    try:
+        found = cost.run_all(jobs, args.cores, task=run_one)
+    except StudyError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    results = {corner: {} for corner, *_ in CROSSINGS}
+    for (bench, corner), figures in zip(jobs, found):
+        results[corner].update(figures)
+    text, misses = table(results)
+    args.table.parent.mkdir(parents=True, exist_ok=True)
+    args.table.write_text(text + "\n")
+    print(text)
+    print(f"misses: {len(misses)}")
+    for miss in misses:
+        print(f"  {miss}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

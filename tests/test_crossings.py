@@ -1,0 +1,66 @@
+import importlib.util
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "crossings"
+
+spec = importlib.util.spec_from_file_location("crossings", ROOT / "studies" / "crossings.py")
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+SUPPLY = ["toggles", "track_margin_v", "supply_ua"]
+
+
+def test_figures_are_read_from_a_run_log():
+    figures = crossings.read_figures(CASES / "supply_ok.log", SUPPLY)
+    assert figures == {"toggles": 1.0, "track_margin_v": 0.645, "supply_ua": 240.12}
+
+
+def test_a_run_that_did_not_toggle_has_no_current():
+    assert "supply_ua" not in crossings.read_figures(CASES / "supply_no_toggle.log", SUPPLY)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("supply_garbled.log", r"track_margin_v = nan is not a number"),
+    ("supply_doubled.log", r"toggles is printed twice"),
+    ("supply_truncated.log", r"no track_margin_v"),
+    ("absent.log", r"no run log"),
+])
+def test_bad_run_logs_fail(case, message):
+    with pytest.raises(crossings.StudyError, match=message):
+        crossings.read_figures(CASES / case, SUPPLY)
+
+
+@pytest.mark.parametrize("value, low, high, mark", [
+    (0.1, 0.1, None, ""), (0.0999, 0.1, None, "miss"),
+    (500.0, None, 500, ""), (500.1, None, 500, "miss"),
+    (-5.0, -5, 5, ""), (-5.01, -5, 5, "miss"), (5.01, -5, 5, "miss"),
+    (None, None, 500, "miss"), (None, None, None, ""), (12.0, None, None, ""),
+])
+def test_limits_are_judged_on_both_sides(value, low, high, mark):
+    assert crossings.judge(value, low, high) == mark
+
+
+def test_the_table_marks_each_miss_with_its_figure():
+    results = {corner: {"toggles": 1.0, "least_toggle_mv": 18.0, "decision_ps": 450.0, "low_margin_v": 0.3,
+                        "memory_mv": 1.0, "track_margin_v": 0.4, "supply_ua": 200.0, "latch_lag_ps": 700.0}
+               for corner, *_ in crossings.CROSSINGS}
+    first, second = crossings.CROSSINGS[0][0], crossings.CROSSINGS[1][0]
+    results[first]["memory_mv"] = -5.5
+    del results[second]["decision_ps"]
+    text, misses = crossings.table(results)
+    assert misses == [f"decision at {second}: none", f"memory at {first}: -5.5"]
+    assert "-5.5 (miss)" in text and "none (miss)" in text
+
+
+def test_the_study_configuration_adds_every_crossing():
+    config = tomllib.loads(crossings.config_text())
+    assert [corner["name"] for corner in config["corner"]] == [name for name, *_ in crossings.CROSSINGS]
+    cold = config["corner"][0]
+    assert (cold["process"], cold["vdd"], cold["temp"], cold["res"], cold["cap"]) == ("ss", 1.35, -40, "high", "high")
+    assert "res" not in config["corner"][4]
+    assert [bench["deck"] for bench in config["bench"]] == ["studies/comparator_least_toggle.spice",
+                                                            "studies/comparator_latch_lag.spice"]

@@ -20,6 +20,7 @@ that xschem writes.
 | `make intent` | runs the matching-intent check on every built cell (after the layouts are built) |
 | `make cost` | measures ngspice setup and iteration time under signoff's own ngspice settings, on 1 to 23 extracted comparators and on the amplifier array's sweep (after `make`, outside CI) |
 | `make static-method` | compares the threshold sweeps of the static bench at flash_core scale for accuracy and time (after `make`, outside CI) |
+| `make crossings` | runs the comparator's benches at the crossings of supply, temperature, process and passives that CI does not reach, and writes build/crossings/table.rst (after `make`, outside CI) |
 
 `.ci/run` runs the unit tests, the build, the intent check and sign-off on a fresh machine, and prints the time of each step and the pending list.
 
@@ -42,6 +43,6 @@ SIGNOFF OPEN.
 | signoff/ | frontend.toml, the locked frontend.limits.toml, pending |
 | tests/ | unit tests; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted patches |
 | doc/ | design notes, the design review table and the testbench descriptions |
-| studies/ | cost decks, the time-step, static-method and clock-load studies, the linearity study of the interpolating amplifier and the random-size sweep of the primitives, all run outside CI |
+| studies/ | cost decks, the time-step, static-method, clock-load and crossing studies, the linearity study of the interpolating amplifier and the random-size sweep of the primitives, all run outside CI |
 
 Nothing drawn is committed. GDS, extracted netlists and simulation output stay in build/.
