@@ -15,19 +15,19 @@ SUPPLY = ["toggles", "track_margin_v", "supply_ua"]
 
 
 def test_figures_are_read_from_a_run_log():
-    figures = crossings.read_figures(CASES / "supply_ok.log", SUPPLY)
+    figures = crossings.read_figures(CASES / "supply_ok.txt", SUPPLY)
     assert figures == {"toggles": 1.0, "track_margin_v": 0.645, "supply_ua": 240.12}
 
 
 def test_a_run_that_did_not_toggle_has_no_current():
-    assert "supply_ua" not in crossings.read_figures(CASES / "supply_no_toggle.log", SUPPLY)
+    assert "supply_ua" not in crossings.read_figures(CASES / "supply_no_toggle.txt", SUPPLY)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("supply_garbled.log", r"track_margin_v = nan is not a number"),
-    ("supply_doubled.log", r"toggles is printed twice"),
-    ("supply_truncated.log", r"no track_margin_v"),
-    ("absent.log", r"no run log"),
+    ("supply_garbled.txt", r"track_margin_v = nan is not a number"),
+    ("supply_doubled.txt", r"toggles is printed twice"),
+    ("supply_truncated.txt", r"no track_margin_v"),
+    ("absent.txt", r"no run log"),
 ])
 def test_bad_run_logs_fail(case, message):
     with pytest.raises(crossings.StudyError, match=message):

@@ -269,6 +269,17 @@ def test_wells_corner_to_corner_just_inside_the_spacing_are_bridged(swap):
 
 
 @pytest.mark.parametrize("swap", [False, True])
+def test_wells_corner_to_corner_the_other_way_are_bridged(swap):
+    # upper left and lower right, 0.8 um and 0.98 um apart
+    wells = [well(0, 5.98, 5, 10), well(5.8, 0, 10, 5)]
+    script = Painted()
+    fp._join_wells(script, wells[::-1] if swap else wells)
+    assert len(script.shapes) == 1
+    _, bridge = script.shapes[0]
+    assert bridge.x1 < units(5) and bridge.x2 > units(5.8) and bridge.y1 < units(5) and bridge.y2 > units(5.98)
+
+
+@pytest.mark.parametrize("swap", [False, True])
 def test_wells_corner_to_corner_just_past_the_spacing_are_left_apart(swap):
     # sqrt(0.8^2 + 0.99^2) = 1.273 um
     wells = [well(0, 0, 5, 5), well(5.8, 5.99, 10, 10)]
