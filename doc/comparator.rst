@@ -295,7 +295,9 @@ track margin, -40 C  V     0.560       0.489        0.582        at least 0.1, m
 track margin, 85 C   V     0.489       0.376        0.540        at least 0.1, met
 ==================== ===== =========== ============ ============ =====================
 
-The last six lines are at 1.35 V, and the toggle row holds there too. The decision row holds 15 ps
+The last six lines are at 1.35 V, and the toggle row holds there too. The memory rows run without
+mismatch. Over the 40 mismatch samples at ss_1v35_hot (``signoff sim build/crossings/crossings.toml
+comparator_memory --corner ss_1v35_hot --samples 40``) the memory lies between 0.50 and 2.75 mV. The decision row holds 15 ps
 of margin at ss_1v35_hot, the tightest of all the comparator's rows, and the supply row 8.0 uA.
 The decision time rises by about 150 ps at tt and 200 ps at ss_1v35_hot from the schematic, because
 of the wiring on the latch nodes and the junction that Magic counts twice (section Layout).
