@@ -361,9 +361,9 @@ On two cores the new runs take 32.9 minutes. The CI of the quasi-static sweeps t
 on two cores (section CI step times), and building and checking the intent of flash_core and the
 front end adds about 1.5 minutes of layout and intent steps, which run on one core. The projection
 was therefore about 39 minutes, under the 45 minutes that the plan asks, with 6 minutes to spare.
-The comparator's crossing repair took today's CI to 6.8 minutes and the comparator from 83 to 86
+The comparator's crossing repair took today's CI to 5.6 minutes and the comparator from 83 to 86
 extracted devices (45 more in flash_core, about 2 % of its runs), which brings the projection to
-about 42 minutes. It assumes that signoff keeps
+about 40 minutes. It assumes that signoff keeps
 both cores busy through the runs.
 
 Three measured levers carry it. The static method is the largest: at 20 s a sample the 126 static
@@ -450,49 +450,49 @@ with an empty HOME, held to two cores as the CI machine has them (``taskset -c 0
      - 8
      - 10
      - 6
-     - 9
+     - 7
    * - unit tests
      - 3
      - 5
      - 5
      - 9
      - 9
-     - 11
+     - 9
    * - netlists
      - 1
      - 1
      - 1
      - 1
      - 1
-     - 3
+     - 1
    * - layouts
      - 10
      - 14
      - 15
      - 52
      - 50
-     - 70
+     - 40
    * - intent check
      -
      -
      - 1
      - 20
      - 22
-     - 29
+     - 16
    * - signoff run
      - 190
      - 87
      - 104
      - 523
      - 210
-     - 288
+     - 263
    * - total
      - 210
      - 115
      - 134
      - 615
      - 298
-     - 410
+     - 336
 
 The sign-off of the compact comparator takes half the time of the first one, because its 43
 latch_offset runs simulate 83 devices instead of 177.
@@ -509,11 +509,7 @@ intent check by the 15 s that KLayout takes to extract it.
 The quasi-static sweeps (commit 009339c) took the sign-off from 523 to 210 s on two cores, 313 s
 less, with the same rows met and missed. The spec check itself took 149 s.
 
-The comparator's crossing repair (commit 795c8d4) added the comparator_memory bench (three corners
+The comparator's crossing repair (commit d12edfe) added the comparator_memory bench (three corners
 and the six runs at 1.35 V), ran comparator_supply at every corner and at 1.35 V instead of at tt
 alone, with a 400 mV run before the 50 mV one, and added the six runs of latch_offset at 1.35 V.
-The spec check went from 149 to 221 s on two cores, 72 s for these runs. The layouts and intent
-steps took 20 and 7 s longer than in the last column, although the router change does not slow
-the array (33 s against 34 s for interp_array alone on one core), and another simulation shared
-the machine during the layouts step of this run.
-
+The spec check went from 149 to 203 s on two cores, 54 s for these runs.

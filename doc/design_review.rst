@@ -332,7 +332,7 @@ was eased.
      - doc/cost.rst, section Projection for the planned CI, and the two-core CI step times in the
        same note, recorded for each change. Measured under signoff's own ngspice settings, a static
        sample on the quasi-static ramp takes 8.4 to 14.8 s at 1909 devices with its setup, and the
-       projection comes to about 39 minutes on two cores, about 42 minutes with the comparator of
+       projection comes to about 39 minutes on two cores, about 40 minutes with the comparator of
        the crossing repair.
    * - D2
      - The plan held that the DNL yield row is met once the offset rows are. A threshold Monte Carlo
