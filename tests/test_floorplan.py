@@ -256,26 +256,19 @@ def well(x1, y1, x2, y2):
     return Rect(units(x1), units(y1), units(x2), units(y2))
 
 
+# corner distance sqrt(0.8^2 + 0.98^2) = 1.265 um, under the 1.27 um rule, lower left and upper
+# right, then upper left and lower right
+CORNER_PAIRS = [(well(0, 0, 5, 5), well(5.8, 5.98, 10, 10)), (well(0, 5.98, 5, 10), well(5.8, 0, 10, 5))]
+
+
+@pytest.mark.parametrize("pair", CORNER_PAIRS)
 @pytest.mark.parametrize("swap", [False, True])
-def test_wells_corner_to_corner_just_inside_the_spacing_are_bridged(swap):
-    # corner distance sqrt(0.8^2 + 0.98^2) = 1.265 um, under the 1.27 um rule
-    wells = [well(0, 0, 5, 5), well(5.8, 5.98, 10, 10)]
+def test_wells_corner_to_corner_just_inside_the_spacing_are_bridged(pair, swap):
     script = Painted()
-    fp._join_wells(script, wells[::-1] if swap else wells)
+    fp._join_wells(script, list(pair[::-1] if swap else pair))
     assert len(script.shapes) == 1
     layer, bridge = script.shapes[0]
     assert layer == "nwell"
-    assert bridge.x1 < units(5) and bridge.x2 > units(5.8) and bridge.y1 < units(5) and bridge.y2 > units(5.98)
-
-
-@pytest.mark.parametrize("swap", [False, True])
-def test_wells_corner_to_corner_the_other_way_are_bridged(swap):
-    # upper left and lower right, 0.8 um and 0.98 um apart
-    wells = [well(0, 5.98, 5, 10), well(5.8, 0, 10, 5)]
-    script = Painted()
-    fp._join_wells(script, wells[::-1] if swap else wells)
-    assert len(script.shapes) == 1
-    _, bridge = script.shapes[0]
     assert bridge.x1 < units(5) and bridge.x2 > units(5.8) and bridge.y1 < units(5) and bridge.y2 > units(5.98)
 
 
