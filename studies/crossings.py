@@ -46,6 +46,8 @@ STUDY_BENCHES = [("least_toggle", "studies/comparator_least_toggle.spice"),
 # figures that a run may leave out: no decision, no current without toggling, no toggle at 50 mV
 MAY_BE_ABSENT = {"decision_ps", "supply_ua", "least_toggle_mv"}
 
+CONFIG_PATH = ROOT / "build" / "crossings" / "crossings.toml"
+
 LINE = re.compile(r"^(\w+) = (\S+)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
@@ -113,15 +115,21 @@ def run_one(job, core):
     return read_figures(log, [name for name, bench_name, *_ in FIGURES if bench_name == bench])
 
 
+def limit_text(low, high):
+    if low is not None and high is not None:
+        return f"{low} to {high}"
+    if low is not None:
+        return f"at least {low}"
+    return f"at most {high}" if high is not None else ""
+
+
 def table(results):
     """RST grid of every figure at every crossing, misses marked."""
     header = ["figure", "limit"] + [name for name, *_ in CROSSINGS]
     rows = []
     misses = []
     for name, _, label, unit, low, high in FIGURES:
-        limit = " to ".join(str(bound) for bound in (low, high) if bound is not None) if low is not None and high is not None \
-            else (f"at least {low}" if low is not None else (f"at most {high}" if high is not None else ""))
-        cells = [f"{label}{', ' + unit if unit else ''}", limit]
+        cells = [f"{label}{', ' + unit if unit else ''}", limit_text(low, high)]
         for corner, *_ in CROSSINGS:
             value = results[corner].get(name)
             mark = judge(value, low, high)
@@ -137,9 +145,6 @@ def table(results):
     lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     lines.append(rule)
     return "\n".join(lines), misses
-
-
-CONFIG_PATH = ROOT / "build" / "crossings" / "crossings.toml"
 
 
 def main(argv=None):
