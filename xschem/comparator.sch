@@ -21,7 +21,7 @@ C {opin.sym} 2400 -180 0 1 {name=p9 lab=OUTN}
 C {iopin.sym} -620 -300 0 1 {name=p10 lab=VDD}
 C {iopin.sym} -620 460 0 1 {name=p11 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -260 200 0 0 {name=MPA1
-W=6
+W=5
 L=0.3
 nf=1
 mult=2
@@ -33,7 +33,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 200 0 1 {name=MPA2
-W=6
+W=5
 L=0.3
 nf=1
 mult=2

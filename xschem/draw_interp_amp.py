@@ -15,6 +15,11 @@ as="'W * 0.29'" ps="'2*(W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0"""
 
+FINGER_AREAS = """ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0"""
+
 # pin offsets of the kit symbols, unrotated and unflipped
 NFET_PINS = {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)}
 RES_PINS = {"p": (0, -30), "m": (0, 30), "b": (-20, 0)}
@@ -69,10 +74,11 @@ class Sheet:
         for start, end in zip(points, points[1:]):
             self.segments.append((start, end, net))
 
-    def nfet(self, name, x, y, width, length, mult, flip=False):
+    def nfet(self, name, x, y, width, length, mult, flip=False, fingers=1):
+        areas = MOS_AREAS if fingers == 1 else FINGER_AREAS
         self.instances.append(
             f"C {{sky130_fd_pr/nfet_01v8_lvt.sym}} {x} {y} 0 {int(flip)} {{name={name}\n"
-            f"W={width}\nL={length}\nnf=1\nmult={mult}\n{MOS_AREAS}\n"
+            f"W={width}\nL={length}\nnf={fingers}\nmult={mult}\n{areas}\n"
             f"model=nfet_01v8_lvt\nspiceprefix=X\n}}")
         pins = {pin: place(offset, (x, y), flip=flip) for pin, offset in NFET_PINS.items()}
         body = pins["b"]
@@ -157,8 +163,8 @@ def draw():
     sheet.port("iopin", "VSS", LEFT, VSS_Y, flip=True)
 
     # loads
-    rln = sheet.resistor("RLN", "res_high_po_2p85", -830, -480, 12.0)
-    rlp = sheet.resistor("RLP", "res_high_po_2p85", 830, -480, 12.0, flip=True)
+    rln = sheet.resistor("RLN", "res_high_po_2p85", -830, -480, 12.3)
+    rlp = sheet.resistor("RLP", "res_high_po_2p85", 830, -480, 12.3, flip=True)
     sheet.wire("VDD", (LEFT, VDD_Y), (rln["p"][0], VDD_Y), (rlp["p"][0], VDD_Y))
     sheet.wire("VDD", rln["p"], (rln["p"][0], VDD_Y))
     sheet.wire("VDD", rlp["p"], (rlp["p"][0], VDD_Y))
@@ -167,19 +173,19 @@ def draw():
 
     # positive pairs and negative gm stage, left to right
     columns = [
-        ("MA1", -1000, False, 12, 0.2, 4, "OUTN", "INP", "SA1"),
-        ("MA2", -700, False, 12, 0.2, 4, "OUTP", "REFP", "SA2"),
+        ("MA1", -1000, False, 8, 0.3, 4, "OUTN", "INP", "SA1"),
+        ("MA2", -700, False, 8, 0.3, 4, "OUTP", "REFP", "SA2"),
         ("MB1", -400, False, 1, 0.5, 2, "OUTP", "INP", "TB"),
         ("MB2", -200, False, 1, 0.5, 2, "OUTN", "REFP", "TB"),
         ("MB4", 200, True, 1, 0.5, 2, "OUTP", "REFN", "TB"),
         ("MB3", 400, True, 1, 0.5, 2, "OUTN", "INN", "TB"),
-        ("MA4", 700, True, 12, 0.2, 4, "OUTN", "REFN", "SA4"),
-        ("MA3", 1000, True, 12, 0.2, 4, "OUTP", "INN", "SA3"),
+        ("MA4", 700, True, 8, 0.3, 4, "OUTN", "REFN", "SA4"),
+        ("MA3", 1000, True, 8, 0.3, 4, "OUTP", "INN", "SA3"),
     ]
     output_y = {"OUTN": OUTN_Y, "OUTP": OUTP_Y}
     drains, gates, sources = {}, {}, {}
     for name, x, flip, width, length, mult, drain, gate, source in columns:
-        pins = sheet.nfet(name, x, PAIR_Y, width, length, mult, flip)
+        pins = sheet.nfet(name, x, PAIR_Y, width, length, mult, flip, fingers=2 if name.startswith("MA") else 1)
         sheet.wire(drain, pins["d"], (pins["d"][0], output_y[drain]))
         sheet.wire(gate, pins["g"], (pins["g"][0], BUS_Y[gate]))
         drains.setdefault(drain, []).append(pins["d"][0])

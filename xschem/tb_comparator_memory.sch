@@ -147,7 +147,8 @@ N 1000 30 1000 50 {lab=0}
 C {lab_pin.sym} 1000 50 0 0 {name=l_1000_50 sig_type=std_logic lab=0}
 C {code_shown.sym} -760 520 0 0 {name=search
 only_toplevel=true
-value=".param vcm=\{vdd-0.34\}
+value=".param cm_drop=0.34
+.param vcm=\{vdd-cm_drop\}
 .param prior=0.04
 .control
 set num_threads=1

@@ -216,7 +216,8 @@ N 1180 180 1200 180 {lab=0}
 C {lab_pin.sym} 1200 180 0 1 {name=l_1200_180 sig_type=std_logic lab=0}
 C {code_shown.sym} -760 520 0 0 {name=supply
 only_toplevel=true
-value=".param vcm=\{vdd-0.34\}
+value=".param cm_drop=0.34
+.param vcm=\{vdd-cm_drop\}
 .param amp=0.05
 .control
 set num_threads=1

@@ -126,17 +126,17 @@ N -700 -330 -700 -350 {lab=vdd}
 C {lab_pin.sym} -700 -350 0 0 {name=l_-700_-350 sig_type=std_logic lab=vdd}
 N -700 -270 -700 -250 {lab=0}
 C {lab_pin.sym} -700 -250 0 0 {name=l_-700_-250 sig_type=std_logic lab=0}
-C {vsource.sym} -560 -300 0 0 {name=Vcm value=0.8}
+C {vsource.sym} -560 -300 0 0 {name=Vcm value=1.0}
 N -560 -330 -560 -350 {lab=cm}
 C {lab_pin.sym} -560 -350 0 0 {name=l_-560_-350 sig_type=std_logic lab=cm}
 N -560 -270 -560 -250 {lab=0}
 C {lab_pin.sym} -560 -250 0 0 {name=l_-560_-250 sig_type=std_logic lab=0}
-C {vsource.sym} -420 -300 0 0 {name=Vrefp value=1.025}
+C {vsource.sym} -420 -300 0 0 {name=Vrefp value=1.225}
 N -420 -330 -420 -350 {lab=vrefp}
 C {lab_pin.sym} -420 -350 0 0 {name=l_-420_-350 sig_type=std_logic lab=vrefp}
 N -420 -270 -420 -250 {lab=0}
 C {lab_pin.sym} -420 -250 0 0 {name=l_-420_-250 sig_type=std_logic lab=0}
-C {vsource.sym} -280 -300 0 0 {name=Vrefn value=0.575}
+C {vsource.sym} -280 -300 0 0 {name=Vrefn value=0.775}
 N -280 -330 -280 -350 {lab=vrefn}
 C {lab_pin.sym} -280 -350 0 0 {name=l_-280_-350 sig_type=std_logic lab=vrefn}
 N -280 -270 -280 -250 {lab=0}
@@ -165,7 +165,7 @@ C {lab_pin.sym} -420 -120 0 0 {name=l_-420_-120 sig_type=std_logic lab=vd}
 N -380 -80 -420 -80 {lab=0}
 C {lab_pin.sym} -420 -80 0 0 {name=l_-420_-80 sig_type=std_logic lab=0}
 T {Bias of the ten amplifier diodes} -760 200 0 0 0.4 0.4 {}
-C {isource.sym} -700 320 0 0 {name=Iba value=250u}
+C {isource.sym} -700 320 0 0 {name=Iba value=245u}
 N -700 290 -700 270 {lab=vdd}
 C {lab_pin.sym} -700 270 0 0 {name=l_-700_270 sig_type=std_logic lab=vdd}
 N -700 350 -700 370 {lab=vba}
@@ -192,7 +192,68 @@ foreach j 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let cross_j\{$j\}_mv = vd_$j * 1e3 - ideal_mv
   print cross_j\{$j\}_mv
   let ideal_mv = ideal_mv + 50
+  meas tran level_$j find v(op$j) when out_diff=0 cross=1
 end
+
+* common mode at each comparator's own crossing, as a drop from VDD
+let out_drop_min_v = 10
+let out_drop_max_v = -10
+foreach j 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  let drop = v(vdd)[0] - level_$j
+  if drop < out_drop_min_v
+    let out_drop_min_v = drop
+  end
+  if drop > out_drop_max_v
+    let out_drop_max_v = drop
+  end
+end
+print out_drop_min_v out_drop_max_v
+
+* lowest tail drain of the ten amplifiers, dummies included, over the whole sweep; the
+* probes are written out because signoff maps only literal inner-net names onto the layout
+let lows = vector(40)
+let lows[0] = vecmin(v(xdut.xa0.sa1))
+let lows[1] = vecmin(v(xdut.xa0.sa2))
+let lows[2] = vecmin(v(xdut.xa0.sa3))
+let lows[3] = vecmin(v(xdut.xa0.sa4))
+let lows[4] = vecmin(v(xdut.xa1.sa1))
+let lows[5] = vecmin(v(xdut.xa1.sa2))
+let lows[6] = vecmin(v(xdut.xa1.sa3))
+let lows[7] = vecmin(v(xdut.xa1.sa4))
+let lows[8] = vecmin(v(xdut.xa2.sa1))
+let lows[9] = vecmin(v(xdut.xa2.sa2))
+let lows[10] = vecmin(v(xdut.xa2.sa3))
+let lows[11] = vecmin(v(xdut.xa2.sa4))
+let lows[12] = vecmin(v(xdut.xa3.sa1))
+let lows[13] = vecmin(v(xdut.xa3.sa2))
+let lows[14] = vecmin(v(xdut.xa3.sa3))
+let lows[15] = vecmin(v(xdut.xa3.sa4))
+let lows[16] = vecmin(v(xdut.xa4.sa1))
+let lows[17] = vecmin(v(xdut.xa4.sa2))
+let lows[18] = vecmin(v(xdut.xa4.sa3))
+let lows[19] = vecmin(v(xdut.xa4.sa4))
+let lows[20] = vecmin(v(xdut.xa5.sa1))
+let lows[21] = vecmin(v(xdut.xa5.sa2))
+let lows[22] = vecmin(v(xdut.xa5.sa3))
+let lows[23] = vecmin(v(xdut.xa5.sa4))
+let lows[24] = vecmin(v(xdut.xa6.sa1))
+let lows[25] = vecmin(v(xdut.xa6.sa2))
+let lows[26] = vecmin(v(xdut.xa6.sa3))
+let lows[27] = vecmin(v(xdut.xa6.sa4))
+let lows[28] = vecmin(v(xdut.xa7.sa1))
+let lows[29] = vecmin(v(xdut.xa7.sa2))
+let lows[30] = vecmin(v(xdut.xa7.sa3))
+let lows[31] = vecmin(v(xdut.xa7.sa4))
+let lows[32] = vecmin(v(xdut.xa8.sa1))
+let lows[33] = vecmin(v(xdut.xa8.sa2))
+let lows[34] = vecmin(v(xdut.xa8.sa3))
+let lows[35] = vecmin(v(xdut.xa8.sa4))
+let lows[36] = vecmin(v(xdut.xa9.sa1))
+let lows[37] = vecmin(v(xdut.xa9.sa2))
+let lows[38] = vecmin(v(xdut.xa9.sa3))
+let lows[39] = vecmin(v(xdut.xa9.sa4))
+let tail_headroom_v = vecmin(lows)
+print tail_headroom_v
 
 * end pull, positive toward the centre
 let end_pull_mv = cross_j01_mv

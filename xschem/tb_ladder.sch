@@ -29,12 +29,12 @@ C {lab_pin.sym} 720 40 0 1 {name=l_720_40 sig_type=std_logic lab=t7}
 N 680 60 720 60 {lab=t8}
 C {lab_pin.sym} 720 60 0 1 {name=l_720_60 sig_type=std_logic lab=t8}
 T {References} 80 -180 0 0 0.4 0.4 {}
-C {vsource.sym} 140 -40 0 0 {name=Vrefp value=1.025}
+C {vsource.sym} 140 -40 0 0 {name=Vrefp value=1.225}
 N 140 -70 140 -90 {lab=vrefp}
 C {lab_pin.sym} 140 -90 0 0 {name=l_140_-90 sig_type=std_logic lab=vrefp}
 N 140 -10 140 10 {lab=0}
 C {lab_pin.sym} 140 10 0 0 {name=l_140_10 sig_type=std_logic lab=0}
-C {vsource.sym} 280 -40 0 0 {name=Vrefn value=0.575}
+C {vsource.sym} 280 -40 0 0 {name=Vrefn value=0.775}
 N 280 -70 280 -90 {lab=vrefn}
 C {lab_pin.sym} 280 -90 0 0 {name=l_280_-90 sig_type=std_logic lab=vrefn}
 N 280 -10 280 10 {lab=0}
@@ -46,7 +46,7 @@ set num_threads=1
 op
 
 * ideal taps from vcm + 175 mV down to vcm - 175 mV in 50 mV steps
-let vcm = 0.8
+let vcm = 1.0
 let worst = 0
 let k = 1
 foreach tap t1 t2 t3 t4 t5 t6 t7 t8

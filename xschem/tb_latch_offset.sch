@@ -187,7 +187,8 @@ N 1180 -80 1200 -80 {lab=vdd}
 C {lab_pin.sym} 1200 -80 0 1 {name=l_1200_-80 sig_type=std_logic lab=vdd}
 C {code_shown.sym} -760 520 0 0 {name=search
 only_toplevel=true
-value=".param vcm=\{vdd-0.34\}
+value=".param cm_drop=0.34
+.param vcm=\{vdd-cm_drop\}
 .control
 set num_threads=1
 

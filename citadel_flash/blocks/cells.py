@@ -144,7 +144,7 @@ def _amplifier(subcircuit, prefix=""):
     degeneration = ResistorArray(f"{prefix}degeneration", pick("RS1", "RS2"), rail="VSS")
     load_p = ResistorArray(f"{prefix}load_p", pick("RLP"), rail="VSS")
     load_n = ResistorArray(f"{prefix}load_n", pick("RLN"), rail="VSS", mirrored=True)
-    return [Group([tails, bias]), Group([load_p, positive, load_n]), Group([degeneration]), Group([negative])]
+    return [Group([tails, bias]), Group([degeneration]), Group([load_p, positive, load_n]), Group([negative])]
 
 
 def interp_amp(subcircuit):

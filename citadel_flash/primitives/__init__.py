@@ -125,10 +125,11 @@ class _TransistorRow:
         for member in members:
             _check_units(member)
             member.device()
-            if member.fingers > 1 and self.centroid:
+            if member.fingers % 2 and member.fingers > 1 and self.centroid:
                 raise LayoutError(f"{name}: {member.name} has nf = {member.fingers}; the units of a "
-                                  f"{self.primitive} interleave, so each is one finger (use m = "
-                                  f"{member.units * member.fingers} of nf = 1)")
+                                  f"{self.primitive} interleave, so each is one finger or an even number "
+                                  f"of fingers with the drain inside (use m = {member.units * member.fingers} "
+                                  f"of nf = 1)")
         bodies = {member.net("b") for member in members}
         if len(bodies) != 1:
             raise LayoutError(f"{name}: devices of one ring must share one body net, got {sorted(bodies)}")
@@ -156,8 +157,9 @@ class _TransistorRow:
             member = by_name[name]
             device = member.device()
             # Neighbouring units mirror, drains outward: the drains of an ABBA pair then face a dummy or
-            # their own net, never the other side's drain, which would couple the two outputs.
-            if index % 2:
+            # their own net, never the other side's drain, which would couple the two outputs. A unit of
+            # an even finger count keeps its drain inside, between its own sources.
+            if device.fingers % 2 == 0 or index % 2:
                 nets = {"left": member.net("s"), "right": member.net("d"), "gate": member.net("g")}
             else:
                 nets = {"left": member.net("d"), "right": member.net("s"), "gate": member.net("g")}
