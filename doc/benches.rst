@@ -4,9 +4,11 @@ Testbenches
 Every bench is an xschem testbench that netlists to a plain ngspice deck. ``signoff run`` simulates
 the short form on the extracted netlists at the three corners of the specification (tt, ss_1v35_hot
 and ff_1v65_cold), with fixed seeds where a row asks for mismatch. Rows whose name ends in _1v35
-run each corner's process and passives again at 1.35 V, at -40 and at 85 C. A figure is printed as
-``name = number`` and judged against the row of the same name. ``make crossings`` runs the
-comparator's benches outside CI at the crossings of the comparator note.
+run each corner's process and passives again at 1.35 V, at -40 and at 85 C, and rows whose name
+ends in _cm run the comparator with its input common mode 0.20 and 0.42 V under VDD instead of
+0.34 V (the parameter cm_drop of the comparator benches). A figure is printed as ``name = number``
+and judged against the row of the same name. ``make crossings`` runs the benches of the comparator
+and of the amplifier array outside CI at the crossings of the comparator note.
 
 Code widths are counted for all 16 codes. Code 0 runs from the -400 mV full-scale edge to the first
 threshold and code 15 from the last threshold to +400 mV. DNL is each width over 50 mV, minus one,
@@ -24,13 +26,13 @@ and a code is missing when its width is zero or less.
      - comparator
      - Transient trip-point search at 500 MS/s, 40 seeds at ss_1v35_hot for the offset, plus the
        decision time and the latch low level against the driver trip point at every corner.
-     - built, rows ``comparator_offset``, ``comparator_decision``, ``comparator_decision_1v35`` and
-       ``comparator_low_margin``
+     - built, rows ``comparator_offset``, ``comparator_decision``, ``comparator_decision_1v35``,
+       ``comparator_decision_cm`` and ``comparator_low_margin``
    * - comparator_memory
      - comparator
      - The same trip-point search after a low and after a high decision, without mismatch. Half the
        difference of the two trip points is the memory of the previous decision.
-     - built, rows ``comparator_memory`` and ``comparator_memory_1v35``
+     - built, rows ``comparator_memory``, ``comparator_memory_1v35`` and ``comparator_memory_cm``
    * - comparator_supply
      - comparator
      - 20 ns at 500 MS/s with a held input of 400 mV and then 50 mV that changes sign at the start of
@@ -47,24 +49,26 @@ and a code is missing when its width is zero or less.
      - built
    * - ladder
      - ladder
-     - Operating point with VREFP at 1.025 V and VREFN at 0.575 V. Gives the largest tap error
+     - Operating point with VREFP at 1.225 V and VREFN at 0.775 V. Gives the largest tap error
        against VCM + k x 25 mV over T1 to T8 and the current from VREFP.
      - built, rows ``ladder_tap_error``, ``ladder_current`` and ``ladder_tap_mismatch`` (40 samples
        at ss_1v35_hot)
    * - interp_amp
      - interp_amp
-     - Amplifier k = 1 on VCM = 0.8 V with two comparators in track on its outputs. A quasi-static
+     - Amplifier k = 1 on VCM = 1.0 V with two comparators in track on its outputs. A quasi-static
        ramp of the differential input from 0 to 100 mV (see below) finds the crossing (offset), the
-       gain and the current from the amplifier's own supply there, with the bias diode. An AC run at
-       the crossing gives the -3 dB frequency.
+       gain, the output level and the current from the amplifier's own supply there, with the bias
+       diode. An AC run at the crossing gives the -3 dB frequency.
      - built, run after extraction, rows ``interp_gain``, ``interp_gain_tt``, ``interp_bandwidth``,
        ``interp_settling``, ``interp_offset`` (40 samples at ss_1v35_hot) and ``interp_current``
    * - interp_array
      - interp_array
-     - The array on a ladder cell (VREFP at 1.025 V, VREFN at 0.575 V) and VCM = 0.8 V, with 250 uA
+     - The array on a ladder cell (VREFP at 1.225 V, VREFN at 0.775 V) and VCM = 1.0 V, with 245 uA
        into VBA. A quasi-static ramp of vd from -450 to 450 mV in 5 mV steps finds the crossing of
-       every OPj - ONj and its error against (j - 8) x 50 mV.
-     - built, run after extraction, rows ``interp_end_pull`` and ``interp_inner_error``
+       every OPj - ONj and its error against (j - 8) x 50 mV, the output level at each crossing and
+       the lowest pair tail drain of the ten amplifiers over the ramp.
+     - built, run after extraction, rows ``interp_end_pull``, ``interp_inner_error``,
+       ``interp_tail_headroom``, ``interp_out_level_low`` and ``interp_out_level_high``
    * - static
      - flash_core
      - Quasi-static ramp of the differential input in LSB/8 steps with the latches held in track

@@ -10,13 +10,11 @@ both pairs pull the same way. Each pair has a tail on each source and a short re
 tail is wired to the same inputs with its drains the other way round. Its gm is subtracted from that
 of the pairs (the paper's equation 6), and its zero crossing is the amplifier's own, so it changes
 the gain and not the threshold. The loads are two res_high_po resistors to VDD. The outputs sit
-0.34 V under VDD at tt and 0.40 V under it at ss_1v35_hot, where the comparator preamplifiers want
-them.
+0.30 V under VDD at tt, 0.36 V under it at ss_1v35_hot and 0.25 V under it at ff_1v65_cold.
 
-Every tail mirrors VBA, the gate and drain of the diode MTR. The bias block feeds VBA with 25 uA.
-A pair tail is four MTR units, but its drain sits at only 0.2 to 0.25 V against the 0.55 V of the
-diode, so it carries about 89 uA at tt instead of 100 uA. The negative-gm tail carries 22 uA (device
-current probes, scratch deck).
+The input common mode VCM is 1.0 V, not the 0.8 V of the front-end plan's first port table (section
+The input common mode below). Every tail mirrors VBA, the gate and drain of the diode MTR, which the
+bias block feeds with 24.5 uA. A pair tail is four MTR units and carries about 98 uA.
 
 Ports
 -----
@@ -28,7 +26,7 @@ INP   in        positive input, VCM + vd/2
 INN   in        negative input, VCM - vd/2
 REFP  in        upper tap of the pair, VCM + k x 25 mV
 REFN  in        lower tap of the pair, VCM - k x 25 mV
-VBA   in        gate and drain of MTR, fed 25 uA from outside
+VBA   in        gate and drain of MTR, fed 24.5 uA from outside
 OUTP  out       high when vd is above k x 50 mV
 OUTN  out       complement of OUTP
 VDD   supply    1.35 to 1.65 V
@@ -38,23 +36,26 @@ VSS   supply    ground and the body of every device
 Sizes
 -----
 
-A device of m units is m separate devices of width W. Every transistor is nfet_01v8_lvt.
+A device of m units is m separate devices of width W, each of nf fingers. Every transistor is
+nfet_01v8_lvt.
 
-========================== ================ ===== ===== === ===================================
-Device                     Model            W um  L um  m   Function
-========================== ================ ===== ===== === ===================================
-MA1, MA2                   nfet_01v8_lvt    12    0.2   4   INP against REFP (drains OUTN, OUTP)
-MA3, MA4                   nfet_01v8_lvt    12    0.2   4   INN against REFN (drains OUTP, OUTN)
-RS1, RS2                   res_high_po_5p73 5.73  0.55  1   degeneration between the sources
-MT1A, MT1B, MT2A, MT2B     nfet_01v8_lvt    18    0.5   4   pair tails, one on each source
-MB1 to MB4                 nfet_01v8_lvt    1     0.5   2   negative-gm stage
-MTB                        nfet_01v8_lvt    18    0.5   1   negative-gm tail (TB)
-MTR                        nfet_01v8_lvt    18    0.5   1   bias diode on VBA
-RLP, RLN                   res_high_po_2p85 2.85  12.0  1   loads
-========================== ================ ===== ===== === ===================================
+========================== ================ ===== ===== === == ===================================
+Device                     Model            W um  L um  m   nf Function
+========================== ================ ===== ===== === == ===================================
+MA1, MA2                   nfet_01v8_lvt    8     0.3   4   2  INP against REFP (drains OUTN, OUTP)
+MA3, MA4                   nfet_01v8_lvt    8     0.3   4   2  INN against REFN (drains OUTP, OUTN)
+RS1, RS2                   res_high_po_5p73 5.73  0.55  1      degeneration between the sources
+MT1A, MT1B, MT2A, MT2B     nfet_01v8_lvt    18    0.5   4   1  pair tails, one on each source
+MB1 to MB4                 nfet_01v8_lvt    1     0.5   2   1  negative-gm stage
+MTB                        nfet_01v8_lvt    18    0.5   1   1  negative-gm tail (TB)
+MTR                        nfet_01v8_lvt    18    0.5   1   1  bias diode on VBA
+RLP, RLN                   res_high_po_2p85 2.85  12.3  1      loads, about 1.54 kohm
+========================== ================ ===== ===== === == ===================================
 
 MB1 and MB4 drain to OUTP, MB2 and MB3 to OUTN, which is opposite to the positive pair on the same
-gate. The source nodes are SA1 to SA4 in the order of MA1 to MA4.
+gate. The source nodes are SA1 to SA4 in the order of MA1 to MA4. Each MA unit has its drain between
+its two sources, so it puts half the drain junction of a one-finger unit of the same width on the
+output.
 
 The schematic is written by ``python3 xschem/draw_interp_amp.py``. Change the script and run it
 again rather than editing interp_amp.sch, because the script overwrites the file. It draws the
@@ -64,10 +65,10 @@ stage between them and the tails along the bottom, with the inputs entering from
 Testbench
 ---------
 
-The interp_amp bench puts amplifier k = 1 (REFP at 0.825 V, REFN at 0.775 V) on VCM = 0.8 V, and
-two comparators in track (CLK at VDD, CLKB and EQ at 0) on its outputs as the load. Their VBN and
+The interp_amp bench puts amplifier k = 1 (REFP at 1.025 V, REFN at 0.975 V) on VCM = 1.0 V, and
+two comparators in track (CLK and EQB at VDD, CLKB at 0) on its outputs as the load. Their VBN and
 VBP come from the 20 uA diodes of the comparator benches. The input is vd from one source, split
-into INP and INN by two controlled sources. The amplifier and its 25 uA bias current hang from a
+into INP and INN by two controlled sources. The amplifier and its 24.5 uA bias current hang from a
 supply of their own (Vdda), so ``current_ua`` counts the amplifier with its bias diode and nothing
 else.
 
@@ -81,6 +82,7 @@ Figure         Meaning
 offset_mv      crossing minus the ideal 50 mV
 gain           d(OUTP - OUTN)/d(vd) at the crossing
 current_ua     current from Vdda at the crossing
+out_drop_v     VDD minus OUTP at the crossing, where OUTP equals OUTN
 bw_ghz         -3 dB frequency of (OUTP - OUTN)/vd, AC with vd held at the crossing
 ============== ===================================================================
 
@@ -97,78 +99,149 @@ interp_offset     offset_mv        sigma of 40 samples at most 4.6 mV ss_1v35_ho
 interp_current    current_ua       at most 420 uA                     tt
 ================= ================ ================================== ========================
 
-The offset limit is the 3 mV share of the offset budget divided by the averaging factor of the worst
-comparator, 0.642 for 2 Ri = 2 R_L (``python3 -m citadel_flash.network``).
+The offset limit was set as the 3 mV share of the offset budget over the averaging factor of the
+worst comparator, 0.642 at 2 Ri = 2 R_L. The network now runs at 2 Ri = 3 R_L, where the factor is
+0.695 (``python3 -m citadel_flash.network``), so the same limit leaves 3.2 mV at the flash input.
+The chain bench (doc/benches.rst) holds the settling of the amplifier together with its
+comparators, and the interp_array bench holds the output level against the range at which the
+comparator rows run.
 
 Results
 -------
 
-The schematic figures come from ``signoff sim signoff/frontend.toml interp_amp --schematic -j 2``
-(three corners, and 40 mismatch samples at ss_1v35_hot), the extracted ones from
-``signoff run signoff/frontend.toml``, both with the sizes above. The bandwidth figures are from the
-runs with the comparator of the crossing repair on the outputs (``signoff sim
-build/crossings/crossings.toml interp_amp --schematic --samples 0`` at each corner, and the sign-off
-run), and the others from the runs before it.
+The schematic figures come from ``signoff sim signoff/frontend.toml interp_amp --schematic`` (three
+corners, and 40 mismatch samples at ss_1v35_hot), the extracted ones from ``signoff run
+signoff/frontend.toml``, both with the sizes above and VCM = 1.0 V.
 
 =================== ===== ====================== ====================== ====================== =====================================
 Figure              Unit  tt                     ss_1v35_hot            ff_1v65_cold           Limit
                           (schematic / layout)   (schematic / layout)   (schematic / layout)
 =================== ===== ====================== ====================== ====================== =====================================
-gain                      2.080 / 2.084          2.129 / 2.133          2.043 / 2.048          at least 1.7, and 2.0 at tt, met
-bw_ghz                GHz 1.053 / 0.790                                                        at least 1.6 at tt, missed
-bw_ghz                GHz 1.053 / 0.790          0.843 / 0.643          1.348 / 0.998          at least 0.8, missed at tt and ss
-offset sigma, 40    mV                           4.31 / 4.02                                   at most 4.6, met
-current_ua          uA    400.3 / 400.3                                                        at most 420 at tt, met
+gain                      2.049 / 2.057          2.103 / 2.110          1.969 / 1.978          at least 1.7, and 2.0 at tt, met
+bw_ghz              GHz   1.475 / 1.001          1.229 / 0.845          1.803 / 1.214          at least 0.8, met; 1.6 at tt, missed
+offset sigma, 40    mV                           4.42 / 3.90                                   at most 4.6, met
+current_ua          uA    416.6 / 416.6          418.8 / 418.7          410.7 / 410.8          at most 420 at tt, met
+out_drop_v          V     0.303 / 0.303          0.356 / 0.356          0.249 / 0.249
 =================== ===== ====================== ====================== ====================== =====================================
 
 Without mismatch the crossing is exactly 50 mV, because the circuit is symmetric there. The gain is
-highest at ss_1v35_hot, where the load resistors are at their high corner. The outputs sit about
-0.28 V under VDD at tt (187 uA a side in 1.51 kohm), 60 mV higher than the comparator's benches put
-its input. The comparator has not been run at this common mode yet.
+highest at ss_1v35_hot, where the load resistors are at their high corner.
 
-Extraction costs a quarter of the bandwidth. Magic finds 33 fF of wiring on OUTP and 36 fF on OUTN:
-the 12 um drain stripes of the eight MA units on each output, the output buses that span both
-quads, and the riser to the loads. The two comparator inputs of the load bring their own extracted
-wiring too. With 0.643 GHz at ss_1v35_hot, five time constants take 1.25 ns, longer than the 1 ns of
-a half period, so interp_bandwidth and interp_settling stand in the pending list.
+Extraction costs a third of the bandwidth. Magic puts about 29 fF of wiring and coupling on each
+output. About 14 fF of it is coupling from the drain stripes of the MA units to their own source
+stripes, 7 fF goes to VSS, 3.4 fF couples OUTP to OUTN, and the rest reaches the negative-gm tail and
+the inputs. The two comparator inputs of the load bring their own extracted wiring too. The
+bandwidth row of 1.6 GHz at tt stays in the pending list with 1.0 GHz, and interp_settling is met at
+every corner with 0.845 GHz at ss_1v35_hot.
+
+The extracted offset sigma is lower than the schematic one (3.90 against 4.42 mV on the same seeds).
+Extraction splits each two-finger MA unit into two devices of 4 um, and each gets its own mismatch
+draw, while the schematic draws once for the two fingers of a unit. We take the schematic figure for
+the offset budget (section Bandwidth and offset).
+
+The input common mode
+---------------------
+
+The stack budget of the front-end plan asks for 0.15 V across the amplifier tail with the input at
+the lowest tap. The lowest tap is VREFN = VCM - 0.225 V, where the end dummy's pair balances, and
+the tail drain then sits at VREFN minus the gate-source voltage of MA. That voltage is about 0.60 V
+at tt and at ss_1v35_hot, 0.61 V at ff_1v65_cold and 0.675 V at ss 1.35 V -40 C (MA at 90 uA, scratch
+ngspice runs with the kit's models). With VCM at 0.8 V the lowest tap is 0.575 V, and the tails of
+every amplifier below k = 1 left saturation. The extracted array gave a lowest tail drain of 6 to
+61 mV over the corners and crossings, and the amplifiers at the low taps lost gain unevenly. That
+raised the inner error to 7.0 mV at ss 1.35 V -40 C with R/C high and 5.4 mV at ss 1.5 V with R/C
+low, against the 5 mV of the DNL yield budget. No sizing of MA fixes this, because four times the
+width buys only 60 to 75 mV of gate-source voltage and adds its drain capacitance to the outputs.
+
+We therefore moved VCM. The extracted array was run with only VCM, VREFP and VREFN moved (a scratch
+copy of the interp_array bench, run by ``signoff sim`` at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCM 0.8 V
+     - 0.9 V
+     - 1.0 V
+     - 1.05 V
+   * - tt
+     - 4.21 / 5.79 / 0.026
+     - 2.23 / 4.08 / 0.080
+     - 2.00 / 3.85 / 0.158
+     - 1.97 / 3.82 / 0.199
+   * - ss_1v35_hot
+     - 4.67 / 6.07 / 0.028
+     - 2.52 / 4.37 / 0.078
+     - 2.19 / 4.01 / 0.153
+     - 2.16 / 3.97 / 0.194
+   * - ss 1.35 V -40 C, R/C high
+     - 7.03 / 7.48 / 0.006
+     - 2.67 / 4.49 / 0.036
+     - 1.93 / 3.69 / 0.105
+     - 1.87 / 3.63 / 0.145
+   * - ss 1.5 V, R/C low
+     - 5.40 / 6.58 / 0.017
+     - 2.45 / 4.34 / 0.061
+     - 2.01 / 3.89 / 0.135
+     - 1.97 / 3.85 / 0.176
+
+Each cell gives the inner error and the end pull in mV and the lowest tail drain in V. At 1.0 V the interpolation errors
+have fallen to what the network itself leaves, and the tails meet the stack budget at the three CI
+corners, by 6 to 11 mV. The tails still fall short at three crossings (section Crossings). The move
+is reviewed in the design review record, section Review of the amplifier repair. With the tails in
+saturation the amplifier draws its full current, so the bias moved from 25 to 24.5 uA to keep
+interp_current under 420 uA.
 
 Bandwidth and offset
 --------------------
 
-Without the comparators the bandwidth at tt is 2.08 GHz, so each output carries about 45 fF of its
-own (the drains of 96 um of MA, the MB drains and the load resistor) next to the 40 fF of two
-comparator inputs. The product of gain and bandwidth is about 2.3 GHz at tt, and the 1.6 GHz row at
-a gain of 2 needs 3.2 GHz. MA already runs in weak inversion (gm of 1.96 mS at 90 uA) and the
-current is close to its 420 uA, so gm cannot grow much. The capacitance on each output would have to
-fall from about 85 fF to under 60 fF.
+The settling row needs 0.8 GHz at the gain that the gain rows ask for, so the product of gain and
+bandwidth is what counts. At ss_1v35_hot the first extracted design had 2.13 x 0.643 = 1.37 GHz
+against 1.7 GHz needed. Each output carried about 135 fF: the MA drains and the loads (about 45 fF),
+the extracted wiring (about 33 fF) and two comparator inputs (about 56 fF). We tried the levers on a
+scratch deck of the schematic with the extracted wiring added as 32 to 35 fF on each output
+(scratch ngspice runs with signoff's .spiceinit, not committed):
 
-The offset comes mostly from MA1 to MA4. The kit's Vth mismatch of 5.46 mV um over the root of the
-area gives 2.9 mV for each pair of 12/0.15 um x 4, and the two pairs add to 4.1 mV at the input.
-The tails, the loads and the negative-gm stage add the rest. Lengthening MA from 0.15 to 0.2 um cut
-the sigma from 4.91 to 4.29 mV in the table below, close to the root of the area ratio (0.87).
+.. list-table::
+   :header-rows: 1
 
-We tried a few sizes on the same decks and seeds as the signoff runs (scratch runs with ngspice and
-signoff's own .spiceinit, not committed). The .spiceinit matters, because without its
-ngbehavior=hsa the same seeds gave a sigma of 3.5 mV instead of 4.91 mV. Two fingers on each MA
-unit share the drain and cut its junction, and a longer MA lowers the offset and raises the output
-resistance.
+   * - Change from the first design
+     - gain x bw, ss_1v35_hot
+     - gain x bw, tt
+   * - none
+     - 1.39 GHz
+     - 1.66 GHz
+   * - no degeneration
+     - 1.55
+     - 1.86
+   * - MA 12/0.15 um
+     - 1.41
+     - 1.76
+   * - MA 8/0.3 um, one finger
+     - 1.43
+     - 1.66
+   * - MA 8/0.3 um, two fingers
+     - 1.56
+     - 1.79
+   * - comparator input pair 2 x 4 um instead of 2 x 6 um
+     - 1.58
+     - 1.92
+   * - MA 8/0.3 um of two fingers, pair 2 x 5 um, loads 12.5 um long, 26 uA of bias
+     - 1.75
+     - 2.01
 
-================================= ======= ========= ======= ========= ============ ========
-MA unit, loads                    gain tt bw tt GHz gain ss bw ss GHz sigma ss mV  I tt uA
-================================= ======= ========= ======= ========= ============ ========
-12/0.15, nf 1, 14.45 um (first)   2.06    1.10      2.18    0.817     4.91         404.6
-12/0.15, nf 2, 14.45 um           2.10    1.24      2.19    0.965     4.91         404.0
-12/0.2, nf 1, 14.45 um            2.41    0.881     2.47    0.708     4.29         400.0
-12/0.2, nf 2, 14.45 um            2.41    1.01      2.47    0.831     4.31         399.6
-12/0.2, nf 2, 12 um               2.08    1.20      2.13    0.986     4.33         399.8
-================================= ======= ========= ======= ========= ============ ========
+The customer asks for the paper's degenerated pairs, so RS stays. Two fingers share the drain, and
+MA of the same gate area in two fingers gave 12 % more. The biggest single lever is the comparator's
+input pair, which is a third of the load. Its 2 x 5 um pair raises the comparator's offset sigma
+from 5.42 to 5.77 mV after extraction (comparator note, section Sizes). A current above 0.42 mA only
+moves gain, not bandwidth, at a fixed gain, and the budget has no more.
 
-The device probe refuses nfet_01v8_lvt of two fingers below L = 0.3 um, because the generator then
-places the gate pads beside the contact stripes (Primitive library). The two-finger lines can
-therefore not be drawn, and we took MA at 12/0.2 um in one finger with the loads shortened to 12 um,
-which keeps the gain at 2.08 and meets the offset row. The bandwidth row stays short on every line of
-the table. Closing it takes a smaller comparator input, less wiring on the outputs, or a change to
-the row.
+The offset at the flash input is the comparator's sigma over the amplifier's gain, added in
+quadrature to the amplifier's sigma times the averaging factor. At ss_1v35_hot that is 5.77 / 2.11
+= 2.73 mV for the comparator and 3.90 x 0.695 = 2.71 mV (sign-off figure) or 4.42 x 0.695 = 3.07 mV
+(schematic figure) for the amplifiers, together 3.85 or 4.11 mV. The DNL yield budget of the
+front-end plan is 4 mV, so the schematic figure overruns it by 0.11 mV and the sign-off figure meets
+it by 0.15 mV. The dnl_yield row of the static bench will decide it.
 
 Layout
 ------
@@ -177,24 +250,37 @@ The layout is drawn from four ring groups stacked bottom to top (``citadel_flash
 
 - the tails, one common-centroid CurrentMirror row of MT1A, MT1B, MT2A and MT2B (four units each,
   a dummy at each end), with MTR and MTB beside it in the same ring;
-- the positive stage, a DiffQuad row that holds MA1 to MA4 on one centroid (16 units and two
-  dummies), between the two loads, each a single res_high_po unit between dummies and mirrored;
-- the degeneration resistors RS1 and RS2 in one row with their dummies;
-- the negative stage, a DiffQuad row of MB1 to MB4.
+- the degeneration resistors RS1 and RS2 in one row with their dummies, next to the sources;
+- the positive stage, a DiffQuad row that holds MA1 to MA4 on one centroid (16 units of two fingers
+  and two dummies), between the two loads, each a single res_high_po unit between dummies and
+  mirrored;
+- the negative stage, a DiffQuad row of MB1 to MB4, right above the output buses.
 
-Every bus of a DiffQuad row spans the row, so INP and INN, REFP and REFN, and OUTP and OUTN route
-as mirror images (the composer refuses a cell whose twins differ by more than 2 um on a layer, and
-these differ by 1.5 um). VDD, VSS and VBA run beside the cell, and the loads' VDD ends, which share
-no bus across the axis, are joined by a metal4 trunk. The cell is 47.4 um by 62.4 um (3001 um2 in the
-sign-off's area figure) and extracts to 58 devices. DRC, LVS, extraction and the matching-intent check
-pass (``signoff run signoff/frontend.toml``, ``make intent``).
+The degeneration row sat between the two quads before. Moving it under the positive stage shortened
+the output risers to the negative stage and raised the extracted bandwidth at ss_1v35_hot from 0.742
+to 0.750 GHz in the same scratch comparison. Every bus of a DiffQuad row spans the row, so INP and
+INN, REFP and REFN, and OUTP and OUTN route as mirror images. VDD, VSS and VBA run beside the cell,
+and the loads' VDD ends are joined by a metal4 trunk. The cell is 59.8 um by 63.3 um (3784 um2 in the
+sign-off's area figure) and extracts to 76 devices, because every finger of MA is a device of its
+own. DRC, LVS, extraction and the matching-intent check pass (``signoff run signoff/frontend.toml``,
+``make intent``).
 
-Headroom at the low taps
-------------------------
+Crossings
+---------
 
-The stack budget asks for 0.15 V across the amplifier tail with the input at the lowest tap. At
-k = 1 the INN pair's sources sit at 0.175 V at ss_1v35_hot. We moved the bench to k = -7 (REFP at
-0.625 V, REFN at 0.975 V) in a scratch run with the first sizes (MA at 12/0.15 um), and there SA1 and SA2 fell to 63 mV at ss_1v35_hot
-(82 mV at tt). The gain held at 2.04, but the supply current dropped to 368 uA and the bandwidth to
-0.80 GHz, right at the settling row. The end dummies at k = plus and minus 9 sit lower still. No
-row covers this yet, and the linearity study should look at it.
+``make crossings`` runs interp_amp at the six crossings of the crossing study on the extracted
+netlists (the run of the amplifier repair, before the chain bench was added). Every crossing meets
+the gain and settling limits:
+
+=========================== ====== ========= ===========
+Crossing                    gain   bw, GHz   current, uA
+=========================== ====== ========= ===========
+ss 1.35 V -40 C, R/C high   2.391  0.886     398.0
+ff 1.35 V 85 C, R/C high    2.180  0.868     429.1
+ss 1.5 V, R/C low           1.761  1.167     411.3
+ff 1.5 V, R/C high          2.329  0.888     422.1
+fs 1.35 V 85 C              1.904  0.944     416.1
+sf 1.35 V 85 C              1.956  1.008     431.8
+=========================== ====== ========= ===========
+
+The current is above 420 uA at three of them, but interp_current holds the power budget at tt only.

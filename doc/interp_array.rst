@@ -16,8 +16,9 @@ amplifier outputs (OP01 is OUTP of XA1) and even j are midpoints. The dummy outp
 and DHN) and the midpoints next to them (M00P, M00N, M16P and M16N) stay inside the cell, because
 the dummies only load the ends of the network.
 
-Every network resistor is one res_high_po_2p85 unit 12 um long, the same unit as the amplifier's
-load, so 2 Ri / R_L = 2. The cell has 216 devices, 18 in each amplifier and 36 in the network.
+Every network resistor is one res_high_po_2p85 unit 19.1 um long (about 2.32 kohm), and the
+amplifier's load is the same unit 12.3 um long (about 1.54 kohm), so 2 Ri / R_L = 3. The cell has
+216 devices in the schematic, 18 in each amplifier and 36 in the network.
 
 Ports
 -----
@@ -26,10 +27,10 @@ Ports
 Port           Direction Use
 ============== ========= ====================================================================
 INP, INN       in        held input, VCM plus and minus vd/2
-VREFP          in        VCM + 225 mV, REFN of XA0 and REFP of XA9
+VREFP          in        VCM + 225 mV (1.225 V), REFN of XA0 and REFP of XA9
 T1 to T8       in        ladder taps, VCM + 175 mV down to VCM - 175 mV
-VREFN          in        VCM - 225 mV, REFP of XA0 and REFN of XA9
-VBA            in        bias of the ten amplifier diodes, 250 uA in all
+VREFN          in        VCM - 225 mV (0.775 V), REFP of XA0 and REFN of XA9
+VBA            in        bias of the ten amplifier diodes, 245 uA in all
 OP01 to OP15   out       positive input of comparator j, high when vd is above its threshold
 ON01 to ON15   out       negative input of comparator j
 VDD            supply    1.35 to 1.65 V
@@ -54,9 +55,9 @@ interp_amp.sym.
 Testbench
 ---------
 
-The interp_array bench drives the array from a ladder cell with VREFP at 1.025 V and VREFN at
-0.575 V around VCM = 0.8 V. Two controlled sources make INP = 0.8 + vd/2 and INN = 0.8 - vd/2 from
-one source vd. VBA takes 250 uA from VDD, which is 25 uA for each of the ten bias diodes in
+The interp_array bench drives the array from a ladder cell with VREFP at 1.225 V and VREFN at
+0.775 V around VCM = 1.0 V. Two controlled sources make INP = 1.0 + vd/2 and INN = 1.0 - vd/2 from
+one source vd. VBA takes 245 uA from VDD, which is 24.5 uA for each of the ten bias diodes in
 parallel. The comparators are left off, because their gates draw no current at DC.
 
 A quasi-static ramp of vd from -450 to 450 mV in 1 ms, 5 mV a time step, gives the zero crossing
@@ -71,91 +72,91 @@ cross_jJJ_mv     crossing of comparator JJ minus (JJ - 8) x 50 mV, one figure fo
 end_pull_mv      the larger of the errors of comparator 1 and of comparator 15 with its sign
                  turned, so that a positive value is a pull toward the centre
 inner_error_mv   largest error magnitude over comparators 2 to 14
+out_drop_min_v   least of VDD minus the level of OPj (equal to ONj) at comparator j's own
+                 crossing, over the fifteen comparators
+out_drop_max_v   the largest of the same
+tail_headroom_v  lowest voltage of SA1 to SA4, the pair tail drains, of all ten amplifiers over
+                 the whole ramp, which takes the input to the lowest tap at each end
 ================ ===========================================================================
+
+The tail drains are probed by their schematic names (v(xdut.xa3.sa1) and so on). Signoff maps a
+literal inner-net name onto the extracted netlist, where the node is xa3_sa1, but not a name that a
+control loop builds, so the deck writes the forty probes out.
 
 The rows hold the array without mismatch at every corner:
 
-================== ============== ============
-Row                Figure         Limit
-================== ============== ============
-interp_end_pull    end_pull_mv    at most 15 mV
-interp_inner_error inner_error_mv at most 5 mV
-================== ============== ============
+===================== =============== ================ ======================================
+Row                   Figure          Limit            From
+===================== =============== ================ ======================================
+interp_end_pull       end_pull_mv     at most 10 mV    DNL yield budget of the front-end plan
+interp_inner_error    inner_error_mv  at most 5 mV     DNL yield budget of the front-end plan
+interp_tail_headroom  tail_headroom_v at least 0.15 V  stack budget of the front-end plan
+interp_out_level_low  out_drop_min_v  at least 0.20 V  comparator_decision_cm and _memory_cm
+interp_out_level_high out_drop_max_v  at most 0.42 V   comparator_decision_cm and _memory_cm
+===================== =============== ================ ======================================
 
-The end-pull limit is the model's 9.8 mV at 2 Ri / R_L = 2 plus about 0.1 LSB for the spread of the
-amplifiers' gain.
+The end pull was first held to 15 mV, the network model's 9.8 mV at 2 Ri / R_L = 2 plus about
+0.1 LSB for the spread of the amplifiers' gain. The DNL yield budget needs 10 mV. The comparator
+rows run with their input 0.34 V under VDD, and comparator_decision_cm and comparator_memory_cm run
+them again at 0.20 and 0.42 V under VDD, so the two output-level rows keep the amplifiers inside the
+range at which the comparator is verified.
 
-Results on the schematic
-------------------------
+Results
+-------
 
-These come from ``signoff sim signoff/frontend.toml interp_array --schematic -j 2``, which ran all
-three corners with the 1 mV sweep. The table gives each crossing minus its ideal, in mV.
+The schematic figures come from ``signoff sim signoff/frontend.toml interp_array --schematic``, the
+extracted ones from ``signoff run signoff/frontend.toml``, both with the sizes above. The table gives
+each crossing minus its ideal, in mV (schematic / layout). Comparators 9 to 15 mirror 7 to 1 with the
+sign turned.
 
-========== ======== ========== ============ ==============
-Comparator Ideal    tt         ss_1v35_hot  ff_1v65_cold
-========== ======== ========== ============ ==============
-1          -350     8.086      8.796        7.289
-2          -300     5.162      5.941        4.414
-3          -250     1.903      2.379        1.511
-4          -200     1.136      1.524        0.892
-5          -150     0.345      0.517        0.265
-6          -100     0.114      0.239        0.069
-7          -50      0.002      0.047        -0.017
-8          0        0.000      0.000        0.000
-9          50       -0.002     -0.047       0.017
-10         100      -0.114     -0.239       -0.069
-11         150      -0.345     -0.517       -0.265
-12         200      -1.136     -1.524       -0.892
-13         250      -1.903     -2.379       -1.511
-14         300      -5.162     -5.941       -4.414
-15         350      -8.086     -8.796       -7.289
-========== ======== ========== ============ ==============
+========== ======== =============== =============== ===============
+Comparator Ideal    tt              ss_1v35_hot     ff_1v65_cold
+========== ======== =============== =============== ===============
+1          -350     4.020 / 3.829   4.171 / 4.009   3.773 / 3.541
+2          -300     2.155 / 1.980   2.313 / 2.166   1.946 / 1.734
+3          -250     0.572 / 0.419   0.644 / 0.513   0.496 / 0.312
+4          -200     0.220 / 0.100   0.268 / 0.165   0.199 / 0.055
+5          -150     -0.025 / -0.114 -0.003 / -0.080 -0.018 / -0.123
+6          -100     -0.148 / -0.206 -0.115 / -0.166 -0.150 / -0.217
+7          -50      -0.077 / -0.106 -0.061 / -0.086 -0.085 / -0.118
+========== ======== =============== =============== ===============
 
-=============== ===== ======= ============ ============ ==========================
-Figure          Unit  tt      ss_1v35_hot  ff_1v65_cold Limit
-=============== ===== ======= ============ ============ ==========================
-end_pull_mv     mV    8.09    8.80         7.29         at most 15, met
-inner_error_mv  mV    5.16    5.94         4.41         at most 5, missed by 0.94
-=============== ===== ======= ============ ============ ==========================
+=============== ===== =============== =============== =============== ===================
+Figure          Unit  tt              ss_1v35_hot     ff_1v65_cold    Limit
+=============== ===== =============== =============== =============== ===================
+end_pull_mv     mV    4.02 / 3.83     4.17 / 4.01     3.77 / 3.54     at most 10, met
+inner_error_mv  mV    2.16 / 1.98     2.31 / 2.17     1.95 / 1.73     at most 5, met
+tail_headroom_v V     0.161 / 0.161   0.157 / 0.156   0.158 / 0.159   at least 0.15, met
+out_drop_min_v  V     0.302 / 0.302   0.354 / 0.354   0.248 / 0.248   at least 0.20, met
+out_drop_max_v  V     0.303 / 0.303   0.356 / 0.356   0.249 / 0.249   at most 0.42, met
+=============== ===== =============== =============== =============== ===================
 
 Without mismatch the array and the bench are symmetric, so comparator 16 - j has the error of
-comparator j with its sign turned, and comparator 8 sits at 0. Every error larger than 0.05 mV
-points toward the centre. The pull is largest at the ends and has nearly died out by comparator 5.
+comparator j with its sign turned, and comparator 8 sits at 0. The pull is largest at the ends and
+has died out by comparator 4. The network model gives 5.5 mV at comparator 1 and 3.3 mV at
+comparator 2 for 2 Ri / R_L = 3 (Interpolation network model), and the simulated errors are about
+0.75 and 0.65 of that, because the amplifier's own output resistance raises the effective ratio
+and the amplifiers limit. The output level is the same at every comparator to a few mV, because
+every tail is in saturation.
 
-interp_inner_error is missed at tt and at ss_1v35_hot, and only because of comparators 2 and 14,
-which carry the tail of the end pull. Comparators 3 to 13 stay within 2.4 mV at every corner. The
-network model leaves 6.2 mV at comparator 2 at 2 Ri / R_L = 2, so a 5 mV limit over comparators 2 to
-14 cannot be met by this network with one dummy on each side. A larger ratio would meet it (3.3 mV
-at comparator 2 at a ratio of 3, with the worst averaging factor going from 0.642 to 0.695), and so
-would a second dummy on each side (1.7 mV in the model, for two more amplifiers). The row stands in
-the pending list with these figures.
+Before the input common mode moved to 1.0 V, the same array gave 5.8 to 7.5 mV of end pull and 4.2
+to 7.0 mV of inner error over the corners and crossings, and its tails sat at 6 to 61 mV. The tails
+of the amplifiers on the low taps had left saturation, and their gain fell toward the ends
+(Interpolating amplifier, section The input common mode).
 
-The comparison with the network model is in Interpolation network model (section Comparison with
-simulation). The simulated pull is smaller than the model's, because the amplifier's own output
-resistance raises the effective ratio and because the amplifiers limit. The corners follow the
-amplifiers' output swing.
+Missing end dummy
+-----------------
 
-Headroom at the end amplifiers
-------------------------------
-
-The tails on the low tap starve toward the ends of the array, as Interpolating amplifier (section
-Headroom at the low taps) warned. We ran the ten amplifiers on the ladder without the network in a
-scratch deck (not committed), with signoff's models and settings. At each amplifier's own crossing,
-the source node of its low-tap pair sat at 138, 98, 62 and 35 mV for k = -3, -5, -7 and -9 at tt, and
-within 5 mV of that at ss_1v35_hot. The gain at the crossing fell toward the ends:
-
-============= ====== ====== ====== ====== ======
-Corner        k = 1  k = 3  k = 5  k = 7  k = 9
-============= ====== ====== ====== ====== ======
-tt            2.08   2.08   2.06   1.96   1.76
-ss_1v35_hot   2.13   2.13   2.09   1.97   1.77
-ff_1v65_cold  2.04   2.05   2.02   1.94   1.73
-============= ====== ====== ====== ====== ======
-
-Amplifier -k has the same gain as amplifier k. At their own crossings, the amplifiers from k = plus
-and minus 3 outward have less than the 0.15 V across the tail that the stack budget asks for. The
-thresholds are still within the end-pull row, but the settling of the end amplifiers has not been
-simulated.
+The end_dummy_removed fault of flash_core deletes one end dummy. We removed XA0 from the schematic
+netlist of a signoff run folder and ran the same deck with ngspice and signoff's .spiceinit (scratch,
+not committed). Comparator 1 moved to 23.5 mV from its ideal at tt and at ss_1v35_hot and to 23.3 mV
+at ff_1v65_cold, against 4.0, 4.2 and 3.8 mV with the dummy, and comparator 2 to about 13.5 mV. The
+network model gives 26.4 mV at 2 Ri / R_L = 3 (``python3 -m citadel_flash.network``), so the
+simulated pull is 0.89 of the model. The end codes are measured from the 0.8 Vpp edges, so code 0
+then spans 400 - 350 + 23.5 = 73.5 mV, a DNL of +0.47 LSB against about +0.08 LSB with the dummy.
+That is under the 0.5 LSB of dnl_nominal, so the fault is predicted not to be caught by that row
+at this ratio, as the design review of the crossing repairs (finding D4) expected. A design is not
+made weaker to catch it, and the fault entry will carry this prediction.
 
 Layout
 ------
@@ -170,37 +171,30 @@ left to right above. Amplifiers k and -k then sit above each other and read the 
 the network runs along the bottom row, up at the right end and back along the top row, so that
 every network resistor joins two neighbouring columns.
 
-The cell is 229.6 um by 167.4 um (39259 um2 in the sign-off's area figure) and extracts to 652
-devices and 3.3 pF of wiring. DRC, LVS, extraction and the matching-intent check (88 primitives)
-pass in ``signoff run signoff/frontend.toml`` and ``make intent``. Building it takes about 30 s, most
-of it in the router.
+The cell is 291.7 um by 185.1 um (53991 um2 in the sign-off's area figure) and extracts to 832
+devices, because every finger of MA is a device of its own. It was 229.6 um by 167.4 um and 652
+devices with one-finger MA and 12 um network resistors. DRC, LVS, extraction and the
+matching-intent check (88 primitives) pass in ``signoff run signoff/frontend.toml`` and ``make
+intent``.
 
-Results after extraction
-------------------------
+Crossings
+---------
 
-From ``signoff run signoff/frontend.toml``, crossing minus ideal in mV (comparators 9 to 15 mirror
-7 to 1 with the sign turned):
+``make crossings`` runs interp_array at the six crossings of the crossing study on the extracted
+netlists (the run of the amplifier repair, before the chain bench was added):
 
-========== ======== ========== ============ ==============
-Comparator Ideal    tt         ss_1v35_hot  ff_1v65_cold
-========== ======== ========== ============ ==============
-1          -350     7.871      8.610        7.031
-2          -300     4.969      5.774        4.181
-3          -250     1.734      2.232        1.310
-4          -200     1.005      1.408        0.736
-5          -150     0.248      0.432        0.151
-6          -100     0.051      0.183        -0.004
-7          -50      -0.029     0.020        -0.052
-========== ======== ========== ============ ==============
+=========================== ============ =============== ============== ============= ===============
+Crossing                    end pull, mV inner error, mV lowest tail, V least drop, V largest drop, V
+=========================== ============ =============== ============== ============= ===============
+ss 1.35 V -40 C, R/C high   3.67         1.89            0.107 (miss)   0.316         0.319
+ff 1.35 V 85 C, R/C high    3.91         2.12            0.204          0.367         0.368
+ss 1.5 V, R/C low           3.86         1.99            0.138 (miss)   0.253         0.254
+ff 1.5 V, R/C high          3.79         1.98            0.184          0.350         0.351
+fs 1.35 V 85 C              4.01         2.15            0.147 (miss)   0.310         0.312
+sf 1.35 V 85 C              3.94         2.10            0.215          0.324         0.324
+=========================== ============ =============== ============== ============= ===============
 
-The end pull is 7.87, 8.61 and 7.03 mV (row interp_end_pull, at most 15 mV, met). The inner error
-is 4.97 mV at tt and 4.18 mV at ff_1v65_cold, but 5.77 mV at ss_1v35_hot, at comparators 2 and 14,
-against the 5 mV of interp_inner_error. The resistor model of the network leaves 6.2 mV at
-comparator 2 for 2 Ri / R_L = 2 (Interpolation network model), so with one dummy a side the row
-needs a ratio near 3 or a second dummy on each side. It stands in the pending list.
-
-Not run
--------
-
-No mismatch run was made on the array, and the settling of the end amplifiers has not been
-simulated.
+The interpolation figures hold at every crossing. The tails fall short of the stack budget's 0.15 V
+at three crossings, because MA needs 0.675 V of gate-source voltage at ss and -40 C. A VCM of 1.05 V
+would give 0.145 V at ss 1.35 V -40 C (section The input common mode of the amplifier note). These
+three crossings are listed as misses.

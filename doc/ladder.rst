@@ -3,7 +3,7 @@ Reference ladder
 
 The ladder is a string of nine equal res_high_po segments between VREFP and VREFN. With the
 references at VCM plus and minus 0.225 V, each segment drops 50 mV, and the eight inner taps sit at
-VCM + k x 25 mV for k = 7, 5, ..., -7 (T1 at 0.975 V down to T8 at 0.625 V for VCM = 0.8 V). The
+VCM + k x 25 mV for k = 7, 5, ..., -7 (T1 at 1.175 V down to T8 at 0.825 V for VCM = 1.0 V). The
 interpolating amplifiers read the taps in pairs, and VREFP and VREFN themselves feed the end dummy
 amplifiers. In the flash core the taps drive only amplifier gates, so at DC they carry no current
 and their accuracy depends only on how well the segments match.
@@ -68,7 +68,7 @@ about 3 % too low, while the tap error still shows what uneven end wiring costs.
 Testbench and results
 ---------------------
 
-The ladder testbench drives VREFP at 1.025 V and VREFN at 0.575 V from ideal sources and runs an
+The ladder testbench drives VREFP at 1.225 V and VREFN at 0.775 V from ideal sources and runs an
 operating point. It prints ``tap_error_mv``, the largest difference between T1 to T8 and
 VCM + k x 25 mV, and ``current_ua``, the current out of VREFP. The rows ``ladder_tap_error``
 (at most 2.5 mV) and ``ladder_current`` (at most 150 uA) hold them at every corner, and
@@ -77,7 +77,10 @@ same 2.5 mV. The current follows the sheet resistance corner and temperature, an
 not enter.
 
 The schematic figures come from ``signoff sim signoff/frontend.toml ladder --schematic`` and the
-extracted ones from ``signoff run signoff/frontend.toml``, both on the 5.73 um ladder.
+extracted ones from ``signoff run signoff/frontend.toml``, both on the 5.73 um ladder. They were
+taken with VREFP at 1.025 V and VREFN at 0.575 V. The sign-off run of the amplifier repair, with the
+references moved up by 0.2 V, gave the same extracted figures to the last digit shown, because the
+ladder is resistors only.
 
 ====================== ===== ======== ============ ============ ================
 Figure                 Unit  tt       ss_1v35_hot  ff_1v65_cold Limit

@@ -21,14 +21,14 @@ ngspice. The amplifiers were sized for what was left and are now measured.
      - power
      - from
      - kind
-   * - 15 comparators, 242.0 uA each
-     - 3.63 mA
-     - 5.45 mW
+   * - 15 comparators, 238.4 uA each
+     - 3.58 mA
+     - 5.36 mW
      - comparator_supply row of ``signoff run signoff/frontend.toml``
      - measured
-   * - clock buffers, EQB pulse generator and switch gates, 2.08 pF at 500 MHz
-     - 1.56 mA
-     - 2.34 mW
+   * - clock buffers, EQB pulse generator and switch gates, 2.12 pF at 500 MHz
+     - 1.59 mA
+     - 2.38 mW
      - studies/clock_load.spice, ngspice at tt, plus wiring and buffer load
      - gates measured, wiring and buffer load estimated
    * - bubble NANDs, 15 bits switching every period
@@ -41,35 +41,37 @@ ngspice. The amplifiers were sized for what was left and are now measured.
      - 0.45 mW
      - ladder resistance, bias as budgeted in the front-end plan
      - computed and budgeted
-   * - 10 interpolating amplifiers, 0.400 mA each with the 25 uA that each feeds its bias diode
-     - 4.00 mA
-     - 6.00 mW
-     - interp_current row of the interp_amp bench after extraction, 400.3 uA at tt
+   * - 10 interpolating amplifiers, 0.417 mA each with the 24.5 uA that each feeds its bias diode
+     - 4.17 mA
+     - 6.25 mW
+     - interp_current row of the interp_amp bench after extraction, 416.6 uA at tt
      - measured
    * - total
-     - 9.70 mA
-     - 14.56 mW
+     - 9.85 mA
+     - 14.77 mW
      -
      -
 
 The amplifiers were sized for 0.42 mA each, the current of the front-end plan. The 0.48 mA of
 finding O5 in the design review of the front-end plan does not fit, because it would bring the
-total above the specification. At 14.56 mW the front end is 0.44 mW (about 3 %) under the 15 mW
-power row, but 0.06 mW over the plan's 14.5 mW. The clock line breaks it: the pfet equaliser and
+total above the specification. At 14.77 mW the front end is 0.23 mW (1.5 %) under the 15 mW power
+row, but 0.27 mW over the plan's 14.5 mW. The clock line breaks it: the pfet equaliser and
 precharge that the comparator's crossing repair brought put 27.7 fF of gate on EQB in each
 comparator instead of 8.6 fF, and their EQB wiring is 9.9 fF instead of 5.5 fF, which together add
-0.51 mW. The fft bench reads that
+0.51 mW. The amplifier repair added 0.25 mW more, because with the input common mode at 1.0 V the
+amplifier tails carry their full current (section Interpolating amplifiers). The fft bench reads that
 row with a sine that toggles about half of the bubble logic, so it should read a little less than
 this table.
 
 Comparators
 -----------
 
-Each comparator draws 242.0 uA at tt, the comparator_supply row of ``signoff run
+Each comparator draws 238.4 uA at tt, the comparator_supply row of ``signoff run
 signoff/frontend.toml`` on the extracted comparator. That figure is the average supply current over
 eight 500 MHz periods with the decision toggling every cycle and 15 fF on each output. It leaves out
 the bias diodes and the clock and EQB drive, which come from ideal sources in that bench and are
-counted in the lines below. Fifteen comparators draw 3.63 mA, or 5.45 mW.
+counted in the lines below. Fifteen comparators draw 3.58 mA, or 5.36 mW. The preamplifier input
+pair of the amplifier repair (2 x 5 um instead of 2 x 6 um) took 3.6 uA off each comparator.
 
 Clocking
 --------
@@ -117,31 +119,31 @@ within 0.3 %. The bodies are at ground for the nfets and at VDD for the pfets.
    * - T/H switch, nfet_01v8_lvt
      - 20/0.15, 1
      - CLKB
-     - 0.8 V
-     - 24.96
-     - 16.64
-     - 18.7
+     - 1.0 V
+     - 22.87
+     - 15.25
+     - 17.2
    * - T/H switch, pfet_01v8_lvt
      - 30/0.35, 1
      - CLK
-     - 0.8 V
-     - 40.68
-     - 27.12
-     - 30.5
+     - 1.0 V
+     - 55.47
+     - 36.98
+     - 41.6
    * - T/H nfet dummies, one each side
      - 10/0.15, 2
      - CLK
-     - 0.8 V
-     - 24.90
-     - 16.60
-     - 18.7
+     - 1.0 V
+     - 22.81
+     - 15.21
+     - 17.1
    * - T/H pfet dummies, one each side
      - 15/0.35, 2
      - CLKB
-     - 0.8 V
-     - 40.68
-     - 27.12
-     - 30.5
+     - 1.0 V
+     - 55.46
+     - 36.97
+     - 41.6
 
 The gate loads add up by net as follows. Both T/H inputs (INP and INN) are counted.
 
@@ -153,23 +155,25 @@ The gate loads add up by net as follows. Both T/H inputs (INP and INN) are count
      - gate load (fF)
    * - CLK
      - 15 MTS, 2 T/H pfets, 4 T/H nfet dummies
-     - 261.7
+     - 278.7
    * - CLKB
      - 15 MLS, 2 T/H nfets, 4 T/H pfet dummies
-     - 261.8
+     - 278.8
    * - EQB
      - 15 MEQ and MPR pairs
      - 415.4
    * - total
      -
-     - 939.0 (1.06 mW)
+     - 972.8 (1.09 mW)
 
 The design review of the front-end plan (section "Review of the compact-comparator change", finding
 C4) counted 0.66 pF for the comparator switches and 0.37 pF for the T/H. With the nfet equaliser
 of that time we measured 0.48 and 0.17 pF, and the comparator switches are now 0.77 pF. The difference is that the review took the full oxide capacitance. A switch whose source
 and drain sit at a fixed level is inverted only over the part of the swing beyond that level and a
 threshold, so its effective capacitance over a 0 to 1.5 V swing is well below Cox W L. This shows
-most in the T/H switches at 0.8 V. For comparison, MTS has 10 um by 0.15 um of gate, and the
+most in the T/H switches at 1.0 V. At the 0.8 V of the first port table the T/H gates were
+33.8 fF lighter in all. With source and drain at 1.0 V the pfet channels invert over more of the 0
+to 1.5 V gate swing, and the nfet channels over less. For comparison, MTS has 10 um by 0.15 um of gate, and the
 oxide of 4.15 nm gives 8.3 fF/um2, so Cox W L is 12.5 fF against the 11.6 fF measured. The held levels matter less for the comparator switches, and MTS
 draws 7 % more with both its drain and source at ground.
 
@@ -188,7 +192,7 @@ their own input and output capacitance, which we take as 30 % of the load they d
      - capacitance (fF)
      - basis
    * - switch gates
-     - 939
+     - 973
      - measured, table above
    * - clock wiring inside 15 comparators (CLK 2.35, CLKB 2.42, EQB 9.86 fF each)
      - 219
@@ -199,14 +203,14 @@ their own input and output capacitance, which we take as 30 % of the load they d
    * - runs from the buffers to the T/H and to the row, 400 um at 0.25 fF/um
      - 100
      - assumed
-   * - buffers and EQB pulse generator, 30 % of the 1596 fF they drive
-     - 479
+   * - buffers and EQB pulse generator, 30 % of the 1630 fF they drive
+     - 489
      - assumed
    * - total
-     - 2075 (2.34 mW)
+     - 2119 (2.38 mW)
      -
 
-This comes to 2.08 pF and 2.34 mW, above the 1.6 pF and 1.8 mW of the front-end plan, because of
+This comes to 2.12 pF and 2.38 mW, above the 1.6 pF and 1.8 mW of the front-end plan, because of
 the EQB line. Every 0.1 pF on the clock nets costs 0.11 mW, or 7.5 uA an amplifier.
 
 Bubble NANDs
@@ -268,12 +272,12 @@ Interpolating amplifiers
 ------------------------
 
 When the amplifiers were sized, the other lines added up to 8.12 mW, which left 6.38 mW under
-14.5 mW, or 0.425 mA an amplifier, so the amplifiers were sized for 0.42 mA at tt. With the
-repaired comparator the other lines add up to 8.55 mW, which leaves 0.397 mA an amplifier under
-14.5 mW, against the 0.400 mA they draw. The drawn amplifier draws 400.3 uA at tt after
-extraction, its VBA feed included (``signoff run signoff/frontend.toml``, row interp_current), because
-its pair tails sit near 0.2 V against the 0.55 V of the bias diode and carry about 90 uA each rather
-than 100 uA.
+14.5 mW, or 0.425 mA an amplifier, so the amplifiers were sized for 0.42 mA at tt. The first drawn
+amplifier drew only 400.3 uA, because with the input common mode at 0.8 V its pair tails sat near
+0.2 V against the 0.55 V of the bias diode and carried about 90 uA each rather than 100 uA. At
+1.0 V the tails are in saturation and carry their full current, so the bias diode's feed went from
+25 to 24.5 uA to keep the amplifier under 420 uA. It now draws 416.6 uA at tt after extraction, its
+VBA feed included (``signoff run signoff/frontend.toml``, row interp_current).
 
 Rerunning the study
 -------------------

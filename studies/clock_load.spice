@@ -24,7 +24,7 @@ XM d g s b sky130_fd_pr__pfet_01v8_lvt L={length} W={width} nf=1 ad={width*0.29}
 VDD VDD 0 {vdd}
 VTAIL TAIL 0 0.3
 VLATCH LATCH 0 1.2
-VCM CM 0 0.8
+VCM CM 0 1.0
 
 * gate drives, 500 MHz with 30 ps edges
 * Each gate has a source of its own, so its charge is read from that source's current.

@@ -1,5 +1,5 @@
-"""Crossing study of the comparator: its benches at the corners that the specification's ranges allow
-and that CI does not run, on the extracted netlist.
+"""Crossing study of the comparator and the amplifier array: their benches at the corners that the
+specification's ranges allow and that CI does not run, on the extracted netlists.
 
 python3 studies/crossings.py [--cores 0 1] [--table FILE]
 
@@ -37,6 +37,14 @@ FIGURES = [
     ("track_margin_v", "comparator_supply", "outputs in track above the bubble gate's trip point", "V", 0.1, None),
     ("supply_ua", "comparator_supply", "supply current", "uA", None, None),
     ("latch_lag_ps", "latch_lag", "latch behind the preamplifier after a step, 63 %", "ps", None, None),
+    ("gain", "interp_amp", "amplifier gain at its crossing", "", 1.7, None),
+    ("bw_ghz", "interp_amp", "amplifier bandwidth into two comparators", "GHz", 0.8, None),
+    ("current_ua", "interp_amp", "amplifier supply current", "uA", None, None),
+    ("end_pull_mv", "interp_array", "end pull", "mV", None, 10),
+    ("inner_error_mv", "interp_array", "inner error", "mV", None, 5),
+    ("tail_headroom_v", "interp_array", "lowest amplifier tail drain", "V", 0.15, None),
+    ("out_drop_min_v", "interp_array", "least output drop from VDD", "V", 0.20, None),
+    ("out_drop_max_v", "interp_array", "largest output drop from VDD", "V", None, 0.42),
 ]
 
 # study decks beside the project's benches

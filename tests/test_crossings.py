@@ -46,7 +46,10 @@ def test_limits_are_judged_on_both_sides(value, low, high, mark):
 
 def test_the_table_marks_each_miss_with_its_figure():
     results = {corner: {"toggles": 1.0, "least_toggle_mv": 18.0, "decision_ps": 450.0, "low_margin_v": 0.3,
-                        "memory_mv": 1.0, "track_margin_v": 0.4, "supply_ua": 200.0, "latch_lag_ps": 700.0}
+                        "memory_mv": 1.0, "track_margin_v": 0.4, "supply_ua": 200.0, "latch_lag_ps": 700.0,
+                        "gain": 2.0, "bw_ghz": 0.9, "current_ua": 410.0, "end_pull_mv": 4.0,
+                        "inner_error_mv": 2.0, "tail_headroom_v": 0.16, "out_drop_min_v": 0.25,
+                        "out_drop_max_v": 0.35}
                for corner, *_ in crossings.CROSSINGS}
     first, second = crossings.CROSSINGS[0][0], crossings.CROSSINGS[1][0]
     results[first]["memory_mv"] = -5.5
@@ -64,3 +67,17 @@ def test_the_study_configuration_adds_every_crossing():
     assert "res" not in config["corner"][4]
     assert [bench["deck"] for bench in config["bench"]] == ["studies/comparator_least_toggle.spice",
                                                             "studies/comparator_latch_lag.spice"]
+
+
+ARRAY = ["end_pull_mv", "inner_error_mv", "tail_headroom_v", "out_drop_min_v", "out_drop_max_v"]
+
+
+def test_array_figures_are_read_and_a_low_tail_is_a_miss():
+    figures = crossings.read_figures(CASES / "array_ok.txt", ARRAY)
+    assert figures["tail_headroom_v"] == 0.1045 and figures["out_drop_max_v"] == 0.3427
+    bounds = {name: (low, high) for name, _, _, _, low, high in crossings.FIGURES}
+    assert crossings.judge(figures["tail_headroom_v"], *bounds["tail_headroom_v"]) == "miss"
+    assert crossings.judge(0.15, *bounds["tail_headroom_v"]) == ""
+    assert crossings.judge(10.01, *bounds["end_pull_mv"]) == "miss"
+    assert crossings.judge(0.1999, *bounds["out_drop_min_v"]) == "miss"
+    assert crossings.judge(0.4201, *bounds["out_drop_max_v"]) == "miss"
