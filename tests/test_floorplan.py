@@ -244,6 +244,95 @@ def test_a_jog_keeps_clear_of_its_own_spine(offset):
     assert all(rect.width * rect.height >= units(0.38) * units(0.64) for rect in result.trunks)
 
 
+def narrow_bus(x, y):
+    """A metal2 bus centred on (x, y) um, too short for a via2 to move along it, so x is its only column."""
+    return Rect(units(x) - units(0.1), units(y) - units(0.13), units(x) + units(0.1), units(y) + units(0.13))
+
+
+def plan(router, spine, buses):
+    """The jogs that reach a spine at x = spine um from buses that may not grow."""
+    return router._jogs("OUT", units(spine), buses, [fp._span(bus) for bus in buses],
+                        [(bus.cx, bus.cx) for bus in buses], [[] for _ in buses],
+                        lambda low, high: fp._candidates(low, high, units(spine)))
+
+
+def metal3_gap(first, second):
+    return micrometres(max(second.x1 - first.x2, first.x1 - second.x2))
+
+
+# the riser is 0.38 um wide, so a spine 0.68 um from it leaves exactly the 0.3 um metal3 spacing
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("gap, free", [(0.3, True), (0.295, False)])
+def test_a_jog_riser_keeps_the_metal3_spacing_from_its_spine(side, gap, free):
+    router = fp._Router(Script("t"), (units(-20), units(20)), 0, units(20))
+    bus = narrow_bus(0, 5)
+    spine = side * (0.38 + gap)
+    jogs = plan(router, spine, [bus])
+    assert (jogs is not None) == free
+    if free:
+        route = Route("OUT")
+        assert router._spine(route, "OUT", units(spine), [bus], jogs, bus.cy, units(8))
+        spine_rect, riser = route.risers
+        assert metal3_gap(spine_rect, riser) == pytest.approx(gap)
+        assert spine_rect.y1 <= riser.y2 and riser.y1 <= spine_rect.y2
+
+
+# the second jog's trunk lies 0.68 um (0.3 um of metal4 between) or 0.675 um from the first one's
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("height, moved", [(0.68, False), (0.675, True)])
+def test_jog_trunks_of_one_net_keep_the_metal4_spacing(side, height, moved):
+    router = fp._Router(Script("t"), (units(-20), units(20)), 0, units(20))
+    first, second = plan(router, 3.0, [narrow_bus(0, 0), narrow_bus(1.0, side * height)])
+    assert first[1] == 0
+    expected = side * (height + fp.micrometres(fp.TRUNK_PITCH)) if moved else side * height
+    assert second[1] == units(expected)
+
+
+# risers 0.65 um apart leave 0.27 um of metal3 across, so the second must end 0.3 um above the first
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("height, moved", [(1.48, False), (1.475, True)])
+def test_jog_risers_of_one_net_keep_the_metal3_spacing(side, height, moved):
+    router = fp._Router(Script("t"), (units(-20), units(20)), 0, units(20))
+    first, second = plan(router, 5.0, [narrow_bus(0, 0), narrow_bus(side * 0.65, height)])
+    lower = fp.riser_rect(first[0], 0, first[1])
+    upper = fp.riser_rect(second[0], min(second[1], units(height)), max(second[1], units(height)))
+    assert (second[1] != units(height)) == moved
+    assert micrometres(upper.y1 - lower.y2) >= 0.3
+
+
+@pytest.mark.parametrize("below", [False, True])
+@pytest.mark.parametrize("gap, free", [(0, True), (0.295, False), (0.3, True)])
+def test_a_riser_in_line_with_its_own_net_touches_it_or_keeps_the_spacing(below, gap, free):
+    tracks = fp._Tracks()
+    drawn = fp.riser_rect(0, units(2), units(4))
+    tracks.add_riser("OUT", drawn)
+    end = units(2) - drawn.y1
+    if below:
+        high = drawn.y1 - units(gap) - end
+        low = high - units(2)
+    else:
+        low = drawn.y2 + units(gap) + end
+        high = low + units(2)
+    assert tracks.riser_free(0, low, high, "OUT") == free
+    # another net never merges
+    assert tracks.riser_free(0, low, high, "IN") == (gap >= 0.3)
+
+
+def test_a_net_grows_over_its_room_only_where_its_reach_is_taken():
+    room = (units(-4), units(4))
+    buses = [Rect(units(-1), 0, units(1), units(0.26)), Rect(units(-1), units(6), units(1), units(6.26))]
+    router = fp._Router(Script("t"), (units(-20), units(20)), 0, units(20))
+    inside = router.route("A", [(bus, (bus.x1, bus.x2), [], room) for bus in buses])
+    assert units(-1) <= inside.risers[0].cx <= units(1)
+
+    router = fp._Router(Script("t"), (units(-20), units(20)), 0, units(20))
+    router.tracks.add_riser("B", Rect(units(-1.5), units(-1), units(1.5), units(8)))
+    grown = router.route("A", [(bus, (bus.x1, bus.x2), [], room) for bus in buses])
+    assert abs(grown.risers[0].cx) > units(1.5) + fp.METAL_SPACING
+    with pytest.raises(LayoutError, match=r"net A: no free metal3 spine"):
+        router.route("A", [(bus, (bus.x1, bus.x2)) for bus in buses])
+
+
 class Painted:
     def __init__(self):
         self.shapes = []

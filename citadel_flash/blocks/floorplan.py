@@ -36,6 +36,8 @@ KEEP_OUT = units(2.5)
 PORT_SIZE = units(0.38)
 # columns tried for each jog, nearest first, so that a wide row does not make the search quadratic
 JOG_CANDIDATES = 400
+# shapes of a route not drawn yet, which nothing merges with
+PLANNED = "(planned)"
 # twin nets may differ by one bus pitch and a little on a layer, not by a detour
 TWIN_TOLERANCE_UM = 2.0
 
@@ -168,9 +170,9 @@ class _Tracks:
                           lambda other: other.y1 == rect.y1)
 
     def _free(self, rect, drawn, net, in_line):
-        """No other net within its spacing; a piece of the same net in line with rect merges with it."""
+        """Nothing within its spacing, but for a piece of the same net in line with rect that touches it."""
         for other_net, other in drawn:
-            if other_net == net and in_line(other):
+            if other_net == net and in_line(other) and _closer_than(rect, other, 1):
                 continue
             if _closer_than(rect, other, self._spacing(net, other_net)):
                 return False
@@ -209,6 +211,17 @@ def riser_rect(x, low, high):
     return Rect(x - RISER_WIDTH // 2, low - end, x - RISER_WIDTH // 2 + RISER_WIDTH, high + end)
 
 
+def trunk_rect(first, second, y):
+    """The metal4 of a jog at height y between two columns, ends included."""
+    return Rect(min(first, second) - TRUNK_WIDTH // 2, y - TRUNK_WIDTH // 2,
+                max(first, second) + TRUNK_WIDTH // 2, y - TRUNK_WIDTH // 2 + TRUNK_WIDTH)
+
+
+def spine_column(x):
+    """A spine's metal3 at every height: it reaches each of its jogs, so a jog riser overlaps it in y."""
+    return Rect(x - RISER_WIDTH // 2, -2 ** 40, x - RISER_WIDTH // 2 + RISER_WIDTH, 2 ** 40)
+
+
 def _candidates(low, high, target):
     """Grid positions from low to high, nearest to target first."""
     step = units(0.05)
@@ -227,16 +240,24 @@ class _Router:
         self.routes = {}
 
     def route(self, net, pins, mirror_of=None, leave_mirror=False):
-        """Route a net clear of the critical nets where it can, and beside them where it must."""
-        if self.tracks.critical:
-            self.tracks.keep_out = True
+        """Route a net clear of the critical nets where it can, and beside them where it must.
+
+        A fourth item of a pin is the room that its bus may grow over where the net finds no route
+        along its rows, because a one-unit row can be too narrow for a column of each of its nets.
+        """
+        grown = [(pin[0], pin[3], pin[2]) if len(pin) > 3 else pin for pin in pins]
+        tries = [(pins, True), (pins, False)] + ([(grown, True), (grown, False)] if grown != pins else [])
+        if not self.tracks.critical:
+            tries = [(attempt, keep_out) for attempt, keep_out in tries if not keep_out]
+        for number, (attempt, keep_out) in enumerate(tries, 1):
+            self.tracks.keep_out = keep_out
             try:
-                return self._route(net, pins, mirror_of, leave_mirror)
+                return self._route(net, attempt, mirror_of, leave_mirror)
             except LayoutError:
-                pass
+                if number == len(tries):
+                    raise
             finally:
                 self.tracks.keep_out = False
-        return self._route(net, pins, mirror_of, leave_mirror)
 
     def _route(self, net, pins, mirror_of=None, leave_mirror=False):
         """Join the buses of one net; mirror_of is the Route of its twin, tried first in mirror image.
@@ -246,6 +267,7 @@ class _Router:
 
         pins are (rect, reach) pairs: a metal2 bus and how far along its track it may grow. A third
         item lists other (rect, reach) pairs already joined to the first, tried where it cannot be reached.
+        A fourth, the room, is read by route only.
         """
         route = Route(net)
         self.routes[net] = route
@@ -306,8 +328,7 @@ class _Router:
             self._via2(x_pin, rect)
             self._via3(x_pin, y_jog)
             self._via3(x, y_jog)
-            trunk = Rect(min(x, x_pin) - TRUNK_WIDTH // 2, y_jog - TRUNK_WIDTH // 2,
-                         max(x, x_pin) + TRUNK_WIDTH // 2, y_jog - TRUNK_WIDTH // 2 + TRUNK_WIDTH)
+            trunk = trunk_rect(x, x_pin, y_jog)
             self.script.paint("metal4", trunk)
             self.tracks.add_trunk(net, trunk)
             route.trunks.append(trunk)
@@ -375,9 +396,14 @@ class _Router:
         raise LayoutError(f"net {net}: no free metal4 height joins its spines beside the cell")
 
     def _jogs(self, net, spine, rects, spans, reaches, alternatives, positions):
-        """For each bus, None where the spine lies along its track, else a riser x, a metal4 height and the bus."""
+        """For each bus, None where the spine lies along its track, else a riser x, a metal4 height and the bus.
+
+        The spine and the jogs are drawn only once every bus has one, so each jog is held clear of the
+        spine's column and of the jogs planned before it here.
+        """
         jogs = []
-        planned = []
+        planned = _Tracks()
+        planned.add_riser(PLANNED, spine_column(spine))
         for rect, span, reach, others in zip(rects, spans, reaches, alternatives):
             if reach[0] <= spine <= reach[1]:
                 jogs.append(None)
@@ -391,7 +417,9 @@ class _Router:
                     break
             if found is None:
                 return None
-            planned.append((min(found[0], spine), max(found[0], spine), found[1]))
+            x, y, choice = found
+            planned.add_riser(PLANNED, riser_rect(x, min(y, choice.cy), max(y, choice.cy)))
+            planned.add_trunk(PLANNED, trunk_rect(spine, x, y))
             jogs.append(found)
         return jogs
 
@@ -401,14 +429,9 @@ class _Router:
             for y in ([rect.cy] if step == 0 else [rect.cy + step * TRUNK_PITCH, rect.cy - step * TRUNK_PITCH]):
                 bottom, top = min(y, rect.cy), max(y, rect.cy)
                 for x in (positions(*span) + positions(*reach))[:JOG_CANDIDATES]:
-                    # the spine is drawn after its jogs, so a jog riser keeps clear of it here
-                    if abs(x - spine) < RISER_WIDTH + METAL_SPACING:
-                        continue
-                    left, right = min(spine, x) - TRUNK_WIDTH // 2, max(spine, x) + TRUNK_WIDTH // 2
-                    if any(abs(y - other_y) < TRUNK_PITCH and not (right < other_left or other_right < left)
-                           for other_left, other_right, other_y in planned):
-                        continue
-                    if self.tracks.riser_free(x, bottom, top, net) and self.tracks.trunk_free(y, left, right, net):
+                    trunk = trunk_rect(spine, x, y)
+                    if all(tracks.riser_free(x, bottom, top, net) and tracks.trunk_free(y, trunk.x1, trunk.x2, net)
+                           for tracks in (planned, self.tracks)):
                         return (x, y, rect)
         return None
 
@@ -467,6 +490,7 @@ def compose(name, floorplan, ports, probe_dir):
     script = Script(top=name)
     pins = {}
     boxes = {}
+    owners = {}
     wells = []
     tap_outlines = []
     y = 0
@@ -482,7 +506,7 @@ def compose(name, floorplan, ports, probe_dir):
                 group_width, group_height = group_sizes[id(group)]
                 left = x + (element_width - group_width) // 2
                 outer = Rect(left, stacked_y, left + group_width, stacked_y + group_height)
-                well = _draw_group(script, group, rows, sizes, shapes, outer, pins, boxes)
+                well = _draw_group(script, group, rows, sizes, shapes, outer, pins, boxes, owners)
                 if well:
                     wells.append(well)
                 else:
@@ -509,11 +533,15 @@ def compose(name, floorplan, ports, probe_dir):
     order += [net for pair in floorplan.twins for net in pair if net not in order]
     order += sorted(net for net in pins if net not in order)
     for net in order:
-        if net in floorplan.beside:
-            router.route_beside(net, pins[net])
-            continue
-        mirror = router.routes.get(twin_of[net]) if net in twin_of else None
-        router.route(net, pins[net], mirror, leave_mirror=net in first_twins)
+        try:
+            if net in floorplan.beside:
+                router.route_beside(net, pins[net])
+                continue
+            mirror = router.routes.get(twin_of[net]) if net in twin_of else None
+            router.route(net, pins[net], mirror, leave_mirror=net in first_twins)
+        except LayoutError as error:
+            devices = _devices_on(net, owners.get(net, []))
+            raise LayoutError(f"{name}: {error}" + (f", for the buses of {devices}" if devices else "")) from None
 
     port_shapes = []
     for index, port in enumerate(ports, 1):
@@ -558,6 +586,18 @@ def compose(name, floorplan, ports, probe_dir):
     return cell
 
 
+def _devices_on(net, primitives):
+    """The devices of each primitive that have a terminal on net, with their sizes."""
+    described = []
+    for primitive in dict.fromkeys(primitives):
+        members = [member for member in primitive.members if net in dict(member.nets).values()]
+        sizes = ", ".join(f"{member.name} {member.model} {member.width * member.fingers:g}/{member.length:g} um"
+                          f"{f' nf = {member.fingers}' if member.fingers > 1 else ''} m = {member.units}"
+                          for member in members)
+        described.append(f"{primitive.name} ({sizes})")
+    return " and ".join(described)
+
+
 def _groups(element):
     return element.groups if isinstance(element, Stack) else [element]
 
@@ -594,10 +634,11 @@ def _gaps(tier):
             for index in range(len(tier) - 1)]
 
 
-def _draw_group(script, group, rows, sizes, shapes, outer, pins, boxes):
+def _draw_group(script, group, rows, sizes, shapes, outer, pins, boxes, owners):
     """Rows side by side inside one ring, bottom-aligned; returns the n-well drawn, if any.
 
-    boxes collects the outline of each primitive's row, buses included.
+    boxes collects the outline of each primitive's row, buses included, and owners the primitives
+    whose buses each net has.
     """
     ring = GuardRing(_ring_kind(group))
     inner = outer.grown(-ring.width)
@@ -614,7 +655,11 @@ def _draw_group(script, group, rows, sizes, shapes, outer, pins, boxes):
             if bus.net == rail and sides:
                 _to_ring(script, bus.rect, inner, ring.width, sides[0])
                 continue
-            pins.setdefault(bus.net, []).append((bus.rect, bus.reach))
+            # a bus may also grow over the clearance between its row and the ring's side
+            room = (inner.x1 if index == 0 else bus.reach[0],
+                    inner.x2 if index == len(group.primitives) - 1 else bus.reach[1])
+            pins.setdefault(bus.net, []).append((bus.rect, bus.reach, [], room))
+            owners.setdefault(bus.net, []).append(primitive)
         x += sizes[primitive.name][0] + ROW_GAP
     bottom, top = ring.draw(script, inner)
     pins.setdefault(rail, []).append((bottom, (bottom.x1, bottom.x2), [(top, (top.x1, top.x2))]))
