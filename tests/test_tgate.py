@@ -6,6 +6,7 @@ import pytest
 
 from citadel_flash import netlist
 from citadel_flash.blocks import cells
+from citadel_flash.blocks import floorplan as fp
 from citadel_flash.blocks.floorplan import Floorplan, Group, compose
 from citadel_flash.magic import LayoutError
 from citadel_flash.primitives import Member, TransmissionGate
@@ -133,11 +134,52 @@ def test_pfet_dummy_one_unit_off_half_is_refused(count):
         gate(pfet_dummies=pfet_dummies(input={"count": count}))
 
 
-def test_odd_switch_with_dummies_is_refused():
-    with pytest.raises(LayoutError, match=r"tgate: nfet MN has m = 5; half-size dummies need an even unit count"):
+def test_odd_switch_with_dummies_of_its_own_unit_is_refused():
+    with pytest.raises(LayoutError, match=r"tgate: nfet_dummies MNDI has the unit of MN, whose m = 5 has no half; "
+                                          r"dummies of an odd switch take half its W \(1 um\) at m = 5"):
         gate(nfet=nfet(count=5))
-    with pytest.raises(LayoutError, match=r"tgate: pfet MP has m = 3"):
+    with pytest.raises(LayoutError, match=r"tgate: pfet_dummies MPDI has the unit of MP, whose m = 3 has no half"):
         gate(pfet=pfet(count=3))
+
+
+def half_width(count, width):
+    return nfet_dummies(count, input={"width": width}, output={"width": width})
+
+
+def test_one_unit_switch_takes_dummies_of_half_its_width():
+    nmos, _ = gate(nfet=nfet(count=1, width=20.0), nfet_dummies=half_width(1, 10.0)).intent()
+    assert nmos["groups"] == {"MN": 1, "MNDI": 1, "MNDO": 1}
+    assert nmos["pattern"] == "BAC"
+    assert nmos["dummy_ratio"] == 0.5
+    widths = [unit.device.width for unit in gate(nfet=nfet(count=1, width=20.0),
+                                                  nfet_dummies=half_width(1, 10.0)).nmos.row().units]
+    assert widths == [10.0, 20.0, 10.0]
+
+
+def test_odd_switch_takes_half_width_dummies_at_its_own_count():
+    nmos, _ = gate(nfet=nfet(count=3), nfet_dummies=half_width(3, 1.0)).intent()
+    assert nmos["groups"] == {"MN": 3, "MNDI": 3, "MNDO": 3}
+
+
+@pytest.mark.parametrize("width", [0.995, 1.005])
+def test_dummy_just_off_half_the_width_is_refused(width):
+    with pytest.raises(LayoutError, match=rf"nfet_dummies MNDI has units of {width}/0.15 um nf = 1, and MN of "
+                                          r"2.0/0.15 um nf = 1; a dummy takes the unit of its switch"):
+        gate(nfet=nfet(count=1), nfet_dummies=half_width(1, width))
+
+
+@pytest.mark.parametrize("count", [2, 4])
+def test_half_width_dummy_off_the_switch_count_is_refused(count):
+    with pytest.raises(LayoutError, match=rf"nfet_dummies MNDI has m = {count} at half the W of MN, which needs "
+                                          r"m = 3, the count of its switch"):
+        gate(nfet=nfet(count=3), nfet_dummies=half_width(count, 1.0))
+
+
+def test_half_width_dummies_of_an_even_switch_are_refused():
+    with pytest.raises(LayoutError, match=r"nfet_dummies MNDI has units of 1.0/0.15 um nf = 1, and MN of 2.0/0.15 um "
+                                          r"nf = 1; a dummy takes the unit of its switch, or half its W where the "
+                                          r"switch has an odd unit count"):
+        gate(nfet_dummies=half_width(4, 1.0))
 
 
 def test_dummy_of_another_width_is_refused():
@@ -243,6 +285,23 @@ def test_recipe_refuses_a_dummy_off_by_one():
         cells.prim_tgate(subcircuit)
 
 
+def test_size_cell_places_one_gate_a_tier():
+    subcircuit = netlist.cell(CASES / "prim_tgate_sizes.spice", "prim_tgate_sizes")
+    plan = cells.prim_tgate_sizes(subcircuit)
+    assert [[[primitive.name for primitive in group.primitives] for group in tier] for tier in plan.tiers] == [
+        [[f"tgate{index}_nmos"], [f"tgate{index}_pmos"]] for index in (1, 2, 3, 4)]
+    ratios = [primitive.intent()["dummy_ratio"] for primitive in plan.primitives()]
+    assert ratios == [None, None, 0.5, 0.5, 0.5, 0.5, None, None]
+    track_hold = plan.tiers[2][0].primitives[0]
+    assert [unit.device.width for unit in track_hold.row().units] == [10.0, 20.0, 10.0]
+
+
+def test_size_cell_with_part_of_a_dummy_set_names_the_missing_device():
+    subcircuit = netlist.cell(CASES / "bad" / "prim_tgate_sizes.spice", "prim_tgate_sizes")
+    with pytest.raises(LayoutError, match=r"prim_tgate_sizes: the schematic has no device MPDO2"):
+        cells.prim_tgate_sizes(subcircuit)
+
+
 def test_composed_gate_reaches_every_port(tmp_path):
     probe_dir = tmp_path / "probe"
     shutil.copytree(SHAPES, probe_dir)
@@ -254,3 +313,47 @@ def test_composed_gate_reaches_every_port(tmp_path):
     assert [port for port, _, _ in cell.ports] == ["IN", "OUT", "CLK", "CLKB", "VDD", "VSS"]
     assert [primitive["part"] for primitive in cell.intent["primitives"]] == ["nmos", "pmos"]
     assert cell.intent["floorplan"] == [[[["tgate_nmos"]], [["tgate_pmos"]]]]
+
+
+def compose_gate(tmp_path, drawn):
+    probe_dir = tmp_path / "probe"
+    shutil.copytree(SHAPES, probe_dir)
+    plan = Floorplan([[Group([drawn.nmos]), Group([drawn.pmos])]])
+    return compose("tgate_cell", plan, ["IN", "OUT", "CLK", "CLKB", "VDD", "VSS"], probe_dir)
+
+
+def one_unit(**changes):
+    arguments = dict(nfet=nfet(count=1, width=1.0), pfet=pfet(count=1, width=1.0), nfet_dummies=(), pfet_dummies=())
+    arguments.update(changes)
+    return gate(**arguments)
+
+
+def test_a_one_unit_gate_of_the_shortest_nfet_is_routed(tmp_path):
+    # the nmos row is too narrow for a column of both IN and OUT, so one of them takes the ring clearance
+    cell = compose_gate(tmp_path, one_unit())
+    assert cell.routes["IN"].risers and cell.routes["OUT"].risers
+
+
+def test_the_track_and_hold_switch_is_drawn_with_and_without_its_dummies(tmp_path):
+    def pfet_of(name, d, g, s, width):
+        return device(name, PFET, d, g, s, "VDD", 1, width, 0.35, fingers=2)
+
+    switch = dict(nfet=nfet(count=1, width=20.0), pfet=pfet_of("MP", "IN", "CLKB", "OUT", 15.0))
+    bare = compose_gate(tmp_path / "bare", gate(**switch, nfet_dummies=(), pfet_dummies=()))
+    assert bare.routes["OUT"].risers
+    dummies = dict(nfet_dummies=half_width(1, 10.0),
+                   pfet_dummies=[pfet_of("MPDI", "IN", "CLK", "IN", 7.5), pfet_of("MPDO", "OUT", "CLK", "OUT", 7.5)])
+    cell = compose_gate(tmp_path / "dummies", gate(**switch, **dummies))
+    nmos, pmos = cell.intent["primitives"]
+    assert nmos["groups"] == {"MN": 1, "MNDI": 1, "MNDO": 1} and nmos["pattern"] == "BAC"
+    assert pmos["fingers"] == {"MP": 2, "MPDI": 2, "MPDO": 2} and pmos["dummy_ratio"] == 0.5
+
+
+@pytest.mark.parametrize("fingers, size", [(1, "1/0.35 um m = 1"), (4, "4/0.35 um nf = 4 m = 1")])
+def test_a_gate_left_without_a_column_is_refused_by_its_devices(tmp_path, monkeypatch, fingers, size):
+    monkeypatch.setattr(fp, "JOG_CANDIDATES", 0)
+    drawn = one_unit(pfet=device("MP", PFET, "IN", "CLKB", "OUT", "VDD", 1, 1.0, 0.35, fingers))
+    with pytest.raises(LayoutError, match=r"tgate_cell: net IN: no free metal3 spine between y = [0-9.]+ and [0-9.]+ um, "
+                                          r"for the buses of tgate_nmos \(MN nfet_01v8_lvt 1/0.15 um m = 1\) and "
+                                          rf"tgate_pmos \(MP pfet_01v8_lvt {size}\)$"):
+        compose_gate(tmp_path, drawn)

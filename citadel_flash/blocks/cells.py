@@ -60,10 +60,23 @@ def prim_guardring(subcircuit):
     return _all_drawn(subcircuit, [Transistors("ptap_ring", [nfet]), Transistors("ntap_ring", [pfet])])
 
 
+def _transmission_gate(subcircuit, name, suffix=""):
+    """MN and MP, with the dummies MNDI, MNDO, MPDI and MPDO where the schematic has any of them."""
+    nfet, pfet = _pick(subcircuit, f"MN{suffix}", f"MP{suffix}")
+    names = [f"{prefix}{suffix}" for prefix in ("MNDI", "MNDO", "MPDI", "MPDO")]
+    dummies = _pick(subcircuit, *names) if any(device in subcircuit.members for device in names) else []
+    return TransmissionGate(name, nfet, pfet, nfet_dummies=dummies[:2], pfet_dummies=dummies[2:])
+
+
 def prim_tgate(subcircuit):
-    nfet, pfet, *dummies = _pick(subcircuit, "MN", "MP", "MNDI", "MNDO", "MPDI", "MPDO")
-    gate = TransmissionGate("tgate", nfet, pfet, nfet_dummies=dummies[:2], pfet_dummies=dummies[2:])
+    gate = _transmission_gate(subcircuit, "tgate")
     return _all_drawn(subcircuit, Floorplan([[Group([gate.nmos]), Group([gate.pmos])]]))
+
+
+def prim_tgate_sizes(subcircuit):
+    """One gate a tier, each with its two halves side by side."""
+    gates = [_transmission_gate(subcircuit, f"tgate{index}", str(index)) for index in (1, 2, 3, 4)]
+    return _all_drawn(subcircuit, Floorplan([[Group([gate.nmos]), Group([gate.pmos])] for gate in gates]))
 
 
 def prim_pair_sizes(subcircuit):
@@ -194,6 +207,7 @@ RECIPES = {
     "prim_resarray": prim_resarray,
     "prim_guardring": prim_guardring,
     "prim_tgate": prim_tgate,
+    "prim_tgate_sizes": prim_tgate_sizes,
     "prim_pair_sizes": prim_pair_sizes,
     "prim_mirror_sizes": prim_mirror_sizes,
 }

@@ -108,6 +108,7 @@ class _TransistorRow:
 
     # least dummies a side: matched rows end in a dummy, unmatched rows may go without
     min_dummies = 1
+    one_width = True
 
     def __init__(self, name, members, dummies=1, mirrored=False):
         if not members:
@@ -119,9 +120,10 @@ class _TransistorRow:
         if len(models) != 1 or next(iter(models)) not in MOS_MODELS:
             raise LayoutError(f"{name}: devices must share one transistor model of {', '.join(MOS_MODELS)}, "
                               f"got {sorted(models)}")
-        sizes = {(member.width, member.length) for member in members}
+        sizes = {(member.width if self.one_width else None, member.length) for member in members}
         if len(sizes) != 1:
-            raise LayoutError(f"{name}: units of one row must share W and L, got {sorted(sizes)}")
+            shared = "W and L" if self.one_width else "L"
+            raise LayoutError(f"{name}: units of one row must share {shared}, got {sorted(sizes)}")
         for member in members:
             _check_units(member)
             member.device()

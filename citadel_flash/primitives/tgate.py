@@ -21,6 +21,9 @@ class TransmissionGateHalf(Transistors):
 
     primitive = "TransmissionGate"
 
+    # dummies of an odd switch are half its width
+    one_width = False
+
     def __init__(self, gate, part, switch, dummy_switches, mirrored):
         self.gate = gate
         self.part = part
@@ -115,9 +118,6 @@ class TransmissionGate:
             raise LayoutError(f"{name}: {missing} is empty; dummy switches go on both switches or on neither")
         if all(given):
             for parameter, member in switches.items():
-                if member.units % 2:
-                    raise LayoutError(f"{name}: {parameter} {member.name} has m = {member.units}; half-size dummies "
-                                      "need an even unit count")
                 for dummy in dummies[f"{parameter}_dummies"]:
                     self._check_half(f"{parameter}_dummies", dummy, member)
 
@@ -148,10 +148,23 @@ class TransmissionGate:
                               "a switch is a transistor with d, g, s and b")
 
     def _check_half(self, parameter, dummy, switch):
-        if (dummy.width, dummy.length, dummy.fingers) != (switch.width, switch.length, switch.fingers):
-            raise LayoutError(f"{self.name}: {parameter} {dummy.name} has units of {dummy.width}/{dummy.length} um "
-                              f"nf = {dummy.fingers}, and {switch.name} of {switch.width}/{switch.length} um "
-                              f"nf = {switch.fingers}; a dummy takes the unit of its switch")
+        """Half the switch: its unit at half its count, or, for an odd count, its count at half its W."""
+        sizes = (f"{self.name}: {parameter} {dummy.name} has units of {dummy.width}/{dummy.length} um "
+                 f"nf = {dummy.fingers}, and {switch.name} of {switch.width}/{switch.length} um nf = {switch.fingers}")
+        if (dummy.length, dummy.fingers) != (switch.length, switch.fingers):
+            raise LayoutError(f"{sizes}; a dummy takes the L and nf of its switch")
+        if abs(dummy.width * 2 - switch.width) < 1e-9 and switch.units % 2:
+            if dummy.units != switch.units:
+                raise LayoutError(f"{self.name}: {parameter} {dummy.name} has m = {dummy.units} at half the W of "
+                                  f"{switch.name}, which needs m = {switch.units}, the count of its switch")
+            return
+        if dummy.width != switch.width:
+            raise LayoutError(f"{sizes}; a dummy takes the unit of its switch, or half its W where the switch has "
+                              "an odd unit count")
+        if switch.units % 2:
+            raise LayoutError(f"{self.name}: {parameter} {dummy.name} has the unit of {switch.name}, whose m = "
+                              f"{switch.units} has no half; dummies of an odd switch take half its W "
+                              f"({switch.width / 2:g} um) at m = {switch.units}")
         if dummy.units * 2 != switch.units:
             raise LayoutError(f"{self.name}: {parameter} {dummy.name} has m = {dummy.units}, but a dummy of exactly "
                               f"half of {switch.name} (m = {switch.units}) has m = {switch.units // 2}")
