@@ -65,6 +65,44 @@ def resistors(rng, name, *_):
     return "prim_resarray", text, f"ResistorArray {model} L={length}"
 
 
+def transmission_gate(rng, name, max_units, max_width):
+    dummies = rng.random() < 0.5
+    lines = [f".subckt {name} IN OUT CLK CLKB VDD VSS"]
+    about = []
+    for letter, model, rail, clock, other, shortest, ends in (
+            ("N", "nfet_01v8_lvt", "VSS", "CLK", "CLKB", 0.15, ("OUT", "IN")),
+            ("P", "pfet_01v8_lvt", "VDD", "CLKB", "CLK", 0.35, ("IN", "OUT"))):
+        units = rng.randint(1, max_units)
+        odd = dummies and units % 2
+        # the dummies of an odd switch take half its width, which must stay on the grid
+        width = 2 * on_grid(rng, 0.42, max_width / 2) if odd else on_grid(rng, 0.42, max_width)
+        length = on_grid(rng, shortest, 1.0)
+        lines.append(f"XM{letter} {ends[0]} {clock} {ends[1]} {rail} sky130_fd_pr__{model} L={length} W={width} nf=1 "
+                     f"mult={units} m={units}")
+        if dummies:
+            dummy_width, dummy_units = (round(width / 2, 3), units) if odd else (width, units // 2)
+            for side, net in (("I", "IN"), ("O", "OUT")):
+                lines.append(f"XM{letter}D{side} {net} {other} {net} {rail} sky130_fd_pr__{model} L={length} "
+                             f"W={dummy_width} nf=1 mult={dummy_units} m={dummy_units}")
+        about.append(f"{model} {width}/{length} x{units}")
+    text = "\n".join(lines) + "\n.ends\n"
+    return "prim_tgate", text, f"TransmissionGate {', '.join(about)}, {'with' if dummies else 'no'} dummies"
+
+
+KINDS = {"pair": pair, "mirror": mirror, "resistors": resistors, "tgate": transmission_gate}
+# transmission gates came later, so the default leaves them out and the earlier seeds draw the same cells
+DEFAULT_KINDS = ["pair", "mirror", "resistors"]
+
+
+def draws(seed, count, kinds=DEFAULT_KINDS, max_units=8, max_width=7.0):
+    """The cells of one run, in order: name, recipe, netlist text and a line about the sizes."""
+    rng = random.Random(seed)
+    for index in range(count):
+        name = f"sweep{index}"
+        draw = rng.choice([KINDS[kind] for kind in kinds])
+        yield (name, *draw(rng, name, max_units, max_width))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 studies/size_sweep.py")
     parser.add_argument("seed", type=int)
@@ -72,9 +110,9 @@ def main(argv=None):
     parser.add_argument("folder", type=Path)
     parser.add_argument("--max-units", type=int, default=8)
     parser.add_argument("--max-width", type=float, default=7.0)
+    parser.add_argument("--kinds", nargs="+", choices=sorted(KINDS), default=DEFAULT_KINDS)
     args = parser.parse_args(argv)
 
-    rng = random.Random(args.seed)
     netlists = args.folder / "build" / "netlist"
     layouts = args.folder / "build" / "gds"
     work = args.folder / "build" / "work"
@@ -82,9 +120,7 @@ def main(argv=None):
         folder.mkdir(parents=True, exist_ok=True)
 
     drawn, cases = [], []
-    for index in range(args.count):
-        name = f"sweep{index}"
-        recipe, text, about = rng.choice([pair, mirror, resistors])(rng, name, args.max_units, args.max_width)
+    for name, recipe, text, about in draws(args.seed, args.count, args.kinds, args.max_units, args.max_width):
         (netlists / f"{name}.spice").write_text(text)
         try:
             build.build_cell(name, netlists, layouts, work, recipe=recipe)
