@@ -51,6 +51,38 @@ ring ties to its rail from its bottom or its top side. A recipe can name:
 
 The comparator note shows the comparator's floorplan and what it gives.
 
+Jogs
+----
+
+A bus that the spine does not lie along gets a jog: a metal3 riser on the bus, a metal4 trunk at
+some height over to the spine, and a via3 at each end of the trunk. The spine grows to reach every
+trunk, and it is drawn together with its jogs only once every bus of the net has one. So the router
+plans all the jogs of a net first and holds each planned jog to these rules:
+
+- A jog riser keeps 0.3 um of metal3 from the spine's column at every height, because the spine will
+  reach the riser's own trunk. A riser 0.38 um wide therefore sits at least 0.68 um from the spine's
+  centre line, on either side.
+- A jog riser keeps 0.3 um of metal3 from every riser planned before it, and a trunk keeps 0.3 um of
+  metal4 from every trunk planned before it.
+- Against what is already drawn, a piece of the same net in the same column or track may touch it and
+  merge. Anything else keeps the spacing, so two pieces of one net never end a few tens of nm apart.
+
+Without the plan, a jog was checked only against shapes already drawn. A transmission gate with nfet
+1/0.3 um and pfet 1/0.5 um, two units each and no dummies, then got an OUT jog 0.17 um from its own
+spine, and one with nfet 1/0.15 um times 4 and pfet 1/0.79 um times 2 with dummies got a CLKB jog
+0.02 um from its spine (met3.2 in both). The unit tests in ``tests/test_floorplan.py`` place a jog just
+inside and just past each spacing, on both sides of the spine or of the other jog.
+
+A row at the side of its ring may also let its buses grow over the 0.5 um between the row and the ring.
+A net takes that room only when it finds no route along its rows, so the cells that routed before are
+drawn as before (their Magic scripts are unchanged). A one-unit row of short devices needs it. With
+one nfet unit under L = 0.28 um, the IN and OUT buses have less room than two metal3 columns take,
+and such a gate used to be refused. A net that still finds no route is refused with the devices of its
+buses and their sizes. A unit test that gives the router no jog column at all holds this message::
+
+    tgate_cell: net IN: no free metal3 spine between y = 3.81 and 3.85 um, for the buses of
+    tgate_nmos (MN nfet_01v8_lvt 1/0.15 um m = 1) and tgate_pmos (MP pfet_01v8_lvt 1/0.35 um m = 1)
+
 Degenerated pairs and quads
 ---------------------------
 
@@ -78,8 +110,10 @@ track and hold.
 
 Dummy switches are optional. When they are used, every switch gets one on its input side and one on
 its output side, each with source and drain on its own end and its gate on the other clock (CLKB for
-the nfet dummies, CLK for the pfet dummies). A dummy has the switch's unit W, L and nf and exactly
-half its unit count, so the switch's unit count must be even. A row reads input dummy, switch, output
+the nfet dummies, CLK for the pfet dummies). A dummy has exactly half the gate area of its switch, at
+the switch's L and nf. A switch of an even unit count takes dummies of its own unit at half its count.
+A switch of an odd count takes dummies of its own count at half its W, as the one-unit nfet of the
+track and hold does (20/0.15 um, with dummies of 10/0.15 um). A row reads input dummy, switch, output
 dummy. The first switch unit turns its input side
 towards the input dummy and the units then alternate. Note that the rows end in no rail dummies. The
 half-size devices are switches with their gate off their diffusion, so LVS keeps them and they must be
@@ -88,9 +122,8 @@ drawn in the schematic.
 The constructor refuses, with a LayoutError that names the parameter (``nfet``, ``pfet``,
 ``nfet_dummies`` or ``pfet_dummies``):
 
-- a dummy whose unit count is not exactly half of its switch's, or whose W, L or nf differ from it
-- dummies with an odd switch unit count, dummies on one switch only, or a dummy pair that is not two
-  devices
+- a dummy that is not half of its switch in the way above, or whose L or nf differ from it
+- dummies on one switch only, or a dummy pair that is not two devices
 - a pfet shorter than 0.35 um
 - a switch or dummy of the wrong model (an nfet where the pfet belongs, for example)
 - switches that do not join the same two nets, switches on one gate net, a gate or body on a
@@ -108,7 +141,7 @@ Each half states its own intent:
    * - primitive, name, part
      - ``TransmissionGate``, the half's name (``tgate_nmos``), ``nmos`` or ``pmos``
    * - model, unit
-     - the model and the unit's w, l and nf
+     - the model and the w, l and nf of the switch's unit
    * - mirrored
      - whether the row reads right to left
    * - groups, nets
@@ -241,6 +274,46 @@ cells. With the old reading both cells failed DRC (49 and 37 KLayout m1.2 errors
 met1.2 errors for the pair and the mirror cell) and LVS (for example 8 nfets in the pair cell's
 layout against 4 in its schematic). With the fix both passed DRC, LVS and extraction.
 
+A third cell, prim_tgate_sizes, guards the router with four transmission gates, one in each tier.
+The first two are the gates whose jogs came too close to their own spine. The last two are the
+track-and-hold switch, with its half-size dummies and without them, whose one-unit nfet the router
+used to refuse. All devices are nfet_01v8_lvt and pfet_01v8_lvt, with W and L in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate
+     - nfet switch
+     - pfet switch
+     - dummies on each side
+   * - tgate1
+     - 1 / 0.3, 2 units
+     - 1 / 0.5, 2 units
+     - none
+   * - tgate2
+     - 1 / 0.15, 4 units
+     - 1 / 0.79, 2 units
+     - nfet 1 / 0.15, 2 units, and pfet 1 / 0.79, 1 unit
+   * - tgate3
+     - 20 / 0.15, 1 unit
+     - 30 / 0.35, 1 unit of 2 fingers
+     - nfet 10 / 0.15, 1 unit, and pfet 15 / 0.35, 1 unit of 2 fingers
+   * - tgate4
+     - 20 / 0.15, 1 unit
+     - 30 / 0.35, 1 unit of 2 fingers
+     - none
+
+The gates share CLK, CLKB, VDD and VSS, and each has its own IN and OUT. In a whole
+``signoff run signoff/frontend.toml`` the cell passed DRC, LVS and extraction. It is 1229 um2,
+extracts to 28 transistors and carries 139 fF of wiring capacitance, of which 51 fF lies between
+VDD and VSS and 8.9 and 8.0 fF between IN and OUT of tgate3 and tgate4. It has no testbench.
+
+To see that the cell guards the jog rule, it was also built with a copy of the router that leaves
+the spine out of the jog plan, and checked with ``signoff run --only drc,lvs`` on a scratch
+configuration that listed only this cell. DRC then failed with 2 KLayout m3.2 and 28 Magic met3.2
+errors, in tgate1 and tgate2, while LVS passed. The copy of the router without the room beside a
+row refuses tgate4 outright.
+
 Odd unit counts
 ---------------
 
@@ -269,8 +342,10 @@ Size sweep
 
 ``studies/size_sweep.py`` draws cells of random legal sizes (DiffPair, CurrentMirror with three
 groups of which at most two are odd, and a series ResistorArray of three units) and writes a
-configuration that lists them, so that ``signoff run --only drc,lvs`` judges them. It runs outside CI.
-Every run with the fixed probe passed DRC and LVS on every cell:
+configuration that lists them, so that ``signoff run --only drc,lvs`` judges them. With ``--kinds``
+it draws TransmissionGates too, each switch of 1 to 8 units and half of the gates with half-size
+dummies. The default leaves the gates out, so the earlier seeds still draw the same cells. It runs
+outside CI. Every run with the fixed probe passed DRC and LVS on every cell:
 
 .. list-table::
    :header-rows: 1
@@ -295,8 +370,21 @@ Every run with the fixed probe passed DRC and LVS on every cell:
      - 14 pairs, 5 mirrors, 11 arrays
      - 2
      - 30 of 30 pass
+   * - ``size_sweep.py 20261224 15 --kinds pair mirror resistors tgate``, jogs planned against the spine
+     - 3 pairs, 5 mirrors, 5 arrays, 2 gates (one with a one-unit switch)
+     - 1
+     - 15 of 15 pass
+   * - ``size_sweep.py 20261225 15 --kinds tgate``, the same router
+     - 15 gates, 5 with dummies, 2 with a one-unit switch
+     - none
+     - 15 of 15 pass
+   * - ``size_sweep.py 20261226 40 --kinds tgate --max-units 3 --max-width 12``, the same router
+     - 40 gates, 20 with dummies, 19 with a one-unit switch
+     - none
+     - 40 of 40 pass
 
-The last two runs drew the cells with the block composer that replaced the single column of rows.
+The runs from seed 20261222 on drew the cells with the block composer that replaced the single column
+of rows. None of the random gates had a one-unit nfet under 0.28 um, which prim_tgate_sizes holds.
 
 In an earlier sweep of the same kind, the intent of a folded 8:7:9 mirror showed its two odd units at
 the ends of the two sub-rows, 0.79 and 0.61 of a pitch from the reference. The layout was clean, so
