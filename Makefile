@@ -64,8 +64,9 @@ cost:
 static-method:
 	$(PYTHON) studies/static_method.py --cores $(COST_CORES)
 
-# Comparator benches at the crossings of supply, temperature, process and passives that CI does not
-# run, on the extracted netlist, outside CI; it needs the layouts and netlists of make
+# Comparator and amplifier array benches at the crossings of supply, temperature, process and
+# passives that CI does not run, on the extracted netlists, outside CI; it needs the layouts and
+# netlists of make
 CROSSING_CORES ?= $(COST_CORES)
 crossings:
 	$(PYTHON) studies/crossings.py --cores $(CROSSING_CORES)

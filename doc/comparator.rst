@@ -54,7 +54,7 @@ multi-finger device of total width W on shared diffusion.
 ======================== ================ ===== ===== ====== ===========================================
 Device                   Model            W um  L um  m / nf Function
 ======================== ================ ===== ===== ====== ===========================================
-MPA1, MPA2               nfet_01v8_lvt    6     0.3   m 2    preamplifier input pair (INP, INN)
+MPA1, MPA2               nfet_01v8_lvt    5     0.3   m 2    preamplifier input pair (INP, INN)
 MPTA, MPTB               nfet_01v8_lvt    16    0.5   nf 2   preamplifier tail, 20 uA each
 MPL1, MPL2               pfet_01v8_lvt    12    0.35  m 2    active-inductor loads
 RPL1, RPL2               res_high_po_0p35 0.35  8     1      load gate resistors, 9.4 kohm
@@ -84,6 +84,15 @@ The schematic (xschem/comparator.sch) draws the preamplifier, the latch and the 
 side, each stage mirrored about its own centre line with side 1 on the left. The precharge pair
 sits between the latch loads and the kickback cancellation beside the latch input pair, joined by
 net labels.
+
+The input pair shrank from 2 x 6 um to 2 x 5 um a side in the amplifier repair, because two
+comparator inputs are about a third of each amplifier output's load (Interpolating amplifier,
+section Bandwidth and offset). An AC run of the schematic comparator in track at tt, with its inputs
+0.30 V under VDD and driven in antiphase (scratch deck, not committed), gives 24.5 fF an input at
+100 MHz and 19.5 fF at 1 GHz, against 29.5 and 23.2 fF with the 6 um units. The Miller part falls
+with frequency as the preamplifier's gain does. The offset sigma after extraction rose from 5.42 to
+5.77 mV and the decision at ss_1v35_hot from 485 to 493 ps. The comparator's rows and its crossing
+study were run again (sections After extraction and Memory and the crossings).
 
 From the first comparator to the compact one
 --------------------------------------------
@@ -177,27 +186,25 @@ Bias and power
 =================================== ============ ============================================
 Figure                              Value        Run
 =================================== ============ ============================================
-preamplifier gain, tt               2.55         comparator_levels, tt
-preamplifier gain, ss_1v35_hot      2.34         comparator_levels, ss_1v35_hot
-preamplifier gain, ss 1.35 V -40 C  3.00         comparator_levels, ss_1v35_hot at -40 C
-preamplifier gain, ff_1v65_cold     2.72         comparator_levels, ff_1v65_cold
+preamplifier gain, tt               2.47         comparator_levels, tt
+preamplifier gain, ss_1v35_hot      2.28         comparator_levels, ss_1v35_hot
+preamplifier gain, ss 1.35 V -40 C  2.92         comparator_levels, ss_1v35_hot at -40 C
+preamplifier gain, ff_1v65_cold     2.64         comparator_levels, ff_1v65_cold
 load and bleed current, one side    8.7 / 10.9   comparator_levels, tt (uA)
 load current at ss 1.35 V -40 C     6.7 uA       comparator_levels, ss_1v35_hot at -40 C
-supply current, schematic           220.6 uA     comparator_supply, tt, schematic
-supply current, extracted           242.0 uA     comparator_supply row, signoff run
+supply current, schematic           220.5 uA     comparator_supply, tt, schematic
+supply current, extracted           238.4 uA     comparator_supply row, signoff run
 =================================== ============ ============================================
 
 The track tail draws its 40 uA only while CLK is high and the latch tail its 200 uA only while CLK
-is low, so together they cost 120 uA on average. The input capacitance was not measured again.
-The input pair is the same as before (20.2 fF an input at tt, measured on the previous comparator),
-and the interp_amp bandwidth, which the comparator inputs load, moved from 0.784 to 0.790 GHz at
-tt. The power of 15 comparators is in the power note.
+is low, so together they cost 120 uA on average. The input capacitance is given in section Sizes.
+The power of 15 comparators is in the power note.
 
 Stack levels
 ------------
 
-The levels come from the comparator_levels bench on the schematic: an operating point in track
-with zero input, a transient at 20 mV input for the latch low level 0.9 ns after the latching
+The levels come from the comparator_levels bench on the schematic, with the 2 x 5 um input pair
+and the input 0.34 V under VDD: an operating point in track with zero input, a transient at 20 mV input for the latch low level 0.9 ns after the latching
 edge, and the trip point of a replica of the first inverter with its input tied to its output.
 All values are in volts.
 
@@ -205,15 +212,15 @@ All values are in volts.
 Node and requirement                         ss_1v35_hot  ss 1.35 V    tt          ff_1v65_cold
                                                           -40 C
 ============================================ ============ ============ =========== ============
-preamp input drain (P1)                      1.014        0.805        1.159       1.284
-gate minus Vth of MPA1                       0.418        0.323        0.527       0.632
-margin, drain above gate minus Vth           0.596        0.482        0.632       0.651
-latch input pair gate (P1)                   1.014        0.805        1.159       1.284
-Vth + Vov + 0.15 of MLI1                     0.770        0.795        0.790       0.814
+preamp input drain (P1)                      1.014        0.806        1.159       1.284
+gate minus Vth of MPA1                       0.415        0.323        0.525       0.633
+margin, drain above gate minus Vth           0.600        0.482        0.634       0.651
+latch input pair gate (P1)                   1.014        0.806        1.159       1.284
+Vth + Vov + 0.15 of MLI1                     0.770        0.796        0.790       0.814
 margin                                       0.244        0.010        0.369       0.470
-latch low level                              0.258        0.108        0.380       0.470
+latch low level                              0.260        0.108        0.381       0.470
 first inverter trip point                    0.788        0.750        0.820       0.854
-margin, trip point above low level           0.530        0.642        0.440       0.384
+margin, trip point above low level           0.528        0.642        0.439       0.384
 ============================================ ============ ============ =========== ============
 
 Vov is Vgs minus the model's Vth, so it is slightly negative where the pair runs in weak
@@ -257,15 +264,15 @@ configuration, which holds the project's benches and corners):
 Figure              Unit  tt          ss_1v35_hot  ff_1v65_cold Limit
 =================== ===== =========== ============ ============ =====================
 offset_mv           mV    -1.69       -2.56        -0.81
-offset sigma, 40    mV                5.51                      at most 8.0
+offset sigma, 40    mV                5.96                      at most 8.0
 decision_ps         ps    193         283          137          at most 500
 decision_ps, worst  ps                292                       of the 40 samples
-latch_low_v         V     0.392       0.241        0.497
+latch_low_v         V     0.394       0.242        0.497
 trip_v              V     0.820       0.788        0.854
-low_margin_v        V     0.428       0.547        0.357        at least 0.1
+low_margin_v        V     0.426       0.546        0.357        at least 0.1
 memory_mv           mV    -1.69       -2.56        -0.81        -5 to 5
 track_margin_v      V     0.657       0.491        0.778        at least 0.1
-supply current      uA    220.6                                 at most 250
+supply current      uA    220.5                                 at most 250
 =================== ===== =========== ============ ============ =====================
 
 After extraction
@@ -278,24 +285,32 @@ The rows ending in _1v35 run each corner's process and passives again at 1.35 V,
 ==================== ===== =========== ============ ============ =====================
 Figure               Unit  tt          ss_1v35_hot  ff_1v65_cold Limit
 ==================== ===== =========== ============ ============ =====================
-offset sigma, 40     mV                5.42                      at most 8.0, met
-offset_mv            mV    -3.06       0.94         -2.06
-decision_ps          ps    341         485          253          at most 500, met
-low_margin_v         V     0.471       0.556        0.372        at least 0.1, met
-memory_mv            mV    -2.63       1.44         -1.75        -5 to 5, met
+offset sigma, 40     mV                5.77                      at most 8.0, met
+offset_mv            mV    -2.94       0.69         -2.06
+decision_ps          ps    342         493          257          at most 500, met
+low_margin_v         V     0.471       0.554        0.375        at least 0.1, met
+memory_mv            mV    -2.50       1.25         -1.75        -5 to 5, met
 toggles                    1           1            1            at least 1, met
-track_margin_v       V     0.646       0.376        0.778        at least 0.1, met
-supply current       uA    242.0                                 at most 250, met
+track_margin_v       V     0.647       0.385        0.778        at least 0.1, met
+supply current       uA    238.4                                 at most 250, met
 area                 um2   2823                                  at most 3000, met
-decision_ps, -40 C   ps    370         463          310          at most 500, met
-decision_ps, 85 C    ps    400         485          347          at most 500, met
-memory_mv, -40 C     mV    1.13        3.06         -0.25        -5 to 5, met
-memory_mv, 85 C      mV    -1.00       1.44         -1.00        -5 to 5, met
-track margin, -40 C  V     0.560       0.489        0.582        at least 0.1, met
-track margin, 85 C   V     0.489       0.376        0.540        at least 0.1, met
+decision_ps, -40 C   ps    377         470          316          at most 500, met
+decision_ps, 85 C    ps    402         493          351          at most 500, met
+memory_mv, -40 C     mV    0.75        2.69         -0.44        -5 to 5, met
+memory_mv, 85 C      mV    -1.00       1.25         -1.00        -5 to 5, met
+track margin, -40 C  V     0.561       0.492        0.582        at least 0.1, met
+track margin, 85 C   V     0.492       0.385        0.541        at least 0.1, met
+decision_ps, 0.20 V  ps    344         494          257          at most 500, met
+decision_ps, 0.42 V  ps    344         492          256          at most 500, met
+memory_mv, 0.20 V    mV    -2.63       1.00         -1.69        -5 to 5, met
+memory_mv, 0.42 V    mV    -2.50       1.50         -1.75        -5 to 5, met
 ==================== ===== =========== ============ ============ =====================
 
-The last six lines are at 1.35 V, and the toggle row holds there too. The memory rows run without
+The six lines after the area are at 1.35 V, and the toggle row holds there too. The last four run
+the comparator with its input common mode 0.20 and 0.42 V under VDD instead of 0.34 V (rows
+comparator_decision_cm and comparator_memory_cm), the range inside which the amplifier rows hold
+the amplifiers' output level. The comparator barely notices its input common mode over this range,
+because its preamplifier has a tail current source. The memory rows run without
 mismatch. Over the 40 mismatch samples at ss_1v35_hot (``signoff sim build/crossings/crossings.toml
 comparator_memory --corner ss_1v35_hot --samples 40``) the memory lies between 0.50 and 2.75 mV. The decision row holds 15 ps
 of margin at ss_1v35_hot, the tightest of all the comparator's rows, and the supply row 8.0 uA.
@@ -364,31 +379,41 @@ but raised the offset sigma of the comparator_offset row from 5.42 to 6.57 mV (3
 input, beyond the 3 mV that the offset budget leaves the comparator beside the amplifiers), so the
 loads stayed at 7.5 kohm.
 
-``make crossings`` runs the comparator's benches at the crossings that CI does not reach, on the
-extracted netlist, and writes build/crossings/table.rst. The table below is that file from the
-run on the commit that brought this comparator. The memory rows and this study run without
-mismatch. The least toggling input comes from a study deck that lowers the held input from 50 mV
-in steps while the decision still alternates. 5 mV is the smallest it tries.
+``make crossings`` runs the benches of the comparator and of the amplifier array at the crossings
+that CI does not reach, on the extracted netlists, and writes build/crossings/table.rst. The table
+below is the comparator's part of that file from the run of the amplifier repair, with the 2 x 5 um
+input pair. The amplifier's and the array's parts are in their own notes. The memory rows and this
+study run without mismatch. The least toggling input comes from a study deck that lowers the held
+input from 50 mV in steps while the decision still alternates. 5 mV is the smallest it tries.
 
-====================================================== ============ ==================== =================== ============= ============== =========== ===========
-figure                                                 limit        ss_1v35_cold_rc_high ff_1v35_hot_rc_high ss_1v5_rc_low ff_1v5_rc_high fs_1v35_hot sf_1v35_hot
-====================================================== ============ ==================== =================== ============= ============== =========== ===========
-decision alternates every cycle (400 and 50 mV)        at least 1   1                    1                   1             1              1           1
-least held input that toggles, mV                                   5                    5                   5             5              5           5
-decision, ps                                           at most 500  462.5                326.6               423.8         280.6          408.6       399.7
-low margin, V                                          at least 0.1 0.5993               0.3491              0.508         0.3488         0.4853      0.4522
-memory, mV                                             -5 to 5      3.062                -1.75               -0.25         -3.312         -0.125      -0.5625
-outputs in track above the bubble gate's trip point, V at least 0.1 0.4893               0.5369              0.6165        0.6649         0.4148      0.5388
-supply current, uA                                                  194.5                249.3               235.5         257.8          244.5       221
-latch behind the preamplifier after a step, 63 %, ps                767.8                753.6               612.1         731.5          723.6       687.1
-====================================================== ============ ==================== =================== ============= ============== =========== ===========
+====================================================== ============= ==================== =================== ============= ============== ============= ===========
+figure                                                 limit         ss_1v35_cold_rc_high ff_1v35_hot_rc_high ss_1v5_rc_low ff_1v5_rc_high fs_1v35_hot   sf_1v35_hot
+====================================================== ============= ==================== =================== ============= ============== ============= ===========
+decision alternates every cycle (400 and 50 mV)        at least 1    1                    1                   1             1              1             1
+least held input that toggles, mV                                    5                    5                   5             5              5             5
+decision, ps                                           at most 500   469.7                328.4               427.3         282.9          413.5         402.3
+low margin, V                                          at least 0.1  0.5986               0.3495              0.5066        0.3493         0.486         0.4522
+memory, mV                                             -5 to 5       2.688                -1.688              -0.25         -3.188         0             -0.6875
+outputs in track above the bubble gate's trip point, V at least 0.1  0.4921               0.5383              0.6187        0.6652         0.4172        0.543
+supply current, uA                                                   193.3                245.1               232.5         253.5          240.4         218.6
+latch behind the preamplifier after a step, 63 %, ps                 767                  751.6               611.7         729.8          721.8         686.2
+====================================================== ============= ==================== =================== ============= ============== ============= ===========
 
-Every crossing meets every limit. The same study deck run at the CI corners gives a least toggling
-input of 5 mV at tt and ff_1v65_cold and 12 mV at ss_1v35_hot (``signoff sim
-build/crossings/crossings.toml least_toggle --corner ss_1v35_hot --samples 0``). A held input of
-10 mV that changes sign at the start of track is therefore not decided every cycle at ss_1v35_hot.
-That case is the settling of the preamplifier from the previous sample, which the amplifier
-repair measures for the whole chain, and it stays a listed miss here.
+Every crossing meets every limit. The same study deck run at the CI corners on the 2 x 5 um pair
+gives a least toggling input of 5 mV at tt and ff_1v65_cold and 12 mV at ss_1v35_hot, as it did with
+the 6 um pair (``signoff sim build/crossings/crossings.toml least_toggle --corner ss_1v35_hot
+--samples 0``). A held input of 10 mV that changes sign at the start of track is therefore not
+decided every cycle at ss_1v35_hot. That case is the settling of the preamplifier from the previous
+sample, which the chain bench of the amplifier measures for the whole chain, and it stays a listed
+miss here.
+
+On the schematic, the comparator_supply bench does not toggle at ff 1.35 V 85 C with R/C high
+(``signoff sim build/crossings/crossings.toml comparator_supply --schematic``). In the first latch
+phases of both runs the rising output reaches only 0.64 to 0.75 V at the sampling time, under the
+VDD/2 of 0.675 V, and it climbs over about ten periods to 1.25 V. The 6 um pair passed there by
+10 mV (0.685 V in the first phase). The extracted comparator, which the sign-off and the crossing
+study simulate, reaches 1.37 V in every phase at the same crossing. We have not found why the
+schematic is slower here than the layout, and the case is a listed miss.
 
 Reproducing the runs
 --------------------

@@ -80,10 +80,12 @@ Findings
        crossing study runs it at the crossings.
      - Stack table filled by simulation at ss_1v35_hot and at ss 1.35 V -40 C. Its comparator rows come
        with the comparator (filled on the schematic, see the comparator note). Its amplifier tail row is
-       not met: a scratch run of interp_amp at k = -7 put the INP pair's sources at 63 mV at
-       ss_1v35_hot against 0.15 V (interpolating amplifier note, Headroom at the low taps), and no row
-       holds it yet, which is a listed miss. Codes row at ss_1v35_hot (ramp bench,
-       pending row ``frontend:spec:codes*``). Crossing study (pending row ``release:study:crossings``).
+       interp_tail_headroom of the interp_array bench, which holds every pair tail of the ten
+       amplifiers to 0.15 V over the sweep at every corner. It is met after extraction (0.156 V at
+       ss_1v35_hot) since the input common mode moved to 1.0 V (finding V1 below). At 0.8 V the
+       tails sat at 26 to 28 mV. The crossing study gives 0.107, 0.138 and 0.147 V at ss 1.35 V
+       -40 C with R/C high, ss 1.5 V with R/C low and fs 1.35 V 85 C, which are listed misses. Codes
+       row at ss_1v35_hot (ramp bench, pending row ``frontend:spec:codes*``).
    * - L2
      - Even with one dummy on each side, the network pulls the end thresholds inward by 24, 10 or
        5.5 mV for 2 Ri / R_L of 1, 2 or 3. The LSB/8 ramp check therefore failed a good design at every
@@ -92,8 +94,8 @@ Findings
      - The ``codes_ok`` change of O2, with 2 Ri near 2 R_L so that the pull stays near 10 mV.
      - Ramp bench at the three corners (pending row ``frontend:spec:codes*``). The resistor model of
        the network (``citadel_flash.network``) reproduces 23.6, 9.8 and 5.5 mV in its unit tests, and
-       the interp_array bench holds the simulated end pull to 15 mV at every corner (row
-       interp_end_pull).
+       the interp_array bench holds the simulated end pull to 10 mV at every corner (row
+       interp_end_pull, 4.0 mV at most after extraction at 2 Ri / R_L = 3).
    * - L3
      - Removing an end dummy moves the end threshold by 37 mV at 2 Ri = 2 R_L, yet the worst inner DNL
        is only -0.27 LSB. A dnl_nominal row over the inner codes would not fail.
@@ -344,12 +346,15 @@ was eased.
        sigma at the flash input is at most 4 mV with the averaging included, the end pull at most
        10 mV and the inner error at most 5 mV, at every corner and crossing. The end-pull row is
        tightened from 15 to 10 mV.
-     - interp_end_pull and interp_inner_error rows of the interp_array bench, which run in CI.
-       interp_end_pull still has a limit of 15 mV, and the 10 mV limit comes with the repair of the
-       interpolating amplifier, which is not built yet. interp_inner_error measures 5.77 mV at
-       ss_1v35_hot after extraction against its 5 mV limit (pending row
-       ``frontend:spec:interp_inner_error*``). The dnl_yield row of the static bench is not built yet
-       (pending rows ``frontend:spec:dnl_yield*`` and ``release:bench:static``).
+     - interp_end_pull (now at most 10 mV) and interp_inner_error rows of the interp_array bench,
+       which run in CI. After the amplifier repair they measure at most 4.0 and 2.2 mV after
+       extraction at the CI corners, and at most 4.0 and 2.2 mV at the six crossings (interpolating
+       amplifier array note, section Crossings). The offset at the flash input is 3.85 mV from the
+       sign-off figures of the comparator (5.77 mV over a gain of 2.11) and the amplifier (3.90 mV
+       times the averaging factor 0.695), or 4.11 mV with the amplifier's schematic figure of 4.42 mV
+       (interpolating amplifier note, section Bandwidth and offset). The dnl_yield row of the static
+       bench is not built yet (pending rows ``frontend:spec:dnl_yield*`` and
+       ``release:bench:static``).
    * - D3
      - The EQ pulse had no room. Five amplifier time constants at 0.8 GHz take 995 ps of the 1 ns
        track phase, and the latch's 0.45 ns track pole in series leaves several per cent of a held
@@ -376,9 +381,13 @@ was eased.
        fault that is not caught stays a listed miss with its figure. The preamplifier fault places a
        variant comparator in one slot of flash_core. The repair of the interpolating amplifier records
        the missing-dummy pull at the ratio it chooses.
-     - Not built yet. It comes with flash_core and its fault entries, preamp_w_div4 (two entries)
-       and end_dummy_removed, each with its prediction (pending rows ``release:cell:flash_core``,
-       ``release:fault:preamp_w_div4`` and ``release:fault:end_dummy_removed``).
+     - The amplifier repair chose 2 Ri / R_L = 3. With XA0 removed from the schematic array,
+       comparator 1 sits 23.5 mV from its ideal at tt and ss_1v35_hot (0.89 of the model's 26.4 mV),
+       so code 0 has a DNL of +0.47 LSB and the fault is predicted not to be caught by dnl_nominal
+       (interpolating amplifier array note, section Missing end dummy). The fault entries come with
+       flash_core, preamp_w_div4 (two entries) and end_dummy_removed, each with its prediction
+       (pending rows ``release:cell:flash_core``, ``release:fault:preamp_w_div4`` and
+       ``release:fault:end_dummy_removed``).
    * - D5
      - To reach 0.8 GHz the repair of the interpolating amplifier may cut the comparator's input
        capacitance, which is a third of the amplifier's load. Halving it lowers the preamplifier's gm
@@ -387,8 +396,9 @@ was eased.
      - major
      - A change to the comparator made within the amplifier repair runs the comparator's rows and its
        crossing study again.
-     - The comparator's crossing study (``make crossings``, comparator note, section Memory and the
-       crossings) runs the comparator's benches at the six crossings, all met, and its toggle rows
-       run in CI at every corner and at 1.35 V, -40 and 85 C. The rerun after a change within the
-       amplifier repair is not done yet, and the amplifier part of the crossing study is not built
-       (pending row ``release:study:crossings``).
+     - The amplifier repair cut the input pair from 2 x 6 to 2 x 5 um. The comparator's rows ran
+       again in the sign-off run and its crossing study in ``make crossings`` (comparator note,
+       sections After extraction and Memory and the crossings), all met on the extracted comparator.
+       The size of the memory grew by at most 0.13 mV at any crossing, and the least toggling input stayed
+       at 5 mV at every crossing and 12 mV at ss_1v35_hot. On the schematic the supply bench no
+       longer toggles at ff 1.35 V 85 C with R/C high, which is a listed miss.

@@ -20,7 +20,7 @@ that xschem writes.
 | `make intent` | runs the matching-intent check on every built cell (after the layouts are built) |
 | `make cost` | measures ngspice setup and iteration time under signoff's own ngspice settings, on 1 to 23 extracted comparators and on the amplifier array's sweep (after `make`, outside CI) |
 | `make static-method` | compares the threshold sweeps of the static bench at flash_core scale for accuracy and time (after `make`, outside CI) |
-| `make crossings` | runs the comparator's benches at the crossings of supply, temperature, process and passives that CI does not reach, and writes build/crossings/table.rst (after `make`, outside CI) |
+| `make crossings` | runs the benches of the comparator and the amplifier array at the crossings of supply, temperature, process and passives that CI does not reach, and writes build/crossings/table.rst (after `make`, outside CI) |
 
 `.ci/run` runs the unit tests, the build, the intent check and sign-off on a fresh machine, and prints the time of each step and the pending list.
 
