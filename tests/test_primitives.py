@@ -353,3 +353,27 @@ def test_quad_refuses_unequal_or_odd_counts_and_shared_drains():
         quad(MA2=("OUTN", "REFP", "SA2"))
     with pytest.raises(LayoutError, match=r"quad: a quad takes two pairs of two devices"):
         DiffQuad("quad", [nfet("MA1")], [nfet("MA3"), nfet("MA4")])
+
+
+def two_finger(name, d, s, fingers=2):
+    return Member(name, "nfet_01v8_lvt", 4.0, 0.3, 4, (("d", d), ("g", "G" + name), ("s", s), ("b", "VSS")), fingers)
+
+
+def test_two_finger_units_keep_their_drain_between_their_sources():
+    from citadel_flash.primitives.row import terminal_net
+    quad = DiffQuad("quad", [two_finger("MA1", "OUTN", "SA1"), two_finger("MA2", "OUTP", "SA2")],
+                    [two_finger("MA3", "OUTP", "SA3"), two_finger("MA4", "OUTN", "SA4")])
+    members = {member.name: member for member in quad.members}
+    units = [unit for unit in quad.row().units if not unit.dummy]
+    assert len(units) == 16
+    for unit in units:
+        member = members[unit.group]
+        stripes = [terminal_net(unit.nets, f"sd{index}", 2) for index in range(3)]
+        assert stripes == [member.net("s"), member.net("d"), member.net("s")], unit.group
+    assert quad.intent()["fingers"] == {"MA1": 2, "MA2": 2, "MA3": 2, "MA4": 2}
+
+
+@pytest.mark.parametrize("fingers", [3, 5])
+def test_odd_finger_units_are_refused_in_a_centroid_row(fingers):
+    with pytest.raises(LayoutError, match=rf"MA has nf = {fingers}; .* even number of fingers"):
+        DiffPair("pair", two_finger("MA", "OUTN", "S", fingers), two_finger("MB", "OUTP", "S", fingers))
