@@ -95,7 +95,7 @@ Findings
      - Ramp bench at the three corners (pending row ``frontend:spec:codes*``). The resistor model of
        the network (``citadel_flash.network``) reproduces 23.6, 9.8 and 5.5 mV in its unit tests, and
        the interp_array bench holds the simulated end pull to 10 mV at every corner (row
-       interp_end_pull, 4.0 mV at most after extraction at 2 Ri / R_L = 3).
+       interp_end_pull, 7.3 mV at most after extraction at 2 Ri / R_L = 2).
    * - L3
      - Removing an end dummy moves the end threshold by 37 mV at 2 Ri = 2 R_L, yet the worst inner DNL
        is only -0.27 LSB. A dnl_nominal row over the inner codes would not fail.
@@ -347,12 +347,12 @@ was eased.
        10 mV and the inner error at most 5 mV, at every corner and crossing. The end-pull row is
        tightened from 15 to 10 mV.
      - interp_end_pull (now at most 10 mV) and interp_inner_error rows of the interp_array bench,
-       which run in CI. After the amplifier repair they measure at most 4.0 and 2.2 mV after
-       extraction at the CI corners, and at most 4.0 and 2.2 mV at the six crossings (interpolating
-       amplifier array note, section Crossings). The offset at the flash input is 3.85 mV from the
-       sign-off figures of the comparator (5.77 mV over a gain of 2.11) and the amplifier (3.90 mV
-       times the averaging factor 0.695), or 4.11 mV with the amplifier's schematic figure of 4.42 mV
-       (interpolating amplifier note, section Bandwidth and offset). The dnl_yield row of the static
+       which run in CI. After the amplifier repair they measure at most 7.3 and 4.1 mV after
+       extraction at the CI corners (interpolating amplifier array note, sections Results and
+       Crossings). The offset at the flash input is 3.70 mV from the sign-off figures of the
+       comparator (5.77 mV over a gain of 2.11) and the amplifier (3.90 mV times the averaging
+       factor 0.642), or 3.94 mV with the amplifier's schematic figure of 4.42 mV (interpolating
+       amplifier note, section Bandwidth and offset). The dnl_yield row of the static
        bench is not built yet (pending rows ``frontend:spec:dnl_yield*`` and
        ``release:bench:static``).
    * - D3
@@ -381,10 +381,10 @@ was eased.
        fault that is not caught stays a listed miss with its figure. The preamplifier fault places a
        variant comparator in one slot of flash_core. The repair of the interpolating amplifier records
        the missing-dummy pull at the ratio it chooses.
-     - The amplifier repair chose 2 Ri / R_L = 3. With XA0 removed from the schematic array,
-       comparator 1 sits 23.5 mV from its ideal at tt and ss_1v35_hot (0.89 of the model's 26.4 mV),
-       so code 0 has a DNL of +0.47 LSB and the fault is predicted not to be caught by dnl_nominal
-       (interpolating amplifier array note, section Missing end dummy). The fault entries come with
+     - The amplifier repair chose 2 Ri / R_L = 2 (finding V1). With XA0 removed from the schematic
+       array, comparator 1 sits 32.5 mV from its ideal at tt (0.89 of the model's 36.6 mV), so code
+       0 has a DNL of +0.65 LSB and the fault is predicted to fail dnl_nominal (interpolating
+       amplifier array note, section Missing end dummy). The fault entries come with
        flash_core, preamp_w_div4 (two entries) and end_dummy_removed, each with its prediction
        (pending rows ``release:cell:flash_core``, ``release:fault:preamp_w_div4`` and
        ``release:fault:end_dummy_removed``).
@@ -399,6 +399,85 @@ was eased.
      - The amplifier repair cut the input pair from 2 x 6 to 2 x 5 um. The comparator's rows ran
        again in the sign-off run and its crossing study in ``make crossings`` (comparator note,
        sections After extraction and Memory and the crossings), all met on the extracted comparator.
-       The size of the memory grew by at most 0.13 mV at any crossing, and the least toggling input stayed
-       at 5 mV at every crossing and 12 mV at ss_1v35_hot. On the schematic the supply bench no
+       The size of the memory grew by at most 0.13 mV at any crossing, and the least toggling input
+       stayed at 5 mV at every crossing and 12 mV at ss_1v35_hot. On the schematic the supply bench no
        longer toggles at ff 1.35 V 85 C with R/C high, which is a listed miss.
+
+Review of the amplifier repair
+------------------------------
+
+The repair of the amplifier array moved the input common mode VCM from the 0.8 V of the front-end
+plan's port table to 1.0 V (VREFP 1.225 V, VREFN 0.775 V), set the network at 2 Ri / R_L = 3, gave
+MA two fingers and cut the comparator's input pair to 2 x 5 um. A reviewer who had no part in it
+read the requirements, the plan and a note of the change with its measured figures, and checked it
+with hand calculations and small ngspice decks of their own. The change was then fixed. Nothing in
+the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - At 2 Ri / R_L = 3 the missing-dummy pull is 26.4 mV in the network model and 0.67 to 0.73 of
+       that in simulation, so code 0 of a front end without its end dummy reads a DNL of 0.35 to
+       0.46 LSB, under the 0.5 LSB of dnl_nominal. The planted fault that the requirements ask to
+       fail DNL would pass. The ratio also weakens the averaging from 0.642 to 0.695.
+     - critical
+     - The network went back to 2 Ri / R_L = 2, the plan's value, with Ri the same 12.3 um unit as
+       the load. At VCM 1.0 V the errors that had pushed the ratio up are gone: on the schematic the
+       inner error is at most 4.3 mV and the end pull 7.5 mV at every corner and crossing, against
+       3.1 and 5.5 mV at ratio 2.5 and 2.3 and 4.2 mV at ratio 3. With XA0 removed,
+       comparator 1 sits 32.5 mV from its ideal, so code 0 reads +0.65 LSB. The averaging factor is
+       0.642 again. A threshold Monte Carlo over the network model with the simulated systematic
+       errors (scratch, 200000 samples) gave a DNL yield above 99.99 % at every ratio, so the ratio
+       does not trade yield for the fault.
+     - interp_end_pull and interp_inner_error rows. The missing-dummy runs of the interpolating
+       amplifier array note, section Missing end dummy. The end_dummy_removed fault entry comes
+       with flash_core (pending row ``release:fault:end_dummy_removed``).
+   * - V2
+     - The stack budget's 0.15 V on the amplifier tail is still missed at ss 1.35 V -40 C: 0.775 V
+       at the lowest tap less 0.675 V of gate-source voltage leaves 0.10 V (0.105 V extracted), and
+       that tail carries 17 % less than the other. At ss_1v35_hot it passes by 3 mV. A VCM of
+       1.06 V would close it, but the top-tap pair of the amplifiers at k = plus and minus 7 then
+       leaves saturation at mid-scale at ff 1.35 V 85 C.
+     - major
+     - VCM stays at 1.0 V. The row interp_tail_headroom holds 0.15 V at the three CI corners, where
+       it is met, and the three crossings where it is not (ss 1.35 V -40 C with R/C high, ss 1.5 V
+       with R/C low, fs 1.35 V 85 C) are listed misses of the crossing study. The effect of the
+       lower tail current is inside the interpolation figures of those crossings, which all meet
+       their limits.
+     - interp_tail_headroom row. Crossing study (``make crossings``, pending row
+       ``release:study:crossings``).
+   * - V3
+     - The offset budget was shown to hold by 0.5 %: 3.98 mV against 4 mV. Each 40-sample sigma has a
+       standard error of about 11 %, and at the 90 % upper bound of the comparator's sigma the total
+       is 4.44 mV.
+     - minor
+     - With the network back at ratio 2 the total is 3.70 mV from the sign-off figures (comparator
+       5.77 / 2.11, amplifier 3.90 x 0.642) and 3.94 mV with the amplifier's schematic sigma. The
+       budget is judged on the 500-seed yield run, not on 40 samples.
+     - ``make yield`` and the dnl_yield row of the static bench (pending rows
+       ``release:study:yield_500`` and ``frontend:spec:dnl_yield*``).
+   * - V4
+     - Over the 0.8 to 1.2 V input range at 1.35 V the track-and-hold's nfet is off, and the first-cut
+       30/0.35 um pfet alone gives 720 ohm at 0.8 V at ss_1v35_hot and 1.56 kohm at ss 1.35 V -40 C,
+       so the T/H bandwidth is 0.44 to 0.74 GHz at ss_1v35_hot, and a full-scale step leaves 29 mV
+       after 0.93 ns of track there. At VCM 0.8 V it was worse (861 ohm and 34 mV).
+     - minor
+     - The track-and-hold is sized when it is built. The pfet needs about 2.3 times the first-cut
+       width for 320 ohm at 0.8 V at ss_1v35_hot, and its channel charge grows with it, so the
+       pedestal and the track settling after a full-scale step are measured then.
+     - th_ac and th_pedestal benches with the track-and-hold (pending rows ``release:cell:track_hold``,
+       ``release:bench:th_ac`` and ``release:bench:th_pedestal``).
+
+The reviewer also checked and found sound: the top-tap pairs stay in saturation at their
+thresholds at every corner, the amplifier outputs sit inside the comparator's verified input range,
+the ladder references stay inside the rails, the T/H pedestal gain error stays under 3 %, the power
+table still closes, and the amplifier bandwidth holds 0.8 GHz at ss_1v35_hot, ss 1.35 V -40 C and
+ff 1.35 V 85 C in their own model.
+

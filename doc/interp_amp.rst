@@ -99,9 +99,8 @@ interp_offset     offset_mv        sigma of 40 samples at most 4.6 mV ss_1v35_ho
 interp_current    current_ua       at most 420 uA                     tt
 ================= ================ ================================== ========================
 
-The offset limit was set as the 3 mV share of the offset budget over the averaging factor of the
-worst comparator, 0.642 at 2 Ri = 2 R_L. The network now runs at 2 Ri = 3 R_L, where the factor is
-0.695 (``python3 -m citadel_flash.network``), so the same limit leaves 3.2 mV at the flash input.
+The offset limit is the 3 mV share of the offset budget over the averaging factor of the worst
+comparator, 0.642 at 2 Ri = 2 R_L (``python3 -m citadel_flash.network``).
 The chain bench (doc/benches.rst) holds the settling of the amplifier together with its
 comparators, and the interp_array bench holds the output level against the range at which the
 comparator rows run.
@@ -153,8 +152,9 @@ raised the inner error to 7.0 mV at ss 1.35 V -40 C with R/C high and 5.4 mV at 
 low, against the 5 mV of the DNL yield budget. No sizing of MA fixes this, because four times the
 width buys only 60 to 75 mV of gate-source voltage and adds its drain capacitance to the outputs.
 
-We therefore moved VCM. The extracted array was run with only VCM, VREFP and VREFN moved (a scratch
-copy of the interp_array bench, run by ``signoff sim`` at each corner):
+We therefore moved VCM. The extracted array, with its network at 2 Ri / R_L = 3 at the time, was run
+with only VCM, VREFP and VREFN moved (a scratch copy of the interp_array bench, run by ``signoff
+sim`` at each corner):
 
 .. list-table::
    :header-rows: 1
@@ -185,9 +185,10 @@ copy of the interp_array bench, run by ``signoff sim`` at each corner):
      - 2.01 / 3.89 / 0.135
      - 1.97 / 3.85 / 0.176
 
-Each cell gives the inner error and the end pull in mV and the lowest tail drain in V. At 1.0 V the interpolation errors
-have fallen to what the network itself leaves, and the tails meet the stack budget at the three CI
-corners, by 6 to 11 mV. The tails still fall short at three crossings (section Crossings). The move
+Each cell gives the inner error and the end pull in mV and the lowest tail drain in V. At 1.0 V the
+interpolation errors have fallen to what the network itself leaves, and the tails meet the stack
+budget at the three CI corners, by 6 to 11 mV. The network then went back to ratio 2 (interpolating
+amplifier array note, section Choice of the ratio). The tails still fall short at three crossings (section Crossings). The move
 is reviewed in the design review record, section Review of the amplifier repair. With the tails in
 saturation the amplifier draws its full current, so the bias moved from 25 to 24.5 uA to keep
 interp_current under 420 uA.
@@ -238,10 +239,11 @@ moves gain, not bandwidth, at a fixed gain, and the budget has no more.
 
 The offset at the flash input is the comparator's sigma over the amplifier's gain, added in
 quadrature to the amplifier's sigma times the averaging factor. At ss_1v35_hot that is 5.77 / 2.11
-= 2.73 mV for the comparator and 3.90 x 0.695 = 2.71 mV (sign-off figure) or 4.42 x 0.695 = 3.07 mV
-(schematic figure) for the amplifiers, together 3.85 or 4.11 mV. The DNL yield budget of the
-front-end plan is 4 mV, so the schematic figure overruns it by 0.11 mV and the sign-off figure meets
-it by 0.15 mV. The dnl_yield row of the static bench will decide it.
+= 2.73 mV for the comparator and 3.90 x 0.642 = 2.50 mV (sign-off figure) or 4.42 x 0.642 = 2.84 mV
+(schematic figure) for the amplifiers, together 3.70 or 3.94 mV, against the 4 mV of the DNL yield
+budget of the front-end plan. A 40-sample sigma has a standard error of about 11 %, so the margin
+is within the scatter of the estimate, and the dnl_yield row of the static bench and the 500-seed
+yield run will decide it.
 
 Layout
 ------

@@ -16,9 +16,9 @@ amplifier outputs (OP01 is OUTP of XA1) and even j are midpoints. The dummy outp
 and DHN) and the midpoints next to them (M00P, M00N, M16P and M16N) stay inside the cell, because
 the dummies only load the ends of the network.
 
-Every network resistor is one res_high_po_2p85 unit 19.1 um long (about 2.32 kohm), and the
-amplifier's load is the same unit 12.3 um long (about 1.54 kohm), so 2 Ri / R_L = 3. The cell has
-216 devices in the schematic, 18 in each amplifier and 36 in the network.
+Every network resistor is one res_high_po_2p85 unit 12.3 um long (about 1.54 kohm), the same unit as
+the amplifier's load, so 2 Ri / R_L = 2 (section Choice of the ratio). The cell has 216 devices in
+the schematic, 18 in each amplifier and 36 in the network.
 
 Ports
 -----
@@ -104,28 +104,29 @@ range at which the comparator is verified.
 Results
 -------
 
-The schematic figures come from ``signoff sim signoff/frontend.toml interp_array --schematic``, the
-extracted ones from ``signoff run signoff/frontend.toml``, both with the sizes above. The table gives
+The schematic figures come from ``signoff sim build/crossings/crossings.toml interp_array --schematic``
+at each corner, the extracted ones from ``signoff run signoff/frontend.toml``, both with the sizes
+above. The table gives
 each crossing minus its ideal, in mV (schematic / layout). Comparators 9 to 15 mirror 7 to 1 with the
 sign turned.
 
 ========== ======== =============== =============== ===============
 Comparator Ideal    tt              ss_1v35_hot     ff_1v65_cold
 ========== ======== =============== =============== ===============
-1          -350     4.020 / 3.829   4.171 / 4.009   3.773 / 3.541
-2          -300     2.155 / 1.980   2.313 / 2.166   1.946 / 1.734
-3          -250     0.572 / 0.419   0.644 / 0.513   0.496 / 0.312
-4          -200     0.220 / 0.100   0.268 / 0.165   0.199 / 0.055
-5          -150     -0.025 / -0.114 -0.003 / -0.080 -0.018 / -0.123
-6          -100     -0.148 / -0.206 -0.115 / -0.166 -0.150 / -0.217
-7          -50      -0.077 / -0.106 -0.061 / -0.086 -0.085 / -0.118
+1          -350     7.178 / 6.991   7.448 / 7.290   6.742 / 6.515
+2          -300     4.012 / 3.839   4.286 / 4.141   3.637 / 3.427
+3          -250     1.318 / 1.166   1.470 / 1.341   1.140 / 0.956
+4          -200     0.597 / 0.477   0.707 / 0.605   0.510 / 0.366
+5          -150     0.080 / -0.009  0.134 / 0.057   0.062 / -0.043
+6          -100     -0.113 / -0.170 -0.059 / -0.109 -0.127 / -0.194
+7          -50      -0.084 / -0.112 -0.058 / -0.083 -0.097 / -0.129
 ========== ======== =============== =============== ===============
 
 =============== ===== =============== =============== =============== ===================
 Figure          Unit  tt              ss_1v35_hot     ff_1v65_cold    Limit
 =============== ===== =============== =============== =============== ===================
-end_pull_mv     mV    4.02 / 3.83     4.17 / 4.01     3.77 / 3.54     at most 10, met
-inner_error_mv  mV    2.16 / 1.98     2.31 / 2.17     1.95 / 1.73     at most 5, met
+end_pull_mv     mV    7.18 / 6.99     7.45 / 7.29     6.74 / 6.51     at most 10, met
+inner_error_mv  mV    4.01 / 3.84     4.29 / 4.14     3.64 / 3.43     at most 5, met
 tail_headroom_v V     0.161 / 0.161   0.157 / 0.156   0.158 / 0.159   at least 0.15, met
 out_drop_min_v  V     0.302 / 0.302   0.354 / 0.354   0.248 / 0.248   at least 0.20, met
 out_drop_max_v  V     0.303 / 0.303   0.356 / 0.356   0.249 / 0.249   at most 0.42, met
@@ -133,9 +134,9 @@ out_drop_max_v  V     0.303 / 0.303   0.356 / 0.356   0.249 / 0.249   at most 0.
 
 Without mismatch the array and the bench are symmetric, so comparator 16 - j has the error of
 comparator j with its sign turned, and comparator 8 sits at 0. The pull is largest at the ends and
-has died out by comparator 4. The network model gives 5.5 mV at comparator 1 and 3.3 mV at
-comparator 2 for 2 Ri / R_L = 3 (Interpolation network model), and the simulated errors are about
-0.75 and 0.65 of that, because the amplifier's own output resistance raises the effective ratio
+has nearly died out by comparator 5. The network model gives 9.8 mV at comparator 1 and 6.2 mV at
+comparator 2 for 2 Ri / R_L = 2 (Interpolation network model), and the simulated errors are about
+0.74 and 0.67 of that, because the amplifier's own output resistance raises the effective ratio
 and the amplifiers limit. The output level is the same at every comparator to a few mV, because
 every tail is in saturation.
 
@@ -144,19 +145,46 @@ to 7.0 mV of inner error over the corners and crossings, and its tails sat at 6 
 of the amplifiers on the low taps had left saturation, and their gain fell toward the ends
 (Interpolating amplifier, section The input common mode).
 
+Choice of the ratio
+-------------------
+
+The repair first set 2 Ri / R_L = 3, because at an input common mode of 0.8 V the inner error
+missed its 5 mV at ratio 2. Once the common mode moved to 1.0 V, the starved tails that caused most
+of that error were gone, and the review of the repair showed that ratio 3 would let the
+end_dummy_removed fault pass (design review, finding V1). We ran the schematic array at ratios of
+2, 2.5 and 3 at the three CI corners and the six crossings (scratch copies of the project with only
+the network resistors changed, ``signoff sim`` with the study's configuration). The worst of the
+nine corners was always ss_1v35_hot or fs 1.35 V 85 C:
+
+========================= ======= ======= =======
+Figure, worst corner      2       2.5     3
+========================= ======= ======= =======
+inner error, mV           4.29    3.06    2.31
+end pull, mV              7.47    5.46    4.19
+averaging factor, worst   0.642   0.671   0.695
+missing-dummy pull, mV    32.6    27.3    23.5
+code 0 without a dummy    +0.65   +0.55   +0.47
+========================= ======= ======= =======
+
+The last line is code 0's DNL in LSB with XA0 removed. Every ratio meets the interpolation rows,
+and a threshold Monte Carlo over the network model (200000 samples of the sign-off offset sigmas at
+ss_1v35_hot and the simulated errors of each ratio, scratch) gave a DNL yield above 99.99 % at
+every ratio. Ratio 2 averages the amplifier offsets best and is the only one at which the missing
+dummy clearly fails dnl_nominal, so we took it. It is also the plan's value, and the network
+resistors are then the same unit as the loads.
+
 Missing end dummy
 -----------------
 
 The end_dummy_removed fault of flash_core deletes one end dummy. We removed XA0 from the schematic
 netlist of a signoff run folder and ran the same deck with ngspice and signoff's .spiceinit (scratch,
-not committed). Comparator 1 moved to 23.5 mV from its ideal at tt and at ss_1v35_hot and to 23.3 mV
-at ff_1v65_cold, against 4.0, 4.2 and 3.8 mV with the dummy, and comparator 2 to about 13.5 mV. The
-network model gives 26.4 mV at 2 Ri / R_L = 3 (``python3 -m citadel_flash.network``), so the
-simulated pull is 0.89 of the model. The end codes are measured from the 0.8 Vpp edges, so code 0
-then spans 400 - 350 + 23.5 = 73.5 mV, a DNL of +0.47 LSB against about +0.08 LSB with the dummy.
-That is under the 0.5 LSB of dnl_nominal, so the fault is predicted not to be caught by that row
-at this ratio, as the design review of the crossing repairs (finding D4) expected. A design is not
-made weaker to catch it, and the fault entry will carry this prediction.
+not committed). Comparator 1 moved to 32.5 mV from its ideal at tt, 32.6 mV at ss_1v35_hot and
+32.0 mV at ff_1v65_cold, against 7.2, 7.4 and 6.7 mV with the dummy, and comparator 2 to about
+19.6 mV. The network model gives 36.6 mV at 2 Ri / R_L = 2 (``python3 -m citadel_flash.network``),
+so the simulated pull is 0.89 of the model. The end codes are measured from the 0.8 Vpp edges, so
+code 0 then spans 400 - 350 + 32.5 = 82.5 mV, a DNL of +0.65 LSB against about +0.14 LSB with the
+dummy. The fault is therefore predicted to fail dnl_nominal, by 0.15 LSB, and the fault entry will
+carry this prediction.
 
 Layout
 ------
@@ -171,9 +199,9 @@ left to right above. Amplifiers k and -k then sit above each other and read the 
 the network runs along the bottom row, up at the right end and back along the top row, so that
 every network resistor joins two neighbouring columns.
 
-The cell is 291.7 um by 185.1 um (53991 um2 in the sign-off's area figure) and extracts to 832
+The cell is 291.7 um by 171.5 um (50025 um2 in the sign-off's area figure) and extracts to 832
 devices, because every finger of MA is a device of its own. It was 229.6 um by 167.4 um and 652
-devices with one-finger MA and 12 um network resistors. DRC, LVS, extraction and the
+devices with one-finger MA. The two-finger quads are wider, and each column is wider with them. DRC, LVS, extraction and the
 matching-intent check (88 primitives) pass in ``signoff run signoff/frontend.toml`` and ``make
 intent``.
 
@@ -181,20 +209,22 @@ Crossings
 ---------
 
 ``make crossings`` runs interp_array at the six crossings of the crossing study on the extracted
-netlists (the run of the amplifier repair, before the chain bench was added):
+netlists. The table is from its run on the repaired array at 2 Ri / R_L = 2:
 
 =========================== ============ =============== ============== ============= ===============
 Crossing                    end pull, mV inner error, mV lowest tail, V least drop, V largest drop, V
 =========================== ============ =============== ============== ============= ===============
-ss 1.35 V -40 C, R/C high   3.67         1.89            0.107 (miss)   0.316         0.319
-ff 1.35 V 85 C, R/C high    3.91         2.12            0.204          0.367         0.368
-ss 1.5 V, R/C low           3.86         1.99            0.138 (miss)   0.253         0.254
-ff 1.5 V, R/C high          3.79         1.98            0.184          0.350         0.351
-fs 1.35 V 85 C              4.01         2.15            0.147 (miss)   0.310         0.312
-sf 1.35 V 85 C              3.94         2.10            0.215          0.324         0.324
+ss 1.35 V -40 C, R/C high   6.67         3.63            0.107 (miss)   0.316         0.319
+ff 1.35 V 85 C, R/C high    7.12         4.05            0.204          0.367         0.368
+ss 1.5 V, R/C low           7.06         3.86            0.138 (miss)   0.253         0.254
+ff 1.5 V, R/C high          6.92         3.82            0.184          0.350         0.351
+fs 1.35 V 85 C              7.29         4.12            0.147 (miss)   0.310         0.312
+sf 1.35 V 85 C              7.20         4.05            0.215          0.324         0.325
 =========================== ============ =============== ============== ============= ===============
 
 The interpolation figures hold at every crossing. The tails fall short of the stack budget's 0.15 V
 at three crossings, because MA needs 0.675 V of gate-source voltage at ss and -40 C. A VCM of 1.05 V
-would give 0.145 V at ss 1.35 V -40 C (section The input common mode of the amplifier note). These
-three crossings are listed as misses.
+would give 0.145 V at ss 1.35 V -40 C (section The input common mode of the amplifier note), and
+the review of the repair found that at 1.06 V the top-tap pair of the amplifiers at k = plus and
+minus 7 leaves saturation at mid-scale at ff 1.35 V 85 C (design review, finding V2). These three
+crossings are listed as misses.

@@ -67,7 +67,7 @@ def network(sheet, side, rail_y, node_x, outward):
         for letter, centre, low, high in (("A", start + step, output(index, side), midpoint(index, side)),
                                           ("B", middle + step, midpoint(index, side), output(index + 1, side))):
             # the first netlist terminal of the kit resistor is its M pin, the left one here
-            pins = sheet.resistor(f"R{side}{letter}{index}", "res_high_po_2p85", centre, rail_y, 19.1, rotation=1)
+            pins = sheet.resistor(f"R{side}{letter}{index}", "res_high_po_2p85", centre, rail_y, 12.3, rotation=1)
             sheet.wire(low, (centre - step, rail_y), pins["m"])
             sheet.wire(high, pins["p"], (centre + step, rail_y))
         net = midpoint(index, side)

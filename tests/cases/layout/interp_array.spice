@@ -10,42 +10,42 @@ XA6 INP INN T3 T6 OP11 ON11 VBA VDD VSS interp_amp
 XA7 INP INN T2 T7 OP13 ON13 VBA VDD VSS interp_amp
 XA8 INP INN T1 T8 OP15 ON15 VBA VDD VSS interp_amp
 XA9 INP INN VREFP VREFN DHP DHN VBA VDD VSS interp_amp
-XRPA0 DLP M00P VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPB0 M00P OP01 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNA0 DLN M00N VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNB0 M00N ON01 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPA1 OP01 OP02 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPB1 OP02 OP03 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNA1 ON01 ON02 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNB1 ON02 ON03 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPA2 OP03 OP04 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPB2 OP04 OP05 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNA2 ON03 ON04 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNB2 ON04 ON05 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPA3 OP05 OP06 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPB3 OP06 OP07 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNA3 ON05 ON06 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNB3 ON06 ON07 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPA4 OP07 OP08 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPB4 OP08 OP09 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNA4 ON07 ON08 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNB4 ON08 ON09 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPA5 OP09 OP10 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPB5 OP10 OP11 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNA5 ON09 ON10 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNB5 ON10 ON11 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPA6 OP11 OP12 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPB6 OP12 OP13 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNA6 ON11 ON12 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNB6 ON12 ON13 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPA7 OP13 OP14 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPB7 OP14 OP15 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNA7 ON13 ON14 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNB7 ON14 ON15 VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPA8 OP15 M16P VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRPB8 M16P DHP VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNA8 ON15 M16N VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
-XRNB8 M16N DHN VSS sky130_fd_pr__res_high_po_2p85 L=19.1 mult=1 m=1
+XRPA0 DLP M00P VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPB0 M00P OP01 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNA0 DLN M00N VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNB0 M00N ON01 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPA1 OP01 OP02 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPB1 OP02 OP03 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNA1 ON01 ON02 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNB1 ON02 ON03 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPA2 OP03 OP04 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPB2 OP04 OP05 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNA2 ON03 ON04 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNB2 ON04 ON05 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPA3 OP05 OP06 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPB3 OP06 OP07 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNA3 ON05 ON06 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNB3 ON06 ON07 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPA4 OP07 OP08 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPB4 OP08 OP09 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNA4 ON07 ON08 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNB4 ON08 ON09 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPA5 OP09 OP10 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPB5 OP10 OP11 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNA5 ON09 ON10 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNB5 ON10 ON11 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPA6 OP11 OP12 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPB6 OP12 OP13 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNA6 ON11 ON12 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNB6 ON12 ON13 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPA7 OP13 OP14 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPB7 OP14 OP15 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNA7 ON13 ON14 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNB7 ON14 ON15 VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPA8 OP15 M16P VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRPB8 M16P DHP VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNA8 ON15 M16N VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
+XRNB8 M16N DHN VSS sky130_fd_pr__res_high_po_2p85 L=12.3 mult=1 m=1
 .ends
 
 * expanding block: interp_amp
