@@ -10,6 +10,11 @@ distortion in its simulation fell from 8.04 % to 4.64 %. We wanted to know wheth
 interp_amp with a plain degenerated amplifier that has the same current, the same load and the same
 gain.
 
+The study was run on the amplifier of its time (MA of 12/0.2 um in one finger) with the input
+common mode at 0.8 V, before the amplifier repair moved it to 1.0 V and gave MA two fingers of
+4/0.3 um a unit. It has not been run again since, and its amplifier copies in
+``studies/interp_amps.spice`` keep the old sizes.
+
 The amplifiers
 --------------
 

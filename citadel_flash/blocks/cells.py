@@ -161,8 +161,8 @@ def _amplifier(subcircuit, prefix=""):
 
 
 def interp_amp(subcircuit):
-    """Tails at the bottom, the positive quad between its loads, the degeneration resistors and the
-    negative quad on top.
+    """Tails at the bottom, the degeneration resistors, the positive quad between its loads and the
+    negative quad on top, right above the output buses.
 
     Each quad holds both pairs of its stage on one centroid, and every one of its buses spans the
     row, so the INP and INN sides route as mirror images of each other.
