@@ -7,7 +7,7 @@ XSCHEM_BENCH := xschem -n -s -q -x --tcl 'set undo_type memory; append XSCHEM_LI
 
 CELLS := prim_diffpair prim_mirror prim_resarray prim_guardring prim_tgate prim_pair_sizes prim_mirror_sizes \
          comparator ladder interp_amp interp_array
-BENCHES := tb_latch_offset tb_comparator_memory tb_comparator_levels tb_comparator_supply tb_ladder tb_interp_amp tb_interp_array
+BENCHES := tb_latch_offset tb_comparator_memory tb_comparator_levels tb_comparator_supply tb_ladder tb_interp_amp tb_interp_array tb_interp_chain
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/netlist/%.spice)
 
 .PHONY: all netlists layouts intent signoff signoff-only test cost static-method crossings clean
