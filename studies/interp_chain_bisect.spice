@@ -8,16 +8,16 @@ Cl3 q2p 0 15f m=1
 Cl4 q2n 0 15f m=1
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
-Vcm cm 0 0.8
-Vrefp refp 0 0.825
-Vrefn refn 0 0.775
+Vcm cm 0 1.0
+Vrefp refp 0 1.025
+Vrefn refn 0 0.975
 Vd vd 0 pwl(0 {prior} 2n {prior} 2.03n {trial})
 Vclk clk 0 pulse({vdd} 0 1n 30p 30p 970p 2n)
 Vclkb clkb 0 pulse(0 {vdd} 1n 30p 30p 970p 2n)
 Veqb eqb 0 pulse({vdd} 0 0 30p 30p {eqw} 2n)
 Einp inp cm vd 0 0.5
 Einn cm inn vd 0 0.5
-Iba vdda vba 25u
+Iba vdda vba 24.5u
 Ibn vdd vbn 20u
 XMBN vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=1 ad='W * 0.29' as='W * 0.29' pd='2*(W + 0.29)' ps='2*(W + 0.29)' nrd='0.29 / W'
 + nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

@@ -122,17 +122,17 @@ N -560 -330 -560 -350 {lab=vdda}
 C {lab_pin.sym} -560 -350 0 0 {name=l_-560_-350 sig_type=std_logic lab=vdda}
 N -560 -270 -560 -250 {lab=0}
 C {lab_pin.sym} -560 -250 0 0 {name=l_-560_-250 sig_type=std_logic lab=0}
-C {vsource.sym} -420 -300 0 0 {name=Vcm value=0.8}
+C {vsource.sym} -420 -300 0 0 {name=Vcm value=1.0}
 N -420 -330 -420 -350 {lab=cm}
 C {lab_pin.sym} -420 -350 0 0 {name=l_-420_-350 sig_type=std_logic lab=cm}
 N -420 -270 -420 -250 {lab=0}
 C {lab_pin.sym} -420 -250 0 0 {name=l_-420_-250 sig_type=std_logic lab=0}
-C {vsource.sym} -280 -300 0 0 {name=Vrefp value=0.825}
+C {vsource.sym} -280 -300 0 0 {name=Vrefp value=1.025}
 N -280 -330 -280 -350 {lab=refp}
 C {lab_pin.sym} -280 -350 0 0 {name=l_-280_-350 sig_type=std_logic lab=refp}
 N -280 -270 -280 -250 {lab=0}
 C {lab_pin.sym} -280 -250 0 0 {name=l_-280_-250 sig_type=std_logic lab=0}
-C {vsource.sym} -140 -300 0 0 {name=Vrefn value=0.775}
+C {vsource.sym} -140 -300 0 0 {name=Vrefn value=0.975}
 N -140 -330 -140 -350 {lab=refn}
 C {lab_pin.sym} -140 -350 0 0 {name=l_-140_-350 sig_type=std_logic lab=refn}
 N -140 -270 -140 -250 {lab=0}
@@ -176,7 +176,7 @@ C {lab_pin.sym} -400 -120 0 0 {name=l_-400_-120 sig_type=std_logic lab=vd}
 N -380 -80 -400 -80 {lab=0}
 C {lab_pin.sym} -400 -80 0 0 {name=l_-400_-80 sig_type=std_logic lab=0}
 T {Bias} -760 200 0 0 0.4 0.4 {}
-C {isource.sym} -700 320 0 0 {name=Iba value=25u}
+C {isource.sym} -700 320 0 0 {name=Iba value=24.5u}
 N -700 290 -700 270 {lab=vdda}
 C {lab_pin.sym} -700 270 0 0 {name=l_-700_270 sig_type=std_logic lab=vdda}
 N -700 350 -700 370 {lab=vba}
