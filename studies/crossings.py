@@ -45,14 +45,17 @@ FIGURES = [
     ("tail_headroom_v", "interp_array", "lowest amplifier tail drain", "V", 0.15, None),
     ("out_drop_min_v", "interp_array", "least output drop from VDD", "V", 0.20, None),
     ("out_drop_max_v", "interp_array", "largest output drop from VDD", "V", None, 0.42),
+    ("chain_error_mv", "interp_chain", "threshold shift after a full-scale held step", "mV", None, 12.5),
+    ("eq_min_ps", "interp_chain", "least EQB width that keeps the chain within 12.5 mV", "ps", None, None),
 ]
 
 # study decks beside the project's benches
 STUDY_BENCHES = [("least_toggle", "studies/comparator_least_toggle.spice"),
                  ("latch_lag", "studies/comparator_latch_lag.spice")]
 
-# figures that a run may leave out: no decision, no current without toggling, no toggle at 50 mV
-MAY_BE_ABSENT = {"decision_ps", "supply_ua", "least_toggle_mv"}
+# figures that a run may leave out: no decision, no current without toggling, no toggle at 50 mV,
+# no EQB width when the chain misses at the design width
+MAY_BE_ABSENT = {"decision_ps", "supply_ua", "least_toggle_mv", "eq_min_ps"}
 
 CONFIG_PATH = ROOT / "build" / "crossings" / "crossings.toml"
 

@@ -11,7 +11,7 @@ Vdda vdda 0 {vdd}
 Vcm cm 0 1.0
 Vrefp refp 0 1.025
 Vrefn refn 0 0.975
-Vd vd 0 pwl(0 {prior} 2n {prior} 2.03n {trial})
+Vd vd 0 pwl(0 {prior} 1n {prior} 1.03n {trial})
 Vclk clk 0 pulse({vdd} 0 1n 30p 30p 970p 2n)
 Vclkb clkb 0 pulse(0 {vdd} 1n 30p 30p 970p 2n)
 Veqb eqb 0 pulse({vdd} 0 0 30p 30p {eqw} 2n)

@@ -49,7 +49,7 @@ def test_the_table_marks_each_miss_with_its_figure():
                         "memory_mv": 1.0, "track_margin_v": 0.4, "supply_ua": 200.0, "latch_lag_ps": 700.0,
                         "gain": 2.0, "bw_ghz": 0.9, "current_ua": 410.0, "end_pull_mv": 4.0,
                         "inner_error_mv": 2.0, "tail_headroom_v": 0.16, "out_drop_min_v": 0.25,
-                        "out_drop_max_v": 0.35}
+                        "out_drop_max_v": 0.35, "chain_error_mv": 8.0, "eq_min_ps": 500.0}
                for corner, *_ in crossings.CROSSINGS}
     first, second = crossings.CROSSINGS[0][0], crossings.CROSSINGS[1][0]
     results[first]["memory_mv"] = -5.5
@@ -81,3 +81,10 @@ def test_array_figures_are_read_and_a_low_tail_is_a_miss():
     assert crossings.judge(10.01, *bounds["end_pull_mv"]) == "miss"
     assert crossings.judge(0.1999, *bounds["out_drop_min_v"]) == "miss"
     assert crossings.judge(0.4201, *bounds["out_drop_max_v"]) == "miss"
+
+
+def test_a_chain_shift_just_past_its_limit_is_a_miss():
+    bounds = {name: (low, high) for name, _, _, _, low, high in crossings.FIGURES}
+    assert crossings.judge(12.5, *bounds["chain_error_mv"]) == ""
+    assert crossings.judge(12.51, *bounds["chain_error_mv"]) == "miss"
+    assert crossings.judge(None, *bounds["eq_min_ps"]) == ""

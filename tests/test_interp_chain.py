@@ -54,20 +54,22 @@ def test_chain_error_is_the_larger_shift_of_either_sign(tmp_path, after_low, aft
 def test_a_shift_just_past_the_limit_leaves_no_eq_width(tmp_path):
     figures, text = run(tmp_path, "reader.spice", after_low=0.0126, after_high=-0.002)
     assert figures["chain_error_mv"] == pytest.approx(12.6, abs=0.01)
-    assert "eq_max_ps" not in figures
-    assert "no EQB width from 300 ps keeps the chain within 12.5 mV" in text
+    assert "eq_min_ps" not in figures
+    assert "no EQB width from 300 to 900 ps keeps the chain within 12.5 mV" in text
 
 
 def test_a_shift_just_inside_the_limit_holds_every_width(tmp_path):
     figures, _ = run(tmp_path, "reader.spice", after_low=0.0124, after_high=-0.0124)
     assert figures["chain_error_mv"] == pytest.approx(12.4, abs=0.01)
-    assert figures["eq_max_ps"] == 900
+    assert figures["eq_min_ps"] == 300
 
 
-def test_the_scan_stops_at_the_first_width_past_the_limit(tmp_path):
-    # 10 mV at 300 ps, 1 mV more every 100 ps: 12 mV at 500 ps, 13 mV at 600 ps
-    figures, _ = run(tmp_path, "reader.spice", after_low=0.010, after_high=-0.010, growth=1e7)
-    assert figures["eq_max_ps"] == 500
+@pytest.mark.parametrize("after_low, after_high", [(0.014, -0.0135), (0.0135, -0.014)])
+def test_the_scan_stops_at_the_first_width_within_the_limit(tmp_path, after_low, after_high):
+    # 14 mV at 300 ps, 1 mV less for every 100 ps wider: 13 mV at 400 ps, 12 mV at 500 ps
+    figures, _ = run(tmp_path, "reader.spice", after_low=after_low, after_high=after_high, growth=-1e7)
+    assert figures["chain_error_mv"] == pytest.approx(14.0, abs=0.01)
+    assert figures["eq_min_ps"] == 500
 
 
 def test_a_threshold_beyond_full_scale_gives_no_figure(tmp_path):

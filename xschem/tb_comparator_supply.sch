@@ -75,7 +75,7 @@ N -560 30 -560 10 {lab=clkb}
 C {lab_pin.sym} -560 10 0 0 {name=l_-560_10 sig_type=std_logic lab=clkb}
 N -560 90 -560 110 {lab=0}
 C {lab_pin.sym} -560 110 0 0 {name=l_-560_110 sig_type=std_logic lab=0}
-C {vsource.sym} -420 60 0 0 {name=Veqb value="pulse(\{vdd\} 0 0 30p 30p 300p 2n)"}
+C {vsource.sym} -420 60 0 0 {name=Veqb value="pulse(\{vdd\} 0 0 30p 30p \{eqw\} 2n)"}
 N -420 30 -420 10 {lab=eqb}
 C {lab_pin.sym} -420 10 0 0 {name=l_-420_10 sig_type=std_logic lab=eqb}
 N -420 90 -420 110 {lab=0}
@@ -216,7 +216,7 @@ N 1180 180 1200 180 {lab=0}
 C {lab_pin.sym} 1200 180 0 1 {name=l_1200_180 sig_type=std_logic lab=0}
 C {code_shown.sym} -760 520 0 0 {name=supply
 only_toplevel=true
-value=".param cm_drop=0.34
+value=".param cm_drop=0.34 eqw=300p
 .param vcm=\{vdd-cm_drop\}
 .param amp=0.05
 .control

@@ -137,7 +137,7 @@ N -140 -330 -140 -350 {lab=refn}
 C {lab_pin.sym} -140 -350 0 0 {name=l_-140_-350 sig_type=std_logic lab=refn}
 N -140 -270 -140 -250 {lab=0}
 C {lab_pin.sym} -140 -250 0 0 {name=l_-140_-250 sig_type=std_logic lab=0}
-C {vsource.sym} -700 -100 0 0 {name=Vd value="pwl(0 \{prior\} 2n \{prior\} 2.03n \{trial\})"}
+C {vsource.sym} -700 -100 0 0 {name=Vd value="pwl(0 \{prior\} 1n \{prior\} 1.03n \{trial\})"}
 N -700 -130 -700 -150 {lab=vd}
 C {lab_pin.sym} -700 -150 0 0 {name=l_-700_-150 sig_type=std_logic lab=vd}
 N -700 -70 -700 -50 {lab=0}
@@ -334,15 +334,15 @@ if found[0] * found[1] * found[2]
   let holds = chain_error_mv <= limit * 1e3
 end
 
-* wider EQB pulses, 100 ps apart, until one lets a step move the threshold beyond the limit
+* wider EQB pulses, 100 ps apart, until one keeps a step within the limit
 * A width holds when L1 - L2 is at or under zero at the static threshold less 12.5 mV and at or
 * over zero 12.5 mV above it, after a step of either sign. The static threshold of 300 ps is used.
-if holds
-  let eq_max_ps = 300
+if found[0] * found[1] * found[2]
   let width = 400
-  while holds * (width < 901)
+  while (holds = 0) * (width < 901)
     let width_s = width * 1e-12
     alterparam eqw = $&width_s
+    let holds = 1
     let edge = -1
     while edge < 2
       let trial_v = threshold[0] + edge * limit
@@ -368,13 +368,18 @@ if holds
       let edge = edge + 2
     end
     if holds
-      let eq_max_ps = width
+      let eq_min_ps = width
     end
     let width = width + 100
   end
-  print eq_max_ps
-else
-  echo no EQB width from 300 ps keeps the chain within 12.5 mV
+  if holds
+    if chain_error_mv <= limit * 1e3
+      let eq_min_ps = 300
+    end
+    print eq_min_ps
+  else
+    echo no EQB width from 300 to 900 ps keeps the chain within 12.5 mV
+  end
 end
 .endc
 "}
