@@ -74,7 +74,7 @@ and a code is missing when its width is zero or less.
      - Amplifier k = 1 into two comparators clocked at 500 MS/s. The comparator's threshold without
        a step and after a held full-scale step of each sign, and the widest EQB pulse that keeps
        the difference within LSB/4 (see below).
-     - built, run after extraction, row ``interp_chain``
+     - built, run after extraction, row ``interp_settling_chain`` (pending)
    * - static
      - flash_core
      - Quasi-static ramp of the differential input in LSB/8 steps with the latches held in track
@@ -133,21 +133,24 @@ the ramp. A comparator with no crossing, more than one, or one of the wrong sens
 Settling of the amplifier into its comparators
 ----------------------------------------------
 
-A comparator is strobed 1 ns after its input last moved, so part of the previous sample can still
+A comparator is strobed 1 ns after its input was last held, so part of the previous sample can still
 be in its decision. The amplifier settles through its own pole, the preamplifier follows it, and
 after EQ the latch follows the preamplifier through its track pole. The interp_chain bench measures
-what is left of a full-scale sample at the decision. Amplifier k = 1 sits on VCM = 0.8 V with REFP
-at 0.825 V and REFN at 0.775 V, and it draws its supply and its 25 uA bias from Vdda, as in the
+what is left of a full-scale sample at the decision. Amplifier k = 1 sits on VCM = 1.0 V with REFP
+at 1.025 V and REFN at 0.975 V, and it draws its supply and its 24.5 uA bias from Vdda, as in the
 interp_amp bench. Its outputs drive two comparators clocked as in the comparator benches, with CLK
-high for the first nanosecond of each 2 ns period and EQB low for the first 300 ps of it. Each
-comparator output carries 15 fF, and VBN and VBP come from the 20 uA diodes. We read L1 and L2 of
-xcomp1, and xcomp2 is only load.
+high for the first nanosecond of each 2 ns period and EQB low for the first ``eqw`` of it (300 ps).
+Each comparator output carries 15 fF, and VBN and VBP come from the 20 uA diodes. We read L1 and L2
+of xcomp1, and xcomp2 is only load.
 
-The differential input vd is held the way the track-and-hold holds it, constant through a period and
-changed as CLK rises. The deck starts from the operating point with vd at ``prior``, keeps it there
-through the first period, in which the comparator decides at 1 ns, and moves vd to ``trial`` as CLK
-rises at 2 ns. The comparator is strobed at 3 ns. The threshold is the trial at which the comparator
-decides neither way, and the bench finds it for three histories:
+The differential input vd stands for the output of the track-and-hold, which follows the input
+while CLK is low and holds it while CLK is high. The deck starts from the operating point with vd at
+``prior`` and keeps it there through the first period, in which the comparator decides at 1 ns. As
+CLK falls at 1 ns the track-and-hold starts to track, so vd moves to ``trial`` (in 30 ps), and it is
+held from 2 ns. The comparator is strobed at 3 ns. The track-and-hold is ideal here, because its own
+settling within the track phase is a figure of the track-and-hold (design review, finding V4). The
+threshold is the trial at which the comparator decides neither way, and the bench finds it for three
+histories:
 
 ========== =================================================== ===================
 History    Input before the period under test                  L1 - L2 read at
@@ -165,14 +168,11 @@ between its ends. A bracket that still reaches an end of the range holds no thre
 scale. The deck then prints no figure for that history and says so in its log, and the row fails
 without a value.
 
-We first read L1 - L2 just before the strobe, where the latch is still a linear amplifier of the
-preamplifier output. That reading misses what the input does while CLK falls. After a full-scale
-step the preamplifier output is still moving fast at the strobe, and it keeps steering the latch
-input pair until the track tail is off. In scratch decks without the output loads, the zero
-crossing before the strobe put the thresholds after the two steps at 167.0 and -51.2 mV at tt,
-where bisection of decisions found 134.9 and -25.3 mV, and at 263.5 and -131.4 mV at ss_1v35_hot
-against 193.5 and -73.9 mV. 100 ps after the edge the latch has taken all that the input gives it,
-and its crossing agrees with the decisions (section Check against decisions below).
+L1 - L2 is read after the edge and not just before the strobe, because the preamplifier output can
+still be moving at the strobe and keeps steering the latch input pair until the track tail is off.
+Read before the strobe, the crossing missed the decisions by 17 to 70 mV in a scratch comparison
+with an input that moved as CLK rose, and 100 ps after the edge it agrees with them (section Check
+against decisions below).
 
 ============================ ===========================================================================
 Figure                       Meaning
@@ -181,153 +181,112 @@ Figure                       Meaning
 ``shift_after_low_mv``       threshold after the -400 mV period minus the static threshold
 ``shift_after_high_mv``      threshold after the +400 mV period minus the static threshold
 ``chain_error_mv``           the larger magnitude of the two shifts, EQB 300 ps
-``eq_max_ps``                widest EQB pulse from 300 ps up, in steps of 100 ps to 900 ps, that keeps
+``eq_min_ps``                least EQB pulse, from 300 ps up in steps of 100 ps to 900 ps, that keeps
                              the chain within 12.5 mV
 ============================ ===========================================================================
 
-``eq_max_ps`` is printed only when ``chain_error_mv`` holds at 300 ps. A wider pulse is then tested
-without a search. It holds when L1 - L2 after either step is at or under zero 12.5 mV below the
-static threshold of 300 ps and at or over zero 12.5 mV above it, and the scan stops at the first
-width that fails. When 300 ps already fails, the log says that no width holds. The row
-``interp_chain`` holds ``chain_error_mv`` to at most 12.5 mV (LSB/4 at the flash input) at every
-corner.
+A wider pulse is tested without a search. It holds when L1 - L2 after either step is at or under
+zero 12.5 mV below the static threshold of 300 ps and at or over zero 12.5 mV above it, and the scan
+stops at the first width that holds. When none does, the log says so and no ``eq_min_ps`` is printed.
+The row ``interp_settling_chain`` holds ``chain_error_mv`` to at most 12.5 mV (LSB/4 at the flash
+input) at every corner. The longer the pulse, the later the latch starts to track and the less of the
+previous sample it sees, so the chain gives the least EQB width, and the decision time, which grows
+with the pulse, gives the largest.
 
 Results
 ~~~~~~~
 
 The schematic figures come from ``signoff sim signoff/frontend.toml interp_chain --schematic
---corner C --samples 0`` and the extracted ones from the same command without ``--schematic``,
-after ``signoff run signoff/frontend.toml --only pex``, each on one core. "none" marks a history
-with no threshold within full scale.
+--corner C --samples 0`` and the extracted ones from ``signoff run signoff/frontend.toml``.
 
 ======================= ===== ====================== ====================== ======================
 Figure                  Unit  tt                     ss_1v35_hot            ff_1v65_cold
                               (schematic / layout)   (schematic / layout)   (schematic / layout)
 ======================= ===== ====================== ====================== ======================
-static_offset_mv        mV    0.000 / 0.056          0.000 / 0.065          0.000 / 0.059
-shift_after_low_mv      mV    84.66 / none           144.47 / none          58.89 / none
-shift_after_high_mv     mV    -75.14 / none          -124.63 / none         -53.42 / -363.40
-chain_error_mv          mV    84.66 / none           144.47 / none          58.89 / none
-eq_max_ps               ps    none / none            none / none            none / none
+static_offset_mv        mV    0.000 / 0.061          0.000 / 0.069          0.000 / 0.066
+shift_after_low_mv      mV    2.46 / 15.15           5.82 / 26.22           0.76 / 10.68
+shift_after_high_mv     mV    -2.14 / -14.03         -5.26 / -24.35         -0.59 / -9.87
+chain_error_mv          mV    2.46 / 15.15           5.82 / 26.22           0.76 / 10.68
+eq_min_ps               ps    300 / 800              300 / none             300 / 300
 ======================= ===== ====================== ====================== ======================
 
-The row is missed at every corner. The locked pending list has no entry for it yet, so sign-off
-fails on it. After extraction the comparator keeps its previous decision over the whole input range
-after a full-scale step of either sign at tt and ss_1v35_hot, and after the -400 mV step at
-ff_1v65_cold, so a full-scale sample that follows one of the other sign is decided wrong there. The
-bisection below finds the same.
+On the schematic the chain is within LSB/4 at every corner. After extraction it misses the row by
+2.7 mV at tt and by 13.7 mV at ss_1v35_hot, so ``frontend:spec:interp_settling_chain*`` stands in
+the pending list with these figures. We swapped the extracted subcircuits for the schematic ones in
+scratch copies of the ss_1v35_hot run (ngspice with signoff's .spiceinit). With the extracted
+amplifier and the schematic comparator the error is 9.3 mV, with the schematic amplifier and the
+extracted comparator 20.6 mV. Most of what extraction adds is therefore in the comparator, whose
+extracted decision is also 210 ps slower than the schematic one at ss_1v35_hot (comparator note,
+section After extraction).
 
-Most of the previous sample is in the comparator's preamplifier, not in the amplifier. A scratch
-probe of the same deck with the trial at the static threshold (50 mV) read both differences at the
-strobe. Before the step P1 - P2 was 0.43 V.
+The first form of the bench moved the input as CLK rose, at the start of the hold, which the
+track-and-hold cannot do. With the amplifier and comparator of that time and the input common mode
+at 0.8 V it gave 84.7, 144.5 and 58.9 mV on the schematic at tt, ss_1v35_hot and ff_1v65_cold, and no
+threshold within full scale after extraction. A scratch probe with the trial at the static threshold
+showed where the sample was kept. At the strobe after the -400 mV period the amplifier output was
+within 2.0 mV (schematic) and 4.3 mV (layout) of its final value at tt, but the preamplifier's
+P1 - P2 was still 0.24 to 0.28 V, against 0.43 V before the step. The comparator's preamplifier
+recovers slowly from the swing of its own full-scale input and from the kick of the latch's decision.
 
-================================================= ============ ============ =====================
-At the strobe, after the -400 mV period           tt schematic tt layout    ss_1v35_hot layout
-================================================= ============ ============ =====================
-amplifier OUTP - OUTN left (at the input)         2.0 mV (1.0) 4.3 mV (2.0) 10.1 mV (4.7)
-preamplifier P1 - P2 left                         0.24 V       0.28 V       0.28 V
-================================================= ============ ============ =====================
+We tried a reset of the preamplifier during EQB: pfets on EQB across P1 and P2 and across the load
+gates G1 and G2, with the kickback nfets MN1 and MN2 removed. These were scratch builds of the
+comparator, laid out and extracted but not committed, and the comparator stays as its repair left it.
+With the input moving during the track phase, the extracted chain at ss_1v35_hot came to 10.4, 5.8
+and 3.4 mV for EQB of 300, 400 and 500 ps. The reset also starts the preamplifier from zero, so less
+of the input reaches the latch by the strobe and the latch's own mismatch counts for more. The
+extracted offset sigma at ss_1v35_hot rose to 7.0, 7.4 and 9.1 mV at 300, 400 and 600 ps (the
+comparator_offset row allows 8 mV, and the DNL yield budget about 6.3). The latch kept more of its
+previous decision at the short widths: the memory bench gave 6.5 mV at ss 1.35 V -40 C at 400 ps and
+4.8 mV at 500 ps, against 5 mV, and the trip point after a low decision sat 13.4 mV high at 300 ps. No
+width met all three rows. Ways on are a preamplifier that recovers faster from its own decision, and
+less capacitance on the extracted latch and preamplifier nodes.
 
-The amplifier's own share is inside LSB/4 even after extraction. The preamplifier has come back by
-less than half of its full-scale swing, so the row cannot be met by the amplifier alone.
-
-The figure also depends on how the bias lines are driven. Under the clock VBN leaves its operating
-point (0.5456 V at tt) by up to 14 mV and settles over about 15 periods, because one 20 uA diode
-feeds the tails of both comparators. We held full scale for more periods before the step in a
-scratch copy of the deck on the schematic at tt. VBN at the step (in the +400 mV run) and the two
-shifts were:
-
-=============================== ======= ======= ======= ======= =======
-Periods of -400 or +400 mV      1       2       4       8       16
-=============================== ======= ======= ======= ======= =======
-VBN at the step, V              0.5594  0.5569  0.5540  0.5519  0.5512
-shift after -400 mV, mV         84.7    103.5   125.6   144.1   150.1
-shift after +400 mV, mV         -75.1   -90.5   -108.2  -123.4  -128.4
-=============================== ======= ======= ======= ======= =======
-
-With VBN and VBP forced to their operating-point values by ideal sources, the shifts were 63.4 and
--57.5 mV after one period and 65.8 and -59.6 mV after 16. One full-scale period, as the bench runs
-it, therefore understates a long full-scale hold by up to 65 mV at tt with these diodes, and the
-bias block will set its own share.
+The figure also depends on how the bias lines are driven. With the first form of the bench and the
+0.8 V common mode, VBN left its operating point under the clock by up to 14 mV and settled over about
+15 periods, because one 20 uA diode feeds the tails of both comparators. Holding full scale for 16
+periods instead of one raised the shifts on the schematic at tt from 84.7 and -75.1 to 150.1 and
+-128.4 mV, and with VBN and VBP forced by ideal sources they were 63.4 and -57.5 mV after one period
+and 65.8 and -59.6 mV after 16. The bias block will set its own share.
 
 EQB width
 ~~~~~~~~~
 
 The study deck studies/interp_chain_widths.spice runs the same search at every width from 300 to
 900 ps, without the bench's early stop (``signoff sim studies/interp_chain.toml chain_widths
---corner C --samples 0``, with and without ``--schematic``). The larger shift in mV was:
-
-======================= ====== ====== ====== ====== ====== ====== ======
-EQB, ps                 300    400    500    600    700    800    900
-======================= ====== ====== ====== ====== ====== ====== ======
-tt, schematic           84.7   80.2   77.1   73.5   68.7   62.7   56.3
-ss_1v35_hot, schematic  144.5  123.4  112.7  103.3  93.5   83.2   73.3
-ff_1v65_cold, schematic 58.9   58.0   57.3   56.2   54.0   50.4   46.3
-tt, layout              none   none   none   300.8  261.5  228.3  198.9
-ss_1v35_hot, layout     none   none   none   none   none   307.5  260.4
-ff_1v65_cold, layout    none   none   343.7  311.0  278.3  244.3  211.7
-======================= ====== ====== ====== ====== ====== ====== ======
-
-The error falls as the pulse widens, at every corner. While EQB is low the latch ignores the
-preamplifier, and a wider pulse lets it start tracking later, when less of the previous sample is
-left. So this chain puts no upper bound on EQB between 300 and 900 ps, and at present no width in
-that range meets LSB/4. The static threshold moved by less than 0.2 mV over the widths.
+--corner C --samples 0``, with and without ``--schematic``). The bisection below also runs at 300,
+600 and 900 ps. After extraction at ss_1v35_hot the larger shift fell from 26.0 mV at 300 ps to 19.9
+mV at 600 ps and 17.5 mV at 900 ps (bisection), so no width up to 900 ps meets LSB/4 with this
+comparator.
 
 Check against decisions
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 studies/interp_chain_bisect.spice finds the same thresholds by bisection of full decisions. It reads
 OUTP - OUTN of xcomp1 0.9 ns after the latching edge and halves the full-scale range 14 times for each
-history (``signoff sim studies/interp_chain.toml chain_bisect --corner C --samples 0``, with and
-without ``--schematic``). The shifts in mV, bench search / bisection:
+history (``signoff sim studies/interp_chain.toml chain_bisect --corner C --samples 0 -D tag=T``, with
+and without ``--schematic``). The shifts in mV at EQB 300 ps, bench search / bisection:
 
-============ ========= ======= ======================== ========================
-Corner       Netlist   EQB, ps after -400 mV            after +400 mV
-============ ========= ======= ======================== ========================
-tt           schematic 300     84.66 / 84.33            -75.14 / -74.90
-tt           schematic 600     73.49 / 73.29            -65.87 / -65.72
-tt           schematic 900     56.32 / 56.30            -51.29 / -51.22
-ss_1v35_hot  schematic 300     144.47 / 142.72          -124.63 / -123.14
-ss_1v35_hot  schematic 600     103.29 / 102.59          -90.79 / -90.19
-ss_1v35_hot  schematic 900     73.35 / 73.10            -65.73 / -65.58
-ff_1v65_cold schematic 300     58.89 / 58.79            -53.42 / -53.42
-ff_1v65_cold schematic 600     56.19 / 56.15            -51.14 / -51.12
-ff_1v65_cold schematic 900     46.27 / 46.29            -42.60 / -42.58
-tt           layout    300     none / none              none / none
-tt           layout    600     300.83 / 294.34          -250.00 / -245.07
-tt           layout    900     198.92 / 196.14          -164.09 / -161.77
-ss_1v35_hot  layout    300     none / none              none / none
-ss_1v35_hot  layout    600     none / none              -387.60 / -366.99
-ss_1v35_hot  layout    900     260.41 / 253.08          -215.45 / -209.77
-ff_1v65_cold layout    300     none / none              -363.40 / -355.81
-ff_1v65_cold layout    600     311.05 / 307.37          -250.70 / -247.95
-ff_1v65_cold layout    900     211.69 / 210.11          -170.97 / -169.68
-============ ========= ======= ======================== ========================
+============ ========= ======================== ========================
+Corner       Netlist   after -400 mV            after +400 mV
+============ ========= ======================== ========================
+tt           schematic 2.46 / 2.49              -2.14 / -2.15
+tt           layout    15.15 / 15.09            -14.03 / -14.01
+ss_1v35_hot  layout    26.22 / 25.98            -24.35 / -24.12
+============ ========= ======================== ========================
 
-The two agree within 1.8 mV on the schematic. After extraction, where the shifts are 160 to 390 mV,
-the search reads 0.8 to 5.6 % further from the static threshold than the decisions. They agree in
-sign and on whether a threshold exists in every case.
+The two agree within 0.25 mV. With the first form of the bench they had agreed within 1.8 mV on the
+schematic and within 0.8 to 5.6 % on shifts of 160 to 390 mV after extraction, in sign and on whether
+a threshold exists in every case.
 
 Cost
 ~~~~
 
-One corner runs 30 transients, ten rounds of 1.1, 3.1 and 3.1 ns. Timed with ``/usr/bin/time``
-around ``taskset -c 4 signoff sim signoff/frontend.toml interp_chain --corner C --samples 0``, under
-signoff's own .spiceinit (``ngbehavior=hsa``, one thread):
-
-=================== ====== =========== ============
-Netlists            tt     ss_1v35_hot ff_1v65_cold
-=================== ====== =========== ============
-schematic           10.0 s 8.5 s       12.4 s
-extracted           27.4 s 24.1 s      23.5 s
-=================== ====== =========== ============
-
-In a whole ``signoff run signoff/frontend.toml -j 2`` on two cores (353.6 s in all), the three runs
-of the bench took 22.2, 19.2 and 22.4 s. A chain that meets the row adds the width scan, at most 24
-transients of 3.1 ns, which we estimate from the time of a round at 25 to 30 s more after
-extraction. A bisection of decisions to 0.05 mV took 125.9 s for three widths at tt after
-extraction, against 169.8 s for the search at seven widths, so the search costs about 0.6 of a
-bisection of the same precision.
+One corner runs 30 transients, ten rounds of 1.1, 3.1 and 3.1 ns, and the width scan adds at most 24
+transients of 3.1 ns when the chain misses at 300 ps. The first form of the bench took 23.5 to 27.4 s
+a corner after extraction on one core (``/usr/bin/time`` around ``taskset -c 4 signoff sim
+signoff/frontend.toml interp_chain --corner C --samples 0``), and a bisection of decisions to 0.05 mV
+costs about 1.7 times the search of the same precision. The CI step times of the cost note include
+the bench.
 
 Thresholds at the front-end input
 ---------------------------------
