@@ -407,6 +407,15 @@ decided every cycle at ss_1v35_hot. That case is the settling of the preamplifie
 sample, which the chain bench of the amplifier measures for the whole chain, and it stays a listed
 miss here.
 
+The chain bench (Testbenches, section Settling of the amplifier into its comparators) drives this
+comparator from an amplifier whose held input moves from full scale to near the threshold. After
+extraction the threshold moves by 15.2 to 26.2 mV at the CI corners, against 12.5 mV, and most of it
+is kept in this comparator's preamplifier, which recovers slowly from its own decision. A reset of
+the preamplifier during EQB cleared it but raised the offset sigma and the memory past their rows,
+so the comparator was left as it is and the chain row stands in the pending list. The EQB pulse of
+the benches is the parameter ``eqw`` (300 ps) of the latch_offset, comparator_memory and
+comparator_supply decks.
+
 On the schematic, the comparator_supply bench does not toggle at ff 1.35 V 85 C with R/C high
 (``signoff sim build/crossings/crossings.toml comparator_supply --schematic``). In the first latch
 phases of both runs the rising output reaches only 0.64 to 0.75 V at the sampling time, under the

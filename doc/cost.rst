@@ -444,6 +444,7 @@ with an empty HOME, held to two cores as the CI machine has them (``taskset -c 0
      - amplifier and array (s)
      - quasi-static sweeps (s)
      - comparator across the range (s)
+     - amplifier array across the range (s)
    * - install
      - 6
      - 8
@@ -451,6 +452,7 @@ with an empty HOME, held to two cores as the CI machine has them (``taskset -c 0
      - 10
      - 6
      - 7
+     - 8
    * - unit tests
      - 3
      - 5
@@ -458,7 +460,9 @@ with an empty HOME, held to two cores as the CI machine has them (``taskset -c 0
      - 9
      - 9
      - 9
+     - 10
    * - netlists
+     - 1
      - 1
      - 1
      - 1
@@ -472,7 +476,9 @@ with an empty HOME, held to two cores as the CI machine has them (``taskset -c 0
      - 52
      - 50
      - 40
+     - 62
    * - intent check
+     - 23
      -
      -
      - 1
@@ -486,6 +492,7 @@ with an empty HOME, held to two cores as the CI machine has them (``taskset -c 0
      - 523
      - 210
      - 263
+     - 386
    * - total
      - 210
      - 115
@@ -493,6 +500,7 @@ with an empty HOME, held to two cores as the CI machine has them (``taskset -c 0
      - 615
      - 298
      - 336
+     - 490
 
 The sign-off of the compact comparator takes half the time of the first one, because its 43
 latch_offset runs simulate 83 devices instead of 177.
@@ -513,3 +521,17 @@ The comparator's crossing repair (commit d12edfe) added the comparator_memory be
 and the six runs at 1.35 V), ran comparator_supply at every corner and at 1.35 V instead of at tt
 alone, with a 400 mV run before the 50 mV one, and added the six runs of latch_offset at 1.35 V.
 The spec check went from 149 to 203 s on two cores, 54 s for these runs.
+
+The amplifier repair (commit 1e047d6, on cores 0 and 1 of a machine that ran other simulations on
+its other cores) took the spec check from 203 to 317 s on two cores. It added the interp_chain
+bench at three corners (30 transients of up to 3.1 ns each, and the width scan where the chain
+misses), the comparator_decision_cm and comparator_memory_cm rows (six more runs of each bench), and
+an interp_array of 832 extracted devices instead of 652, because each MA unit now has two fingers
+and every finger is a device of its own. The layouts step grew by the new prim_tgate_sizes cell and
+the two-finger quads.
+
+The 832-device array puts about 180 more devices into flash_core, about 2380 instead of the 2200 of
+the projection, 8 % more for every static sample and every front-end transient. That adds about
+2.5 minutes on two cores and brings the projection to about 43 minutes, under the 45 minutes that the
+plan asks. The chain bench is not part of flash_core's runs.
+

@@ -366,9 +366,13 @@ was eased.
        the latch pole included. The memory row at ss 1.35 V -40 C sets the least EQ width, and the
        chain settling row sets the largest.
      - Memory rows comparator_memory and comparator_memory_1v35 (met after extraction, at most
-       3.1 mV, at ss 1.35 V -40 C, with a 300 ps EQB pulse). The chain settling row is not built yet
-       and comes with the repair of the interpolating amplifier, and the EQB width rows with the
-       clock cell.
+       3.1 mV, at ss 1.35 V -40 C, with a 300 ps EQB pulse). The chain settling row is
+       interp_settling_chain of the interp_chain bench. It is met on the schematic (at most 5.8 mV)
+       but not after extraction (15.2, 26.2 and 10.7 mV at tt, ss_1v35_hot and ff_1v65_cold), and
+       it stands in the pending list (Testbenches, section Settling of the amplifier into its
+       comparators). The chain's error falls as EQB widens, so the chain sets the least EQB width
+       and the decision row the largest, the other way round from this finding's fix. The EQB width
+       rows come with the clock cell.
    * - D4
      - The fault predictions were made before the cells. From today's cells the comparator gives
        about 2.6 mV at the flash input and a quarter-width preamplifier pair about 5.3 mV, and that
@@ -476,7 +480,7 @@ the specification was eased.
        ``release:bench:th_ac`` and ``release:bench:th_pedestal``).
 
 The reviewer also checked and found sound: the top-tap pairs stay in saturation at their
-thresholds at every corner, the amplifier outputs sit inside the comparator's verified input range,
+thresholds at every corner, the amplifier outputs sit inside the input range at which the comparator's rows run,
 the ladder references stay inside the rails, the T/H pedestal gain error stays under 3 %, the power
 table still closes, and the amplifier bandwidth holds 0.8 GHz at ss_1v35_hot, ss 1.35 V -40 C and
 ff 1.35 V 85 C in their own model.

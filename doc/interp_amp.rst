@@ -188,8 +188,8 @@ sim`` at each corner):
 Each cell gives the inner error and the end pull in mV and the lowest tail drain in V. At 1.0 V the
 interpolation errors have fallen to what the network itself leaves, and the tails meet the stack
 budget at the three CI corners, by 6 to 11 mV. The network then went back to ratio 2 (interpolating
-amplifier array note, section Choice of the ratio). The tails still fall short at three crossings (section Crossings). The move
-is reviewed in the design review record, section Review of the amplifier repair. With the tails in
+amplifier array note, section Choice of the ratio). The tails still fall short at three crossings (section Crossings). The review
+of the move is in the design review record, section Review of the amplifier repair. With the tails in
 saturation the amplifier draws its full current, so the bias moved from 25 to 24.5 uA to keep
 interp_current under 420 uA.
 
@@ -245,6 +245,29 @@ budget of the front-end plan. A 40-sample sigma has a standard error of about 11
 is within the scatter of the estimate, and the dnl_yield row of the static bench and the 500-seed
 yield run will decide it.
 
+Settling of the chain
+---------------------
+
+The interp_chain bench clocks the amplifier into its two comparators at 500 MHz and finds the
+comparator's threshold after the held input has moved from full scale, -400 or +400 mV, to the trial
+during the track phase before (Testbenches, section Settling of the amplifier into its comparators).
+The row interp_settling_chain holds the shift to LSB/4, 12.5 mV at the flash input, at every corner.
+
+=============== ====== ====================== ====================== ======================
+Figure          Unit   tt                     ss_1v35_hot            ff_1v65_cold
+                       (schematic / layout)   (schematic / layout)   (schematic / layout)
+=============== ====== ====================== ====================== ======================
+chain_error_mv  mV     2.46 / 15.15           5.82 / 26.22           0.76 / 10.68
+=============== ====== ====================== ====================== ======================
+
+The amplifier is not what holds the previous sample. On the schematic the chain is within LSB/4 at
+every corner, and with the extracted amplifier on schematic comparators it gives 9.3 mV at
+ss_1v35_hot. With the extracted comparators it gives 20.6 to 26.2 mV. The preamplifier of the
+comparator recovers slowly from the swing of its own decision, and extraction slows it and the latch
+further. A reset of the preamplifier during EQB cleared the chain but cost the comparator's offset
+and memory rows (Testbenches, same section), so the row stands in the pending list with the figures
+above, and the repair belongs to the comparator.
+
 Layout
 ------
 
@@ -270,19 +293,21 @@ own. DRC, LVS, extraction and the matching-intent check pass (``signoff run sign
 Crossings
 ---------
 
-``make crossings`` runs interp_amp at the six crossings of the crossing study on the extracted
-netlists (the run of the amplifier repair, before the chain bench was added). Every crossing meets
-the gain and settling limits:
+``make crossings`` runs interp_amp and interp_chain at the six crossings of the crossing study on the
+extracted netlists. The table is from its run on the repaired amplifier with the chain bench in its
+present form:
 
-=========================== ====== ========= ===========
-Crossing                    gain   bw, GHz   current, uA
-=========================== ====== ========= ===========
-ss 1.35 V -40 C, R/C high   2.391  0.886     398.0
-ff 1.35 V 85 C, R/C high    2.180  0.868     429.1
-ss 1.5 V, R/C low           1.761  1.167     411.3
-ff 1.5 V, R/C high          2.329  0.888     422.1
-fs 1.35 V 85 C              1.904  0.944     416.1
-sf 1.35 V 85 C              1.956  1.008     431.8
-=========================== ====== ========= ===========
+=========================== ====== ========= =========== ============ ============
+Crossing                    gain   bw, GHz   current, uA chain, mV    eq_min_ps
+=========================== ====== ========= =========== ============ ============
+ss 1.35 V -40 C, R/C high   2.391  0.886     398.0       50.6 (miss)  none
+ff 1.35 V 85 C, R/C high    2.180  0.868     429.1       4.5          300
+ss 1.5 V, R/C low           1.761  1.167     411.3       26.8 (miss)  none
+ff 1.5 V, R/C high          2.329  0.888     422.1       7.8          300
+fs 1.35 V 85 C              1.904  0.944     416.1       3.1          300
+sf 1.35 V 85 C              1.956  1.008     431.8       25.0 (miss)  none
+=========================== ====== ========= =========== ============ ============
 
-The current is above 420 uA at three of them, but interp_current holds the power budget at tt only.
+Gain and bandwidth meet their limits at every crossing. The current is above 420 uA at three of
+them, but interp_current holds the power budget at tt only. The chain misses LSB/4 at three
+crossings, worst at ss 1.35 V -40 C, where the comparator is slowest.

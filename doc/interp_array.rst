@@ -99,7 +99,7 @@ The end pull was first held to 15 mV, the network model's 9.8 mV at 2 Ri / R_L =
 0.1 LSB for the spread of the amplifiers' gain. The DNL yield budget needs 10 mV. The comparator
 rows run with their input 0.34 V under VDD, and comparator_decision_cm and comparator_memory_cm run
 them again at 0.20 and 0.42 V under VDD, so the two output-level rows keep the amplifiers inside the
-range at which the comparator is verified.
+range over which the comparator's rows run.
 
 Results
 -------

@@ -4,9 +4,11 @@ Primitive library
 Every transistor and resistor in our layouts is a unit device drawn by Magic's own generator
 (``magic::gencell`` on the sky130 PCells). The primitives (DiffPair, DiffQuad, CurrentMirror,
 ResistorArray, Transistors, TransmissionGate and GuardRing) decide where each unit goes and which bus
-each terminal joins. A unit of a matched row is one finger. A unit of a Transistors row (tails, switches, inverters)
-may have several fingers on shared diffusion, which a schematic asks for with nf, and such a row
-needs no dummies.
+each terminal joins. A unit of a matched row is one finger, or an even number of fingers with its
+drain between its sources, so that the unit is symmetric about its own centre and the interleaved
+units keep their centroid (MA of the interpolating amplifier is two fingers a unit). A unit of a
+Transistors row (tails, switches, inverters) may have any number of fingers on shared diffusion,
+which a schematic asks for with nf, and such a row needs no dummies.
 The primitives do not know the generator's geometry in advance, so the device probe asks Magic for
 it. The probe draws each distinct unit once, writes the cells out, and reads back three things from
 the .mag files: where the generator puts the device's origin (the offset), its outline and
