@@ -121,8 +121,8 @@ The circuit's time constants are a few nanoseconds, so each time point is a DC p
 from the one before, and only the slow part of the ramp is saved. The maximum time step is set so
 that each step moves the input by the old sweep step. A continued point takes two or three Newton
 steps, which at the default ``reltol`` leaves several microvolts in a crossing, so the amplifier
-benches tighten it to 1e-6. doc/cost.rst compares the figures with those of the old sweeps and
-gives the cost of both.
+benches tighten it to 1e-6. The cost note (Simulation cost, section The amplifier benches before
+and after) compares the figures with those of the old sweeps and gives the cost of both.
 
 ``citadel_flash.thresholds`` turns the saved waveforms of such a ramp into thresholds. It reads the
 ``wrdata`` file of the input and the latch differentials, splits the sweep into its rising and

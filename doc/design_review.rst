@@ -331,7 +331,7 @@ was eased.
      - The projection counts the setup of every run and the measured iteration cost of every
        transient. Where it does not close, it names the lever that will close it (the static method,
        the device count of flash_core, the transient step or the scope of the rebuilds).
-     - doc/cost.rst, section Projection for the planned CI, and the two-core CI step times in the
+     - Simulation cost, section Projection for the planned CI, and the two-core CI step times in the
        same note, recorded for each change. Measured under signoff's own ngspice settings, a static
        sample on the quasi-static ramp takes 8.4 to 14.8 s at 1909 devices with its setup, and the
        projection comes to about 39 minutes on two cores, about 40 minutes with the comparator of

@@ -73,7 +73,7 @@ supply of their own (Vdda), so ``current_ua`` counts the amplifier with its bias
 else.
 
 A quasi-static ramp of vd from 0 to 100 mV in 1 ms, 1 mV a time step, finds the crossing of OUTP
-and OUTN with the gain and the supply current there (doc/benches.rst, section Quasi-static sweeps).
+and OUTN with the gain and the supply current there (Testbenches, section Quasi-static sweeps).
 The bench prints:
 
 ============== ===================================================================
@@ -101,9 +101,9 @@ interp_current    current_ua       at most 420 uA                     tt
 
 The offset limit is the 3 mV share of the offset budget over the averaging factor of the worst
 comparator, 0.642 at 2 Ri = 2 R_L (``python3 -m citadel_flash.network``).
-The chain bench (doc/benches.rst) holds the settling of the amplifier together with its
-comparators, and the interp_array bench holds the output level against the range at which the
-comparator rows run.
+The chain bench holds the settling of the amplifier together with its comparators (section
+Settling of the chain), and the interp_array bench holds the output level against the range at
+which the comparator rows run.
 
 Results
 -------

@@ -61,7 +61,7 @@ one source vd. VBA takes 245 uA from VDD, which is 24.5 uA for each of the ten b
 parallel. The comparators are left off, because their gates draw no current at DC.
 
 A quasi-static ramp of vd from -450 to 450 mV in 1 ms, 5 mV a time step, gives the zero crossing
-of every OPj - ONj, interpolated between the two nearest points (doc/benches.rst, section
+of every OPj - ONj, interpolated between the two nearest points (Testbenches, section
 Quasi-static sweeps). The crossings sit on nearly straight stretches, and on the schematic at tt a
 1 mV step of the earlier DC sweep gave the same figures to 2 uV. The bench prints:
 
