@@ -286,7 +286,7 @@ against the 50 uV asked, and 8.4 to 14.8 s for a sample of 1909 devices. The ini
 takes about 2 s of that where it falls back to gmin stepping. flash_core will hold about 2200 devices
 with the bubble, bias and clock cells, so a sample is projected at 1.15 times these times, 9.7 to
 17 s, and 11.7 s for a mismatch sample at ss_1v35_hot. ``citadel_flash.thresholds`` turns the
-saved waveforms into thresholds (doc/benches.rst, section Quasi-static sweeps).
+saved waveforms into thresholds (Testbenches, section Quasi-static sweeps).
 
 Projection for the planned CI
 -----------------------------
