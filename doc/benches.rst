@@ -238,8 +238,21 @@ extracted offset sigma at ss_1v35_hot rose to 7.0, 7.4 and 9.1 mV at 300, 400 an
 comparator_offset row allows 8 mV, and the DNL yield budget about 6.3). The latch kept more of its
 previous decision at the short widths: the memory bench gave 6.5 mV at ss 1.35 V -40 C at 400 ps and
 4.8 mV at 500 ps, against 5 mV, and the trip point after a low decision sat 13.4 mV high at 300 ps. No
-width met all three rows. Ways on are a preamplifier that recovers faster from its own decision, and
-less capacitance on the extracted latch and preamplifier nodes.
+width met all three rows.
+
+A second form of the reset holds P1 and P2 equal through the latch phase instead: two pfets of
+1/0.35 um across P1 and P2 with their gates on CLK, the kickback nfets kept. The preamplifier then
+cannot keep the kick of the decision, and it has the whole track phase to build the next input. On
+the schematic at ss_1v35_hot (scratch netlists, ``signoff sim`` with the study's configuration) the
+chain came to 0.63 mV, the offset sigma of 40 samples to 5.91 mV against 5.96 mV without the reset,
+the memory at ss 1.35 V -40 C to 0.06 mV and the decision to 286 ps against 283 ps. A first layout,
+with the two pfets in a tier of their own above the bleeds, was 3061 um2, over the 3000 um2 of
+comparator_area. After extraction both of its shifts had the same sign (-16.4 and -15.3 mV at tt),
+so what it left was no longer the previous sample but an offset that the clocked periods have and
+the bench's static threshold, taken in the first period from the operating point, has not. That
+points at unequal charge from the two pfets when they open. This is the lead we would follow: the
+reset on CLK, drawn symmetric and inside the comparator's area, and a static threshold taken after a
+clocked period.
 
 The figure also depends on how the bias lines are driven. With the first form of the bench and the
 0.8 V common mode, VBN left its operating point under the clock by up to 14 mV and settled over about
