@@ -265,8 +265,10 @@ every corner, and with the extracted amplifier on schematic comparators it gives
 ss_1v35_hot. With the extracted comparators it gives 20.6 to 26.2 mV. The preamplifier of the
 comparator recovers slowly from the swing of its own decision, and extraction slows it and the latch
 further. A reset of the preamplifier during EQB cleared the chain but cost the comparator's offset
-and memory rows (Testbenches, same section), so the row stands in the pending list with the figures
-above, and the repair belongs to the comparator.
+and memory rows. A reset held through the latch phase by CLK cleared it on the schematic without
+that cost, but its first layout was over the comparator's area and left an offset of its own after
+extraction (Testbenches, same section). The row stands in the pending list with the figures above,
+and the repair belongs to the comparator.
 
 Layout
 ------
