@@ -250,9 +250,9 @@ with the two pfets in a tier of their own above the bleeds, was 3061 um2, over t
 comparator_area. After extraction both of its shifts had the same sign (-16.4 and -15.3 mV at tt),
 so what it left was no longer the previous sample but an offset that the clocked periods have and
 the bench's static threshold, taken in the first period from the operating point, has not. That
-points at unequal charge from the two pfets when they open. This is the lead we would follow: the
-reset on CLK, drawn symmetric and inside the comparator's area, and a static threshold taken after a
-clocked period.
+points at unequal charge from the two pfets when they open. The next step for the comparator is the
+reset on CLK, drawn symmetric and inside the comparator's area, with the static threshold taken after
+a clocked period.
 
 The figure also depends on how the bias lines are driven. With the first form of the bench and the
 0.8 V common mode, VBN left its operating point under the clock by up to 14 mV and settled over about
