@@ -383,8 +383,10 @@ loads stayed at 7.5 kohm.
 that CI does not reach, on the extracted netlists, and writes build/crossings/table.rst. The table
 below is the comparator's part of that file from the run of the amplifier repair, with the 2 x 5 um
 input pair. The amplifier's and the array's parts are in their own notes. The memory rows and this
-study run without mismatch. The least toggling input comes from a study deck that lowers the held
-input from 50 mV in steps while the decision still alternates. 5 mV is the smallest it tries.
+study run without mismatch. Each figure is judged against the project's own rows that hold it at
+every corner (signoff/frontend.toml), so a row and the study cannot drift apart. The least toggling
+input comes from a study deck that lowers the held input from 50 mV in steps while the decision
+still alternates. 5 mV is the smallest it tries.
 
 ====================================================== ============= ==================== =================== ============= ============== ============= ===========
 figure                                                 limit         ss_1v35_cold_rc_high ff_1v35_hot_rc_high ss_1v5_rc_low ff_1v5_rc_high fs_1v35_hot   sf_1v35_hot

@@ -10,6 +10,7 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,26 +28,26 @@ CROSSINGS = [
     ("sf_1v35_hot", "sf", 1.35, 85, None),
 ]
 
-# figure, bench, label, unit, lowest and highest allowed (None: reported only)
+# figure, bench, label, unit; the limits come from the project's rows (figure_limits)
 FIGURES = [
-    ("toggles", "comparator_supply", "decision alternates every cycle (400 and 50 mV)", "", 1, None),
-    ("least_toggle_mv", "least_toggle", "least held input that toggles", "mV", None, None),
-    ("decision_ps", "latch_offset", "decision", "ps", None, 500),
-    ("low_margin_v", "latch_offset", "low margin", "V", 0.1, None),
-    ("memory_mv", "comparator_memory", "memory", "mV", -5, 5),
-    ("track_margin_v", "comparator_supply", "outputs in track above the bubble gate's trip point", "V", 0.1, None),
-    ("supply_ua", "comparator_supply", "supply current", "uA", None, None),
-    ("latch_lag_ps", "latch_lag", "latch behind the preamplifier after a step, 63 %", "ps", None, None),
-    ("gain", "interp_amp", "amplifier gain at its crossing", "", 1.7, None),
-    ("bw_ghz", "interp_amp", "amplifier bandwidth into two comparators", "GHz", 0.8, None),
-    ("current_ua", "interp_amp", "amplifier supply current", "uA", None, None),
-    ("end_pull_mv", "interp_array", "end pull", "mV", None, 10),
-    ("inner_error_mv", "interp_array", "inner error", "mV", None, 5),
-    ("tail_headroom_v", "interp_array", "lowest amplifier tail drain", "V", 0.15, None),
-    ("out_drop_min_v", "interp_array", "least output drop from VDD", "V", 0.20, None),
-    ("out_drop_max_v", "interp_array", "largest output drop from VDD", "V", None, 0.42),
-    ("chain_error_mv", "interp_chain", "threshold shift after a full-scale held step", "mV", None, 12.5),
-    ("eq_min_ps", "interp_chain", "least EQB width that keeps the chain within 12.5 mV", "ps", None, None),
+    ("toggles", "comparator_supply", "decision alternates every cycle (400 and 50 mV)", ""),
+    ("least_toggle_mv", "least_toggle", "least held input that toggles", "mV"),
+    ("decision_ps", "latch_offset", "decision", "ps"),
+    ("low_margin_v", "latch_offset", "low margin", "V"),
+    ("memory_mv", "comparator_memory", "memory", "mV"),
+    ("track_margin_v", "comparator_supply", "outputs in track above the bubble gate's trip point", "V"),
+    ("supply_ua", "comparator_supply", "supply current", "uA"),
+    ("latch_lag_ps", "latch_lag", "latch behind the preamplifier after a step, 63 %", "ps"),
+    ("gain", "interp_amp", "amplifier gain at its crossing", ""),
+    ("bw_ghz", "interp_amp", "amplifier bandwidth into two comparators", "GHz"),
+    ("current_ua", "interp_amp", "amplifier supply current", "uA"),
+    ("end_pull_mv", "interp_array", "end pull", "mV"),
+    ("inner_error_mv", "interp_array", "inner error", "mV"),
+    ("tail_headroom_v", "interp_array", "lowest amplifier tail drain", "V"),
+    ("out_drop_min_v", "interp_array", "least output drop from VDD", "V"),
+    ("out_drop_max_v", "interp_array", "largest output drop from VDD", "V"),
+    ("chain_error_mv", "interp_chain", "threshold shift after a full-scale held step", "mV"),
+    ("eq_min_ps", "interp_chain", "least EQB width that keeps the chain within its row", "ps"),
 ]
 
 # study decks beside the project's benches
@@ -58,6 +59,7 @@ STUDY_BENCHES = [("least_toggle", "studies/comparator_least_toggle.spice"),
 MAY_BE_ABSENT = {"decision_ps", "supply_ua", "least_toggle_mv", "eq_min_ps"}
 
 CONFIG_PATH = ROOT / "build" / "crossings" / "crossings.toml"
+PROJECT_CONFIG = ROOT / "signoff" / "frontend.toml"
 
 LINE = re.compile(r"^(\w+) = (\S+)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -102,6 +104,34 @@ def read_figures(path, names):
     return found
 
 
+def figure_limits(config_path, figures=None):
+    """Lowest and highest allowed value of each figure, from the rows of the project's configuration.
+
+    A row counts when it holds its figure at every corner without mismatch, as a crossing does: rows
+    with corners or samples are left out. Rows of one figure must agree, and a figure without a row
+    is reported only (None, None).
+    """
+    figures = FIGURES if figures is None else figures
+    config_path = Path(config_path)
+    if not config_path.is_file():
+        raise StudyError(f"{config_path}: no configuration")
+    try:
+        config = tomllib.loads(config_path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"{config_path}: not TOML ({error})") from None
+    limits = {}
+    for row in config.get("spec", []):
+        if "corners" in row or "samples" in row:
+            continue
+        bounds = (row.get("min"), row.get("max"))
+        figure = row.get("figure", "")
+        if figure in limits and limits[figure][1] != bounds:
+            raise StudyError(f"{config_path}: rows {limits[figure][0]} and {row.get('name')} hold {figure} "
+                             f"to {limits[figure][1]} and {bounds}")
+        limits.setdefault(figure, (row.get("name"), bounds))
+    return {name: limits.get(f"{bench}.{name}", (None, (None, None)))[1] for name, bench, *_ in figures}
+
+
 def judge(value, low, high):
     """'miss' for a value outside its bounds or an absent one that has a bound, else ''."""
     if value is None:
@@ -134,12 +164,13 @@ def limit_text(low, high):
     return f"at most {high}" if high is not None else ""
 
 
-def table(results):
-    """RST grid of every figure at every crossing, misses marked."""
+def table(results, limits):
+    """RST grid of every figure at every crossing, misses marked; limits maps a figure to its bounds."""
     header = ["figure", "limit"] + [name for name, *_ in CROSSINGS]
     rows = []
     misses = []
-    for name, _, label, unit, low, high in FIGURES:
+    for name, _, label, unit in FIGURES:
+        low, high = limits[name]
         cells = [f"{label}{', ' + unit if unit else ''}", limit_text(low, high)]
         for corner, *_ in CROSSINGS:
             value = results[corner].get(name)
@@ -163,6 +194,11 @@ def main(argv=None):
     parser.add_argument("--cores", nargs="+", type=int, default=[0, 1])
     parser.add_argument("--table", type=Path, default=ROOT / "build" / "crossings" / "table.rst")
     args = parser.parse_args(argv)
+    try:
+        limits = figure_limits(PROJECT_CONFIG)
+    except StudyError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
     CONFIG_PATH.parent.mkdir(parents=True, exist_ok=True)
     CONFIG_PATH.write_text(config_text())
     benches = sorted({bench for _, bench, *_ in FIGURES})
@@ -175,7 +211,7 @@ def main(argv=None):
     results = {corner: {} for corner, *_ in CROSSINGS}
     for (bench, corner), figures in zip(jobs, found):
         results[corner].update(figures)
-    text, misses = table(results)
+    text, misses = table(results, limits)
     args.table.parent.mkdir(parents=True, exist_ok=True)
     args.table.write_text(text + "\n")
     print(text)

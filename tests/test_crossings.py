@@ -54,7 +54,7 @@ def test_the_table_marks_each_miss_with_its_figure():
     first, second = crossings.CROSSINGS[0][0], crossings.CROSSINGS[1][0]
     results[first]["memory_mv"] = -5.5
     del results[second]["decision_ps"]
-    text, misses = crossings.table(results)
+    text, misses = crossings.table(results, crossings.figure_limits(crossings.PROJECT_CONFIG))
     assert misses == [f"decision at {second}: none", f"memory at {first}: -5.5"]
     assert "-5.5 (miss)" in text and "none (miss)" in text
 
@@ -75,7 +75,7 @@ ARRAY = ["end_pull_mv", "inner_error_mv", "tail_headroom_v", "out_drop_min_v", "
 def test_array_figures_are_read_and_a_low_tail_is_a_miss():
     figures = crossings.read_figures(CASES / "array_ok.txt", ARRAY)
     assert figures["tail_headroom_v"] == 0.1045 and figures["out_drop_max_v"] == 0.3427
-    bounds = {name: (low, high) for name, _, _, _, low, high in crossings.FIGURES}
+    bounds = crossings.figure_limits(crossings.PROJECT_CONFIG)
     assert crossings.judge(figures["tail_headroom_v"], *bounds["tail_headroom_v"]) == "miss"
     assert crossings.judge(0.15, *bounds["tail_headroom_v"]) == ""
     assert crossings.judge(10.01, *bounds["end_pull_mv"]) == "miss"
@@ -84,7 +84,31 @@ def test_array_figures_are_read_and_a_low_tail_is_a_miss():
 
 
 def test_a_chain_shift_just_past_its_limit_is_a_miss():
-    bounds = {name: (low, high) for name, _, _, _, low, high in crossings.FIGURES}
+    bounds = crossings.figure_limits(crossings.PROJECT_CONFIG)
     assert crossings.judge(12.5, *bounds["chain_error_mv"]) == ""
     assert crossings.judge(12.51, *bounds["chain_error_mv"]) == "miss"
     assert crossings.judge(None, *bounds["eq_min_ps"]) == ""
+
+
+FIGURE = [("end_pull_mv", "interp_array", "end pull", "mV")]
+
+
+def test_limits_come_from_rows_that_hold_every_corner_without_mismatch():
+    limits = crossings.figure_limits(CASES / "rows_ok.toml", FIGURE)
+    assert limits == {"end_pull_mv": (None, 10)}
+
+
+@pytest.mark.parametrize("case, message", [
+    ("rows_disagree.toml", r"rows pull_a and pull_b hold interp_array.end_pull_mv to \(None, 10\) and \(None, 12\)"),
+    ("rows_disagree_reversed.toml", r"rows pull_b and pull_a hold interp_array.end_pull_mv to \(None, 12\) and \(None, 10\)"),
+    ("rows_garbled.toml", r"not TOML"),
+    ("absent.toml", r"no configuration"),
+])
+def test_bad_row_configurations_fail(case, message):
+    with pytest.raises(crossings.StudyError, match=message):
+        crossings.figure_limits(CASES / case, FIGURE)
+
+
+def test_a_figure_without_a_row_is_reported_only():
+    assert crossings.figure_limits(CASES / "rows_ok.toml", [("eq_min_ps", "interp_chain", "least EQB", "ps")]) == \
+        {"eq_min_ps": (None, None)}

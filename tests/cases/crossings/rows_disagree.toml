@@ -1,0 +1,9 @@
+[[spec]]
+name = "pull_a"
+figure = "interp_array.end_pull_mv"
+max = 10
+
+[[spec]]
+name = "pull_b"
+figure = "interp_array.end_pull_mv"
+max = 12
