@@ -72,7 +72,7 @@ and a code is missing when its width is zero or less.
    * - interp_chain
      - interp_amp
      - Amplifier k = 1 into two comparators clocked at 500 MS/s. The comparator's threshold without
-       a step and after a held full-scale step of each sign, and the widest EQB pulse that keeps
+       a step and after a held full-scale step of each sign, and the least EQB pulse that keeps
        the difference within LSB/4 (see below).
      - built, run after extraction, row ``interp_settling_chain`` (pending)
    * - static

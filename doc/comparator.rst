@@ -13,12 +13,13 @@ The latch has its own tail for each phase. While CLK is high, the input pair (ML
 40 uA through MTS and MTC and the preamplifier difference builds up across the load resistors.
 When CLK falls, MTS opens and MLS connects the cross-coupled pair (MLX1, MLX2) to a 200 uA tail,
 which regenerates the difference. For the first 300 ps of each track phase EQB is low. Two pfets
-(MEQ1, MEQ2) then short the latch nodes and two more (MPR1, MPR2) pull both to VDD, so the track
-phase starts from the same state whatever the previous decision was. Two nfets (MN1, MN2) with
-their gates on the opposite preamplifier output cancel the charge that the latch input pair
-kicks back into the preamplifier when its latch node jumps. The driver is two inverters on each
-latch node. The first is skewed towards its pfet, which pulls D up as soon as its latch node
-falls, and the second towards its nfet, which then pulls the output down against 15 fF.
+(MEQ1, MEQ2) then short the latch nodes and two more (MPR1, MPR2) pull both to VDD, so the latch
+nodes start every track phase from the same state. The preamplifier is not reset and keeps part of
+the previous decision (section Memory and the crossings). Two nfets (MN1, MN2) with their gates on
+the opposite preamplifier output cancel the charge that the latch input pair kicks back into the
+preamplifier when its latch node jumps. The driver is two inverters on each latch node. The first
+is skewed towards its pfet, which pulls D up as soon as its latch node falls, and the second
+towards its nfet, which then pulls the output down against 15 fF.
 
 Ports
 -----
@@ -30,11 +31,15 @@ INP   in        positive input, common mode near VDD - 0.34 V
 INN   in        negative input
 CLK   in        high: track (MTS on); falling edge latches
 CLKB  in        complement of CLK (MLS on while CLK is low)
-EQB   in        equalising pulse at the start of track, active low, 300 ps flat top in the benches
+EQB   in        equalising pulse at the start of track, active low. It must reach every comparator
+                pin with a flat top of at least 300 ps at every corner, the pulse of every bench
+                and figure in this note.
 VBN   in        gate voltage of a 16/0.5 um nfet_01v8_lvt finger carrying 20 uA
 VBP   in        gate voltage of an 8/0.5 um pfet_01v8_lvt carrying 20 uA, source at VDD
-OUTP  out       high when INP - INN is above the trip point, valid in the latch phase
-OUTN  out       complement of OUTP in the latch phase
+OUTP  out       high when INP - INN is above the trip point. The bubble logic must read it at the
+                end of the latch phase, 0.9 ns after the CLK fall as the benches do, and not
+                earlier.
+OUTN  out       complement of OUTP in the latch phase, read at the same time as OUTP
 VDD   supply    1.35 to 1.65 V
 VSS   supply    ground and substrate
 ===== ========= ==========================================================================

@@ -372,7 +372,8 @@ was eased.
        it stands in the pending list (Testbenches, section Settling of the amplifier into its
        comparators). The chain's error falls as EQB widens, so the chain sets the least EQB width
        and the decision row the largest, the other way round from this finding's fix. The EQB width
-       rows come with the clock cell.
+       rows come with the clock cell and hold the pulse at the comparator pins (comparator note,
+       section Ports).
    * - D4
      - The fault predictions were made before the cells. From today's cells the comparator gives
        about 2.6 mV at the flash input and a quarter-width preamplifier pair about 5.3 mV, and that
